@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ============================================================================
+# xc_ratio_sweep.py  pos_lsup_xc_1 width-ratio sweep and corner figures
+# ============================================================================
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, BenchError, prepare, run_deck, set_corner, set_line
+
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+EDGES = 6
+LN = 0.45e-6
+WORKERS = min(4, os.cpu_count() or 1)
+
+# sweep corners and sizes
+SWEEP_CORNERS = ["ss", "sf", "ss_cold", "sf_cold"]
+SWEEP_OUTPUT = dict(wno=0.5e-6, wpo=1.0e-6)
+SWEEP_POINTS = (
+    [(1.0, 1, lp) for lp in (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.20, 1.50, 2.00)]
+    + [(2.0, 2, lp) for lp in (0.45, 0.55, 0.65, 0.80, 1.00, 1.50, 2.00)]
+)
+
+# chosen sizes
+CHOSEN = dict(wn=2.0e-6, fingers=2, wp=0.30e-6, lp=0.65e-6, wno=0.5e-6, wpo=1.0e-6)
+CHOSEN_CORNERS = ["tt", "ss", "ff", "sf", "ss_cold", "sf_cold"]
+
+# limit             value
+LIMITS = dict(
+    tp=           1500e-12,
+    edge=          600e-12,
+    static=        200e-9,
+    energy=       2000e-15,
+)
+
+
+def ratio(sizes):
+    return (sizes["wn"] / LN) / (sizes["wp"] / sizes["lp"])
+
+
+# ----------------------------------------------------------------------------
+# one transient and static run
+# ----------------------------------------------------------------------------
+def simulate(corner, sizes, name):
+    section, vdd, vddh, temp = CORNERS[corner]
+    folder = prepare(BUILD / name)
+    deck = folder / "xc_ratio_tran.sp"
+    text = set_corner((BENCHES / "xc_ratio_tran.sp").read_text(), corner)
+    text = set_line(text, r"^\.param\s+vdd\s*=.*$", f".param vdd = {vdd:.2f}  vddh = {vddh:.2f}")
+    text = set_line(text, r"^\.param\s+wn\s*=.*$",
+                    f".param wn = {sizes['wn'] * 1e6:.2f}u  fingers = {sizes['fingers']}"
+                    f"  wp = {sizes['wp'] * 1e6:.2f}u  lp = {sizes['lp'] * 1e6:.2f}u"
+                    f"  wno = {sizes['wno'] * 1e6:.2f}u  wpo = {sizes['wpo'] * 1e6:.2f}u")
+    deck.write_text(text)
+    run_deck(folder, deck)
+
+    data = np.loadtxt(folder / "xc_ratio_tran.dat")
+    low = np.loadtxt(folder / "xc_ratio_low.dat", ndmin=1)[-3:]
+    high = np.loadtxt(folder / "xc_ratio_high.dat", ndmin=1)[-3:]
+    return measure(data, low, high, vdd, vddh)
+
+
+def crossings(time, wave, level, rising, start, stop):
+    above = wave >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    found = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+    return found[(found >= start) & (found <= stop)]
+
+
+def measure(data, low, high, vdd, vddh):
+    time, wave_a, wave_x = data[:, 0], data[:, 1], data[:, 2]
+    power = -(vdd * data[:, 3] + vddh * data[:, 4])
+    result = dict(switched=0, tplh=[], tphl=[], rise=[], fall=[])
+
+    # per edge
+    for edge in range(EDGES):
+        rising = edge % 2 == 0
+        start = FIRST_EDGE + edge * PERIOD / 2
+        stop = start + PERIOD / 2
+        lower = crossings(time, wave_x, 0.1 * vddh, rising, start, stop)
+        upper = crossings(time, wave_x, 0.9 * vddh, rising, start, stop)
+        if len(lower) == 0 or len(upper) == 0:
+            continue
+        result["switched"] += 1
+
+        # timing from cycles 2 and 3 only, cycle 1 is start-up
+        if edge < 2:
+            continue
+        input_mid = crossings(time, wave_a, 0.5 * vdd, rising, start, stop)[0]
+        output_mid = crossings(time, wave_x, 0.5 * vddh, rising, start, stop)[0]
+        if rising:
+            result["tplh"].append(output_mid - input_mid)
+            result["rise"].append(upper[0] - lower[0])
+        else:
+            result["tphl"].append(output_mid - input_mid)
+            result["fall"].append(lower[0] - upper[0])
+
+    # energy per cycle after start-up
+    cycles = []
+    for cycle in (1, 2):
+        window = (time >= FIRST_EDGE - 1e-9 + cycle * PERIOD) & (time <= FIRST_EDGE - 1e-9 + (cycle + 1) * PERIOD)
+        cycles.append(np.trapezoid(power[window], time[window]))
+    result["energy"] = float(np.mean(cycles))
+
+    # static, input held
+    result["static_low"] = -(low[1] + low[2])
+    result["static_high"] = -(high[1] + high[2])
+    result["static_ok"] = low[0] < 0.1 * vddh and high[0] > 0.9 * vddh
+
+    if result["switched"] == EDGES:
+        result["tplh"] = float(np.mean(result["tplh"]))
+        result["tphl"] = float(np.mean(result["tphl"]))
+        result["tp"] = (result["tplh"] + result["tphl"]) / 2
+        result["rise"] = float(np.mean(result["rise"]))
+        result["fall"] = float(np.mean(result["fall"]))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# ratio sweep
+# ----------------------------------------------------------------------------
+def sweep_point(job):
+    corner, wn, fingers, lp = job
+    sizes = dict(SWEEP_OUTPUT, wn=wn * 1e-6, fingers=fingers, wp=0.30e-6, lp=lp * 1e-6)
+    return sizes, simulate(corner, sizes, f"sweep_{corner}_wn{wn:.1f}_lp{lp:.2f}")
+
+
+def sweep():
+    print("ratio sweep, WP=0.30u, output inverter WNO=0.50u WPO=1.00u, 10 fF load")
+    print(f"{'corner':<9}{'WN':>6}{'ng':>4}{'LP':>6}{'ratio':>8}{'edges':>7}{'tp_ps':>8}")
+    jobs = [(corner, *point) for corner in SWEEP_CORNERS for point in SWEEP_POINTS]
+    outcome = {corner: [] for corner in SWEEP_CORNERS}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for (corner, wn, fingers, lp), (sizes, result) in zip(jobs, pool.map(sweep_point, jobs)):
+            switched = result["switched"] == EDGES
+            tp = f"{result['tp'] * 1e12:8.0f}" if switched else f"{'-':>8}"
+            print(f"{corner:<9}{wn:>6.1f}{fingers:>4d}{lp:>6.2f}{ratio(sizes):>8.2f}"
+                  f"{result['switched']:>5d}/{EDGES}{tp}")
+            outcome[corner].append((ratio(sizes), switched))
+
+    # least ratio above which every listed point switched
+    print()
+    for corner, points in outcome.items():
+        failing = [value for value, switched in points if not switched]
+        passing = [value for value, switched in points if switched and value > max(failing, default=0.0)]
+        largest = f"{max(failing):.2f}" if failing else "none"
+        least = f"{min(passing):.2f}" if passing else "none in the list"
+        print(f"{corner:<9}least switching ratio {least:>6}   largest failing ratio {largest:>6}")
+    print()
+
+
+# ----------------------------------------------------------------------------
+# chosen sizes at every corner
+# ----------------------------------------------------------------------------
+def corners():
+    sizes = CHOSEN
+    print(f"chosen sizes WN={sizes['wn'] * 1e6:.2f}u ({sizes['fingers']} fingers) WP={sizes['wp'] * 1e6:.2f}u"
+          f" LP={sizes['lp'] * 1e6:.2f}u WNO={sizes['wno'] * 1e6:.2f}u WPO={sizes['wpo'] * 1e6:.2f}u,"
+          f" ratio {ratio(sizes):.2f}")
+    print(f"{'corner':<9}{'edges':>7}{'tplh_ps':>9}{'tphl_ps':>9}{'tp_ps':>7}{'rise_ps':>9}{'fall_ps':>9}"
+          f"{'Ilow_nA':>9}{'Ihigh_nA':>10}{'E_fJ':>7}{'limits':>8}")
+    failures = 0
+    for corner in CHOSEN_CORNERS:
+        result = simulate(corner, sizes, f"chosen_{corner}")
+        if result["switched"] != EDGES or not result["static_ok"]:
+            print(f"{corner:<9}{result['switched']:>5d}/{EDGES}  does not switch or hold")
+            failures += 1
+            continue
+        passed = (result["tp"] < LIMITS["tp"]
+                  and max(result["rise"], result["fall"]) < LIMITS["edge"]
+                  and max(result["static_low"], result["static_high"]) < LIMITS["static"]
+                  and result["energy"] < LIMITS["energy"])
+        failures += not passed
+        print(f"{corner:<9}{result['switched']:>5d}/{EDGES}{result['tplh'] * 1e12:>9.0f}{result['tphl'] * 1e12:>9.0f}"
+              f"{result['tp'] * 1e12:>7.0f}{result['rise'] * 1e12:>9.0f}{result['fall'] * 1e12:>9.0f}"
+              f"{result['static_low'] * 1e9:>9.3f}{result['static_high'] * 1e9:>10.3f}"
+              f"{result['energy'] * 1e15:>7.0f}{'met' if passed else 'missed':>8}")
+    return failures
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "all"
+    if mode not in ("all", "sweep", "corners"):
+        sys.exit("usage: xc_ratio_sweep.py [sweep | corners]")
+    failures = 0
+    try:
+        if mode in ("all", "sweep"):
+            sweep()
+        if mode in ("all", "corners"):
+            failures = corners()
+    except BenchError as error:
+        sys.exit(f"xc_ratio_sweep: {error}")
+    sys.exit(1 if failures else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+# ============================================================================
+# draw.py  boxes, cuts and labels on a KLayout cell
+# ============================================================================
+import math
+
+import klayout.db as db
+
+from poshcells import tech as kit
+
+LAYERS = {
+    "activ": ("Activ", "drawing"),
+    "poly": ("GatPoly", "drawing"),
+    "cont": ("Cont", "drawing"),
+    "nsd": ("nSD", "drawing"),
+    "psd": ("pSD", "drawing"),
+    "nwell": ("NWell", "drawing"),
+    "tgo": ("ThickGateOx", "drawing"),
+    "m1": ("Metal1", "drawing"),
+    "m1pin": ("Metal1", "pin"),
+    "m1text": ("Metal1", "text"),
+    "via1": ("Via1", "drawing"),
+    "m2": ("Metal2", "drawing"),
+    "via2": ("Via2", "drawing"),
+    "m3": ("Metal3", "drawing"),
+    "m3pin": ("Metal3", "pin"),
+    "m3text": ("Metal3", "text"),
+    "boundary": ("prBoundary", "boundary"),
+}
+
+
+class Canvas:
+    """A cell being drawn, in microns."""
+
+    def __init__(self, layout, cell, tech=None):
+        self.layout = layout
+        self.cell = cell
+        self.tech = tech or kit.current()
+        self.rule = self.tech.rule
+        self._index = {}
+
+    def layer(self, key):
+        if key not in self._index:
+            number, datatype = self.tech.layer(*LAYERS[key])
+            self._index[key] = self.layout.layer(number, datatype)
+        return self._index[key]
+
+    def box(self, key, x0, y0, x1, y1):
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        box = db.DBox(self.tech.snap(left), self.tech.snap(bottom), self.tech.snap(right), self.tech.snap(top))
+        if box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"empty {key} box at ({x0}, {y0}, {x1}, {y1})")
+        self.cell.shapes(self.layer(key)).insert(box)
+        return box
+
+    def label(self, key, text, x, y):
+        self.cell.shapes(self.layer(key)).insert(db.DText(text, self.tech.snap(x), self.tech.snap(y)))
+
+    def cuts(self, key, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts filling a box."""
+        pitch = size + space
+        columns = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-9)) + 1)
+        rows = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-9)) + 1)
+        left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
+        placed = []
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                placed.append(self.box(key, x, y, x + size, y + size))
+        return placed
+
+    def contacts(self, x0, y0, x1, y1):
+        return self.cuts("cont", x0, y0, x1, y1, self.rule("Cnt_a"), self.rule("Cnt_b"))
+
+    def via1(self, x, y):
+        """Via1 centred on (x, y) with Metal1 and Metal2 landings."""
+        half = self.rule("V1_a") / 2
+        self.box("via1", x - half, y - half, x + half, y + half)
+        return half
+
+    def via2(self, x, y):
+        half = self.rule("Vn_a") / 2
+        self.box("via2", x - half, y - half, x + half, y + half)
+        return half

@@ -1,0 +1,97 @@
+# ============================================================================
+# primitives.py  diffusions, ties and the cross-coupled pair
+# ============================================================================
+from dataclasses import dataclass
+
+from poshcells.params import ParameterError
+from poshcells.pcells.mos import DEVICES, draw_stack
+
+OXIDES = ("lv", "hv")
+POLARITIES = ("n", "p")
+
+
+def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True):
+    """Contacted Activ strip along x with a row of contacts and Metal1."""
+    if polarity not in POLARITIES:
+        raise ParameterError(f"polarity '{polarity}' is not one of n, p")
+    if oxide not in OXIDES:
+        raise ParameterError(f"oxide '{oxide}' is not one of lv, hv")
+    rule = canvas.rule
+    cont, enclose = rule("Cnt_a"), rule("Cnt_c")
+    least = cont + 2 * enclose
+    if width < least - 1e-9 or length < least - 1e-9:
+        raise ParameterError(f"diffusion {length:g}u x {width:g}u is under the least contacted size {least:g}u")
+    x1, y1 = x0 + length, y0 + width
+    canvas.box("activ", x0, y0, x1, y1)
+    cuts = canvas.contacts(x0 + enclose, y0 + enclose, x1 - enclose, y1 - enclose)
+    end = rule("M1_c1")
+    metal = (min(c.left for c in cuts) - end, min(c.bottom for c in cuts),
+             max(c.right for c in cuts) + end, max(c.top for c in cuts))
+    canvas.box("m1", *metal)
+    if implant and polarity == "p":
+        side = rule("pSD_c")
+        canvas.box("psd", x0 - side, y0 - side, x1 + side, y1 + side)
+    if implant and oxide == "hv":
+        margin = rule("TGO_a")
+        canvas.box("tgo", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    return (x0, y0, x1, y1), metal
+
+
+def draw_tie(canvas, kind, oxide, x0, y0, length, width=None, wells=True):
+    """Substrate tie (P+ in PWell) or well tie (N+ in its own NWell)."""
+    if kind not in ("substrate", "well"):
+        raise ParameterError(f"tie kind '{kind}' is not one of substrate, well")
+    rule = canvas.rule
+    width = width or rule("Cnt_a") + 2 * rule("Cnt_c")
+    polarity = "p" if kind == "substrate" else "n"
+    activ, metal = draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=wells)
+    if kind == "substrate" and wells:
+        # the implant of a tie in PWell only needs pSD.c1
+        canvas.box("psd", x0 - rule("pSD_c1"), y0 - rule("pSD_c1"), x0 + length + rule("pSD_c1"),
+                   y0 + width + rule("pSD_c1"))
+    if kind == "well" and wells:
+        margin = rule("NW_e1") if oxide == "hv" else rule("NW_e")
+        canvas.box("nwell", x0 - margin, y0 - margin, x0 + length + margin, y0 + width + margin)
+    return activ, metal
+
+
+@dataclass
+class Pair:
+    left: object
+    right: object
+    n1: tuple
+    n2: tuple
+    low_contact: tuple
+    high_contact: tuple
+
+
+def draw_cross_pair(canvas, device, w, l, x0, y_low, y_high):
+    """Two single-finger devices in rows y_low and y_high, gates crossed.
+
+    The left device (source, gate, drain) sits in the lower row; the right
+    one (drain, gate, source) in the upper row, offset so that each gate
+    runs past the other device in poly to a contact beside its drain.
+    N1 is the lower drain and the upper gate, N2 the reverse.
+    """
+    if device not in DEVICES:
+        raise ParameterError(f"unknown device '{device}': use one of {', '.join(DEVICES)}")
+    rule = canvas.rule
+    if y_high < y_low + w + 2 * rule("Cnt_e") + rule("Cnt_a"):
+        raise ParameterError("the rows of a cross-coupled pair overlap")
+    half = rule("Cnt_a") / 2
+    end = rule("M1_c1")
+    left = draw_stack(canvas, device, w, l, 1, x0, y_low, wells=False)
+    x_right = canvas.tech.snap(left.gates[0][1] + rule("Gat_d"))
+    right = draw_stack(canvas, device, w, l, 1, x_right, y_high, wells=False)
+    (g1_left, g1_right), (g2_left, g2_right) = left.gates[0], right.gates[0]
+    canvas.box("poly", g1_left, y_low, g1_right, y_high + w)
+    canvas.box("poly", g2_left, y_low, g2_right, y_high)
+    g1, g2 = (g1_left + g1_right) / 2, (g2_left + g2_right) / 2
+    y1, y2 = y_low + w / 2, y_high + w / 2
+    canvas.box("cont", g2 - half, y1 - half, g2 + half, y1 + half)
+    canvas.box("cont", g1 - half, y2 - half, g1 + half, y2 + half)
+    n1 = (left.columns[1] - half, y1 - half - end, g2 + half + end, y1 + half + end)
+    n2 = (g1 - half - end, y2 - half - end, right.columns[0] + half, y2 + half + end)
+    canvas.box("m1", *n1)
+    canvas.box("m1", *n2)
+    return Pair(left, right, n1, n2, (g2, y1), (g1, y2))
