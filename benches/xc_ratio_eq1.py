@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 BUILD = ROOT / "build" / "ratio"
 KIT = "ihp-sg13g2"
 
-# corner           section    VDD   VDDH   temp
+# corner       section    VDD   VDDH   temp
 CORNERS = {
     "tt":        ("mos_tt",  1.20,  3.30,    25),
     "ss":        ("mos_ss",  1.08,  3.00,   125),
@@ -109,9 +109,10 @@ def dc_corner(corner):
     vtp, gain_p = square_law(gate, current_p)
     mobility = gain_p / gain_n
     predicted = mobility * ((vddh - vtp) / (vdd - vtn)) ** 2
-    model = np.interp(vddh, gate, current_p) / np.interp(vdd, gate, current_n)
+    current_ratio = np.interp(vddh, gate, current_p) / np.interp(vdd, gate, current_n)
     return dict(corner=corner, vdd=vdd, vddh=vddh, temp=temp, vtn=vtn, vtp=vtp,
-                gain_n=gain_n, gain_p=gain_p, mobility=mobility, predicted=predicted, model=model)
+                gain_n=gain_n, gain_p=gain_p, mobility=mobility, predicted=predicted,
+                current_ratio=current_ratio)
 
 
 def main():
@@ -126,7 +127,7 @@ def main():
     for row in rows:
         print(f"{row['corner']:<9}{row['vdd']:>6.2f}{row['vddh']:>6.2f}{row['temp']:>6d}"
               f"{row['vtn']:>8.3f}{row['vtp']:>8.3f}{row['gain_n'] * 1e6:>10.1f}{row['gain_p'] * 1e6:>10.1f}"
-              f"{row['mobility']:>8.3f}{row['predicted']:>9.2f}{row['model']:>10.2f}")
+              f"{row['mobility']:>8.3f}{row['predicted']:>9.2f}{row['current_ratio']:>10.2f}")
     print("eq1_min: least (W/L)n/(W/L)p by Equation 1")
     print("Id_ratio: Idp(Vsg=VDDH) / Idn(Vgs=VDD) from the same sweeps, equal W/L")
 

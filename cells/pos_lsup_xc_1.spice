@@ -13,10 +13,10 @@ XMN1 N1 A VSS VSS sg13_hv_nmos w=2.00u l=0.45u ng=2 m=1
 XMN2 N2 A_N VSS VSS sg13_hv_nmos w=2.00u l=0.45u ng=2 m=1
 
 * cross-coupled pull-ups
-XMP1 N1 N2 VDDH VDDH sg13_hv_pmos w=0.30u l=0.45u ng=1 m=1
-XMP2 N2 N1 VDDH VDDH sg13_hv_pmos w=0.30u l=0.45u ng=1 m=1
+XMP1 N1 N2 VDDH VDDH sg13_hv_pmos w=0.30u l=0.65u ng=1 m=1
+XMP2 N2 N1 VDDH VDDH sg13_hv_pmos w=0.30u l=0.65u ng=1 m=1
 
 * output inverter on VDDH
-XMN3 X N1 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
-XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.54u l=0.45u ng=1 m=1
+XMN3 X N1 VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1 m=1
+XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.08u l=0.45u ng=1 m=1
 .ends

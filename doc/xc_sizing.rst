@@ -238,7 +238,7 @@ sf -40 C against 4.81 at sf 125 C. Equation 1 and the Idp/Idn check predict
 the opposite, a slightly smaller ratio when cold, even though both use the
 extracted -40 C thresholds, which are higher by about 0.11 V (Vtn) and 0.19 V
 (\|Vtp|). Neither saturation-based estimate can therefore be used to rank the
-temperatures. Of the six corners, sf -40 C needs the largest ratio and sets
+temperatures. Of the four swept corners, sf -40 C needs the largest ratio and sets
 the least margin of the chosen ratio (1.62), ahead of sf 125 C (2.00).
 
 For the chosen sizes the -40 C corners are faster than the 125 C corners and

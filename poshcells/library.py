@@ -87,8 +87,10 @@ class PinStub(Base):
 
 
 class ShifterXc(Base):
-    fields = (("pull_down_w", "1u", "Pull-down width per finger"), ("pull_down_fingers", "2", "Pull-down fingers"),
-              ("pull_up_w", "0.3u", "Pull-up width"), ("pull_up_l", "0.45u", "Pull-up length"))
+    fields = (("pull_down_w", f"{Sizes.pull_down_w:g}u", "Pull-down width per finger"),
+              ("pull_down_fingers", f"{Sizes.pull_down_fingers}", "Pull-down fingers"),
+              ("pull_up_w", f"{Sizes.pull_up_w:g}u", "Pull-up width"),
+              ("pull_up_l", f"{Sizes.pull_up_l:g}u", "Pull-up length"))
 
     def draw(self, canvas):
         sizes = Sizes(pull_down_w=self.length("pull_down_w"),

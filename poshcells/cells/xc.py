@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from poshcells import template as tpl
 from poshcells.frame import draw_frame
 from poshcells.pcells.mos import draw_stack, draw_wells, end_extension, stack_length
-from poshcells.pcells.pin import draw_pin
+from poshcells.params import ParameterError
+from poshcells.pcells.pin import access_half, draw_pin
 from poshcells.pcells.primitives import draw_cross_pair, draw_tie
 
 
@@ -18,9 +19,9 @@ class Sizes:
     pull_down_w: float = 1.00
     pull_down_fingers: int = 2
     pull_up_w: float = 0.30
-    pull_up_l: float = 0.45
-    out_nmos_w: float = 1.00
-    out_pmos_w: float = 1.54
+    pull_up_l: float = 0.65
+    out_nmos_w: float = 0.50
+    out_pmos_w: float = 1.08
 
 
 def draw_xc(canvas, sizes=None):
@@ -52,10 +53,11 @@ def draw_xc(canvas, sizes=None):
     # ------------------------------------------------------------------
     pin_x = tpl.M2_PITCH
     pin_half = rule("V1_a") / 2 + rule("V1_c")
-    drain_x = pin_x + pin_half + rule("M1_b") + half_cont
     lv_l = rule("Gat_a1")
-    lv_gate = drain_x - column_to_gate - lv_l
-    lv_x0 = lv_gate - extension
+    # half the Activ space from the edge, so that mirrored neighbours keep Act.b
+    lv_x0 = math.ceil(act_space / 2 / tech.grid) * tech.grid
+    lv_gate = lv_x0 + extension
+    drain_x = snap(lv_gate + lv_l + column_to_gate)
     lv_x1 = drain_x + half_cont + rule("Cnt_c")
     lv_nmos_y0 = tpl.TIE_IMPLANT_HALF + rule("pSD_j")
     lv_pmos_y0 = 2.30
@@ -72,8 +74,9 @@ def draw_xc(canvas, sizes=None):
     canvas.box("m1", source_x - half_cont, -rail_half, source_x + half_cont, inverter_n.straps[0][3])
     canvas.box("m1", source_x - half_cont, inverter_p.straps[0][1], source_x + half_cont, tpl.VDD_RAIL)
 
-    # A_N strap joining the drains
-    canvas.box("m1", drain_x - half_cont, inverter_n.straps[1][1], drain_x + half_cont, inverter_p.straps[1][3])
+    # A_N strap joining the drains, stepped clear of the pin
+    strap_left = pin_x + pin_half + rule("M1_b")
+    canvas.box("m1", strap_left, inverter_n.straps[1][1], strap_left + cont, inverter_p.straps[1][3])
 
     # A on poly: gate pad under the pin, and a run to the pull-down on A
     gate_top = lv_pmos_y0 + s.lv_pmos_w + rule("Gat_c")
@@ -81,7 +84,7 @@ def draw_xc(canvas, sizes=None):
     pin_low, pin_high = 3 * tpl.M1_PITCH, 4 * tpl.M1_PITCH
     pad_y = (pin_low + pin_high) / 2
     canvas.box("poly", pin_x - half_cont - poly_enclose, pad_y - half_cont - poly_enclose,
-               lv_gate + lv_l, pad_y + half_cont + poly_enclose)
+               max(lv_gate + lv_l, pin_x + half_cont + poly_enclose), pad_y + half_cont + poly_enclose)
     canvas.box("cont", pin_x - half_cont, pad_y - half_cont, pin_x + half_cont, pad_y + half_cont)
     draw_pin(canvas, "A", pin_x, [pin_low, pin_high])
 
@@ -91,12 +94,10 @@ def draw_xc(canvas, sizes=None):
     lp = s.pull_up_l
     well_enclose = rule("NW_c1")
     vddh_well_left_least = max(vdd_well_right + rule("NW_b1"), 2.04)
-    tie_reach = math.ceil(rule("Act_d") / s.pull_up_w / tech.grid) * tech.grid - (extension - poly_space)
-    a_least = vddh_well_left_least + well_enclose + tie_reach
-    # the output drain column lands on a Metal2 track
-    out_drain_offset = 2 * lp + 1.77
-    track = math.ceil((a_least + out_drain_offset) / tpl.M2_PITCH - 1e-9)
-    a = snap(track * tpl.M2_PITCH - out_drain_offset)
+    # the VDDH well tie sits left of MP1's gate in the upper row
+    tie_length = cont + 2 * rule("Cnt_c")
+    tie_height = math.ceil(rule("Act_d") / tie_length / tech.grid) * tech.grid
+    a = snap(vddh_well_left_least + well_enclose + tie_length - (extension - poly_space))
 
     bottom_row = 3.01
     top_row = tpl.HEIGHT - bottom_row - s.pull_up_w
@@ -121,7 +122,8 @@ def draw_xc(canvas, sizes=None):
     out_gate = snap(shared_x + column_to_gate)
     out_drain_x = snap(out_gate + hv_l + column_to_gate)
     out_x1 = snap(out_drain_x + half_cont + rule("Cnt_c"))
-    out_y0, out_y1 = bottom_row, snap(bottom_row + s.out_pmos_w)
+    out_y1 = top_row + s.pull_up_w
+    out_y0 = snap(out_y1 - s.out_pmos_w)
     canvas.box("activ", out_x0, out_y0, out_x1, out_y1)
     top_band = (top_row + rule("Cnt_c"), top_row + s.pull_up_w - rule("Cnt_c"))
     canvas.contacts(out_drain_x - half_cont, top_band[0], out_drain_x + half_cont, top_band[1])
@@ -150,12 +152,13 @@ def draw_xc(canvas, sizes=None):
     canvas.box("poly", mn2.gates[0][0], mn2_bar_high - bar, mn2.gates[-1][1], mn2_bar_high)
 
     # output gate: one poly column from the pull-up head to MN3
-    head_high = out_y0 - head + poly_enclose
-    canvas.box("poly", out_gate, head_high - bar, out_gate + hv_l, mn3.activ[3] + rule("Gat_c"))
+    head_y = out_y0 - head - half_cont
+    canvas.box("poly", out_gate, head_y - half_cont - poly_enclose, out_gate + hv_l, mn3.activ[3] + rule("Gat_c"))
     out_gate_centre = out_gate + hv_l / 2
-    head_y = head_high - poly_enclose - half_cont
     canvas.box("cont", out_gate_centre - half_cont, head_y - half_cont, out_gate_centre + half_cont,
                head_y + half_cont)
+    if head_y + half_cont > tpl.VDD_RAIL - rail_half - rule("M1_b") + 1e-9:
+        raise ParameterError(f"the output pull-up w = {s.out_pmos_w:g}u leaves its gate contact under the VDD rail")
 
     # ------------------------------------------------------------------
     # Wiring
@@ -167,10 +170,8 @@ def draw_xc(canvas, sizes=None):
     if len(mn1_drain) > 1:
         canvas.box("m1", mn1_drain[0] - half_cont, mn1.straps[1][1], mn1_drain[-1] + half_cont,
                    mn1.straps[1][1] + cont + m1_end)
-    low = head_y - half_cont - m1_end
-    canvas.box("m1", g2_centre - half_cont - m1_end, low, g2_centre + half_cont + m1_end, n1_box[3])
-    canvas.box("m1", g2_centre - half_cont - m1_end, low, out_gate_centre + half_cont + m1_end,
-               head_y + half_cont + m1_end)
+    canvas.box("m1", g2_centre - half_cont - m1_end, head_y - half_cont, out_gate_centre + half_cont + m1_end,
+               head_y + half_cont)
 
     # N2: MP2 drain to MN2 drain
     mn2_drain = mn2.columns[1::2]
@@ -193,18 +194,20 @@ def draw_xc(canvas, sizes=None):
     x_low = snap(top_band[0] - m1_end)
     x_high = mn3.straps[1][3]
     canvas.box("m1", out_drain_x - x_half, x_low, out_drain_x + x_half, x_high)
-    x_points = [j * tpl.M1_PITCH for j in range(30)
-                if x_low + 0.145 <= j * tpl.M1_PITCH <= x_high - 0.145]
-    draw_pin(canvas, "X", out_drain_x, x_points)
+    track_x = round(out_drain_x / tpl.M2_PITCH) * tpl.M2_PITCH
+    reach = access_half(rule)[1]
+    x_points = [j * tpl.M1_PITCH for j in range(int(tpl.HEIGHT / tpl.M1_PITCH) + 1)
+                if x_low + reach <= j * tpl.M1_PITCH + 1e-9 and j * tpl.M1_PITCH <= x_high - reach + 1e-9]
+    draw_pin(canvas, "X", track_x, x_points)
 
     # ------------------------------------------------------------------
     # VDDH: MP1 source, shared source and the well tie
     # ------------------------------------------------------------------
     tie_x1 = g1_left - poly_space
-    tie_length = rule("Act_d") / s.pull_up_w
-    tie_x0 = snap(tie_x1 - math.ceil(tie_length / tech.grid) * tech.grid)
-    tie_y0, tie_y1 = top_row, top_row + s.pull_up_w
-    draw_tie(canvas, "well", "hv", tie_x0, tie_y0, tie_x1 - tie_x0, tie_y1 - tie_y0, wells=False)
+    tie_x0 = snap(tie_x1 - tie_length)
+    tie_y1 = top_row + s.pull_up_w
+    tie_y0 = snap(tie_y1 - tie_height)
+    draw_tie(canvas, "well", "hv", tie_x0, tie_y0, tie_length, tie_height, wells=False, span=(top_row, tie_y1))
     tie_x = (tie_x0 + tie_x1) / 2
     vddh_stack(canvas, mp1.columns[0], bottom_cont_y, tpl.VDDH_TRACKS[0])
     vddh_stack(canvas, tie_x, top_cont_y, tpl.VDDH_TRACKS[1])

@@ -10,8 +10,11 @@ OXIDES = ("lv", "hv")
 POLARITIES = ("n", "p")
 
 
-def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True):
-    """Contacted Activ strip along x with a row of contacts and Metal1."""
+def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True, span=None):
+    """Contacted Activ strip along x with a row of contacts and Metal1.
+
+    span limits the contacts to a y range, for a strip partly under a rail.
+    """
     if polarity not in POLARITIES:
         raise ParameterError(f"polarity '{polarity}' is not one of n, p")
     if oxide not in OXIDES:
@@ -23,7 +26,8 @@ def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True)
         raise ParameterError(f"diffusion {length:g}u x {width:g}u is under the least contacted size {least:g}u")
     x1, y1 = x0 + length, y0 + width
     canvas.box("activ", x0, y0, x1, y1)
-    cuts = canvas.contacts(x0 + enclose, y0 + enclose, x1 - enclose, y1 - enclose)
+    low, high = span or (y0, y1)
+    cuts = canvas.contacts(x0 + enclose, max(low, y0) + enclose, x1 - enclose, min(high, y1) - enclose)
     end = rule("M1_c1")
     metal = (min(c.left for c in cuts) - end, min(c.bottom for c in cuts),
              max(c.right for c in cuts) + end, max(c.top for c in cuts))
@@ -37,14 +41,14 @@ def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True)
     return (x0, y0, x1, y1), metal
 
 
-def draw_tie(canvas, kind, oxide, x0, y0, length, width=None, wells=True):
+def draw_tie(canvas, kind, oxide, x0, y0, length, width=None, wells=True, span=None):
     """Substrate tie (P+ in PWell) or well tie (N+ in its own NWell)."""
     if kind not in ("substrate", "well"):
         raise ParameterError(f"tie kind '{kind}' is not one of substrate, well")
     rule = canvas.rule
     width = width or rule("Cnt_a") + 2 * rule("Cnt_c")
     polarity = "p" if kind == "substrate" else "n"
-    activ, metal = draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=wells)
+    activ, metal = draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=wells, span=span)
     if kind == "substrate" and wells:
         # the implant of a tie in PWell only needs pSD.c1
         canvas.box("psd", x0 - rule("pSD_c1"), y0 - rule("pSD_c1"), x0 + length + rule("pSD_c1"),
@@ -90,8 +94,8 @@ def draw_cross_pair(canvas, device, w, l, x0, y_low, y_high):
     y1, y2 = y_low + w / 2, y_high + w / 2
     canvas.box("cont", g2 - half, y1 - half, g2 + half, y1 + half)
     canvas.box("cont", g1 - half, y2 - half, g1 + half, y2 + half)
-    n1 = (left.columns[1] - half, y1 - half - end, g2 + half + end, y1 + half + end)
-    n2 = (g1 - half - end, y2 - half - end, right.columns[0] + half, y2 + half + end)
+    n1 = (left.columns[1] - half, y1 - half - end, g2 + half, y1 + half + end)
+    n2 = (g1 - half, y2 - half - end, right.columns[0] + half, y2 + half + end)
     canvas.box("m1", *n1)
     canvas.box("m1", *n2)
     return Pair(left, right, n1, n2, (g2, y1), (g1, y2))
