@@ -11,6 +11,12 @@ import klayout.db as db  # noqa: E402
 from poshcells import library  # noqa: E402
 
 
+def fail(message):
+    # KLayout drops the text of a SystemExit, so it is written here
+    sys.stderr.write(f"build: {message}\n")
+    raise SystemExit(1)
+
+
 def build(cell_name, out_path, values=None):
     library.register()
     layout = db.Layout()
@@ -18,9 +24,9 @@ def build(cell_name, out_path, values=None):
     layout.technology_name = "sg13g2"
     variant = layout.create_cell(cell_name, library.NAME, values or {})
     if variant is None:
-        raise SystemExit(f"build: {cell_name} is not a cell of the {library.NAME} library")
+        fail(f"{cell_name} is not a cell of the {library.NAME} library")
     if library.ERRORS:
-        raise SystemExit(f"build: {cell_name} failed: {library.ERRORS[0]}")
+        fail(f"{cell_name} failed: {library.ERRORS[0]}")
     top = layout.create_cell(cell_name)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
@@ -36,5 +42,10 @@ if __name__ == "__main__":
     namespace = globals()
     cell_name, out_path = namespace.get("cell"), namespace.get("out")
     if not cell_name or not out_path:
-        raise SystemExit("build: give -rd cell=NAME -rd out=PATH")
-    build(cell_name, out_path)
+        fail("give -rd cell=NAME -rd out=PATH")
+    try:
+        build(cell_name, out_path)
+    except SystemExit:
+        raise
+    except Exception as error:
+        fail(f"{cell_name}: {error}")

@@ -4,6 +4,7 @@
 import klayout.db as db
 
 from poshcells import params
+from poshcells.template import M1_PITCH
 from poshcells.cells.spare import draw_fill, draw_tap
 from poshcells.cells.xc import Sizes, draw_xc
 from poshcells.pcells.draw import Canvas
@@ -77,13 +78,14 @@ class CrossPair(Base):
 
 
 class PinStub(Base):
-    fields = (("name", "A", "Port"), ("x", "0.48u", "Track x"), ("y", "1.26u", "Lowest access point"),
+    # 'name' would hide the declaration's own name()
+    fields = (("port", "A", "Port"), ("x", "0.48u", "Track x"), ("y", "1.26u", "Lowest access point"),
               ("points", "2", "Access points"))
 
     def draw(self, canvas):
         points = params.count("points", self.points)
         bottom = self.length("y")
-        draw_pin(canvas, self.name, self.length("x"), [bottom + k * 0.42 for k in range(points)])
+        draw_pin(canvas, self.port, self.length("x"), [bottom + k * M1_PITCH for k in range(points)])
 
 
 class ShifterXc(Base):
@@ -108,7 +110,7 @@ class FillDh(Base):
     fields = (("sites", "2", "Width in sites"),)
 
     def draw(self, canvas):
-        draw_fill(canvas, params.count("sites", self.sites, 2, 16))
+        draw_fill(canvas, params.count("sites", self.sites, 1, 16))
 
 
 PCELLS = {

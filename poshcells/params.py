@@ -18,7 +18,12 @@ def length(name, text, grid):
     match = NUMBER.fullmatch(text)
     if not match or not match.group(3):
         raise ParameterError(f"{name} = '{text}' is not a length such as '0.45u' or '450n'")
-    value = float(match.group(1)) * 10 ** int(match.group(2) or 0) * SCALE[match.group(3)]
+    try:
+        value = float(match.group(1)) * 10.0 ** int(match.group(2) or 0) * SCALE[match.group(3)]
+    except OverflowError:
+        value = float("inf")
+    if not value < 1e6:
+        raise ParameterError(f"{name} = '{text}' is out of range")
     steps = value / grid
     if abs(steps - round(steps)) > 1e-6:
         raise ParameterError(f"{name} = '{text}' is not on the {grid} um grid")

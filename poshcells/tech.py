@@ -75,8 +75,8 @@ def read_rule_values(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             continue
         values[name] = float(value)
-    if "grid" not in values:
-        raise TechError(f"the kit's rule values {path} give no grid")
+    if values.get("grid", 0) <= 0:
+        raise TechError(f"the kit's rule values {path} give no positive grid")
     return values
 
 

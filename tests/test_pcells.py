@@ -57,7 +57,7 @@ DRAWN = {
     "pair hv_pmos": ("pos_cross_pair", {"device": "sg13_hv_pmos", "w": "0.5u", "l": "0.5u", "rise": "1.5u"}),
     "pair lv_nmos": ("pos_cross_pair", {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "rise": "1.24u"}),
     "pin default": ("pos_pin", {}),
-    "pin three": ("pos_pin", {"name": "B", "x": "0.96u", "y": "0.84u", "points": "3"}),
+    "pin three": ("pos_pin", {"port": "B", "x": "0.96u", "y": "0.84u", "points": "3"}),
 
     # cells
     "xc default": ("pos_lsup_xc_1", {}),
@@ -80,8 +80,8 @@ REFUSED = {
     "many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "65"}, "fingers = 65 is outside"),
     "unknown device": ("pos_mos", {"device": "sg13_hv_nfet", "l": "0.45u"}, "'sg13_hv_nfet' is not one of"),
     "pin off track": ("pos_pin", {"x": "0.5u"}, "off the 0.48 um track grid"),
-    "fill one site": ("pos_fill_dh", {"sites": "1"}, "sites = 1 is outside 2 to 16"),
-    "fill too wide": ("pos_fill_dh", {"sites": "17"}, "sites = 17 is outside 2 to 16"),
+    "fill one site": ("pos_fill_dh", {"sites": "1"}, "needs 2 sites or more, not 1"),
+    "fill too wide": ("pos_fill_dh", {"sites": "17"}, "sites = 17 is outside 1 to 16"),
 }
 
 
