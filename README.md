@@ -1,0 +1,46 @@
+# poshcells
+
+poshcells is a library of double-height level-shifter cells and companion cells for the IHP SG13G2 kit. The cells
+carry signals between 1.2 V logic (VDD) and 3.3 V front-ends (VDDH), abut the kit's `sg13g2_stdcell` rows, and are
+drawn by a Python package of KLayout PCells. A double-height cell fills a pair of kit rows (0.48 x 7.56 um site
+`PosSiteDH`), shares the kit's VSS and VDD rails, and carries VDDH on two Metal3 lines at y = 2.94 and 4.62 um.
+
+## Cells
+
+The library holds the following cells so far.
+
+| Cell            | Function                           | Width          | Supplies        |
+|-----------------|------------------------------------|----------------|-----------------|
+| pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 20 sites, 9.60 um | VDD, VDDH, VSS |
+| pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
+| pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
+
+The template is described in `doc/template.rst`, the sizing of pos_lsup_xc_1 in `doc/xc_sizing.rst`, and the
+review of the plan in `doc/design_review.rst`.
+
+## Build and test
+
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`. Install the package and build every view with
+
+    python3 -m pip install -e ".[test]"
+    make
+
+`make` writes one flat GDS per cell to `build/gds/` and the committed LEF views to `lef/`. `make cell CELL=NAME`
+rebuilds one cell. The tests and the sign-off run with
+
+    make test
+
+which runs pytest and then `signoff run signoff/poshcells.toml`. `make studies` runs the sizing study, which is not
+part of the tests.
+
+## Sign-off
+
+`signoff` is a required tool. The library is signed off only when the last line of `signoff run
+signoff/poshcells.toml` reads `SIGNOFF PASS`. Items that are not met yet are listed with their reasons in
+`signoff/pending`, which `.ci/run` prints. `signoff/poshcells.limits.toml` is a locked copy of the specification and
+is never edited here.
+
+## Packages
+
+`.ci/run` installs the Python packages the project imports (klayout, numpy, pytest) from PyPI. No package named by
+the plan has been refused so far.
