@@ -25,7 +25,7 @@ SWEEP_POINTS = (
 )
 
 # chosen sizes
-CHOSEN = dict(wn=2.0e-6, fingers=2, wp=0.30e-6, lp=0.65e-6, wno=0.5e-6, wpo=1.0e-6)
+CHOSEN = dict(wn=2.0e-6, fingers=2, wp=0.30e-6, lp=0.65e-6, wno=0.5e-6, wpo=1.08e-6)
 CHOSEN_CORNERS = ["tt", "ss", "ff", "sf", "ss_cold", "sf_cold"]
 
 # limit             value
@@ -130,7 +130,8 @@ def sweep_point(job):
 
 
 def sweep():
-    print("ratio sweep, WP=0.30u, output inverter WNO=0.50u WPO=1.00u, 10 fF load")
+    print(f"ratio sweep, WP=0.30u, output inverter WNO={SWEEP_OUTPUT['wno'] * 1e6:.2f}u"
+          f" WPO={SWEEP_OUTPUT['wpo'] * 1e6:.2f}u, 10 fF load")
     print(f"{'corner':<9}{'WN':>6}{'ng':>4}{'LP':>6}{'ratio':>8}{'edges':>7}{'tp_ps':>8}")
     jobs = [(corner, *point) for corner in SWEEP_CORNERS for point in SWEEP_POINTS]
     outcome = {corner: [] for corner in SWEEP_CORNERS}

@@ -29,13 +29,14 @@ MN2     sg13_hv_nmos  pull-down of N2     2.00      0.45      2
 MP1     sg13_hv_pmos  pull-up of N1       0.30      0.65      1
 MP2     sg13_hv_pmos  pull-up of N2       0.30      0.65      1
 MN3     sg13_hv_nmos  output pull-down    0.50      0.45      1
-MP3     sg13_hv_pmos  output pull-up      1.00      0.45      1
+MP3     sg13_hv_pmos  output pull-up      1.08      0.45      1
 ======  ============  ==================  ========  ========  =======
 
 The resulting ratio is (2.00/0.45)/(0.30/0.65) = 9.63. The floor plan allows
 WN of 1.0 um or 2.0 um (one or two 1.0 um fingers), WP from 0.30 um to
-0.37 um, LP from 0.45 um to 2.0 um in 0.05 um steps, WNO from 0.5 um to
-1.0 um and WPO from 0.6 um to 1.5 um.
+0.37 um, LP from 0.45 um to 2.0 um in 0.05 um steps and WNO from 0.5 um to
+1.0 um. The output pull-up sits in the upper PMOS row with its gate contact
+below it, clear of the VDD rail, so WPO can be no less than 1.08 um.
 
 2. Operating corners
 ====================
@@ -167,9 +168,11 @@ WN = 2.0 um is used because at the two ratios run with both widths (6.67 and
 14.81) it is about twice as fast. WP is kept at its 0.30 um minimum, since a
 wider WP at the same ratio needs a proportionally longer LP and adds gate
 capacitance without adding drive. LP = 0.65 um gives a ratio of 9.63, which
-also meets Equation 1 at every corner of Section 3.2. WNO = 0.50 um and
-WPO = 1.00 um load N1 lightly and still give a rise time of 423 ps at ss
-against the 600 ps limit.
+also meets Equation 1 at every corner of Section 3.2. The sweep of Section 4
+used WNO = 0.50 um and WPO = 1.00 um. The layout needs WPO = 1.08 um at least
+(Section 1), so the chosen output inverter is WNO = 0.50 um and WPO = 1.08 um,
+which loads N1 lightly and gives a rise time of 413 ps at ss against the
+600 ps limit.
 
 The margin of the chosen ratio over the least switching ratio is listed below.
 
@@ -214,19 +217,19 @@ Energy per 10 ns cycle       < 2000 fJ
 -----------
 
 The figures of the chosen sizes are listed below. Every limit is met at every
-corner. The tt goal of 300 ps is not met (411 ps). tphl is the longer delay
+corner. The tt goal of 300 ps is not met (415 ps). tphl is the longer delay
 because N1 rises through the weak MP1.
 
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
 Corner      tplh    tphl    tp      Rise    Fall    I, A low   I, A high   Energy
             (ps)    (ps)    (ps)    (ps)    (ps)    (nA)       (nA)        (fJ)
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
-tt          297     526     411     223     208     0.023      0.036       323
-ss          652     958     805     423     324     0.116      0.356       285
-ff          169     336     253     139     150     0.043      0.019       378
-sf          745     910     827     357     260     0.414      4.885       502
-ss -40 C    547     696     622     300     209     0.002      < 0.001     301
-sf -40 C    652     722     687     212     170     0.011      0.004       566
+tt          294     535     415     215     211     0.023      0.036       328
+ss          648     972     810     413     328     0.117      0.356       289
+ff          167     343     255     133     152     0.044      0.019       384
+sf          745     922     833     360     264     0.419      4.885       512
+ss -40 C    546     705     626     294     211     0.002      < 0.001     306
+sf -40 C    654     729     692     211     172     0.011      0.004       576
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
 
 7. Behaviour at -40 C
@@ -242,7 +245,7 @@ temperatures. Of the four swept corners, sf -40 C needs the largest ratio and se
 the least margin of the chosen ratio (1.62), ahead of sf 125 C (2.00).
 
 For the chosen sizes the -40 C corners are faster than the 125 C corners and
-draw less static current. The energy per cycle at sf -40 C (566 fJ) is the
+draw less static current. The energy per cycle at sf -40 C (576 fJ) is the
 highest of all corners, well inside its limit.
 
 8. Reproduction

@@ -134,6 +134,12 @@ class Library(db.Library):
         self.register(NAME)
 
 
+_registered = None
+
+
 def register():
-    existing = db.Library.library_by_name(NAME)
-    return existing if existing else Library()
+    # the library lives as long as this module holds it
+    global _registered
+    if _registered is None:
+        _registered = db.Library.library_by_name(NAME) or Library()
+    return _registered

@@ -1,0 +1,134 @@
+..
+   ============================================================================
+   design_review.rst  findings on the plan and their covering tests
+   ============================================================================
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The poshcells architecture had three independent reviews before any design
+work, as the design review of the architecture states, and a second reading
+later (issue 8). Rows R1 to R9 come from the first and rows C1 and C2 from the
+second. Every finding, its fix and the test or run that covers it are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1, VDDH on the centre track
+     - A VDDH line on the centre track overlaps the Metal3 pad of the VDD via
+       stack on every VDD rail. The stack is then dropped or shorts VDD to
+       VDDH.
+     - high
+     - VDDH on two Metal3 lines at y = 2.94 and 4.62 um with the centre track
+       free (the poshcells architecture, Section 1.3). The block flow runs
+       ``check_power_grid`` on VDD, VSS and VDDH.
+     - Not built yet. The test block with ``check_power_grid`` and routed LVS
+       comes with issue 6.
+   * - R2, kit buffers on 3.3 V nets
+     - The flow buffers ports and repairs nets with 1.2 V kit buffers, which
+       then see VDDH on a thin-oxide gate. DRC and LVS of the routed block
+       still pass.
+     - high
+     - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch`` on every VDDH-domain net
+       and poshcells instance, and the project's domain check on the final
+       netlist (the poshcells architecture, Section 6).
+     - Not built yet. The domain check, its unit tests and the planted buffer
+       fault come with the test block (issue 6).
+   * - R3, stacked cells and ThickGateOx space
+     - ThickGateOx drawn to 0.42 um from the top and bottom edges leaves
+       0.84 um between two stacked cells, under TGO.e (0.86 um).
+     - medium
+     - ThickGateOx 0.43 um or more from every cell edge.
+     - signoff's abutment check, which places cells above and below each
+       other as well as side by side. It passes for the three cells in the
+       run of this landing. The routed half is not built yet and comes with
+       the test block (issue 6).
+   * - R4, pos_lsdn_1 PMOS in a VDDH well
+     - A thick-oxide PMOS sourced from VDD with its body on VDDH conducts
+       about a thousand times less and cannot pull its node high in time. A
+       VDD-first power-up also forward-biases its source into an unpowered
+       well.
+     - medium
+     - That PMOS sits in a VDD NWell inside ThickGateOx, body on VDD, 1.80 um
+       or more from any VDDH NWell.
+     - Not built yet. The pos_lsdn_1 logic check and bench at every corner,
+       with a VDD-first power-up case, come with pos_lsdn_1 (issue 7).
+   * - R5, series PMOS of the pu cells never off
+     - Its gate swings only to VDD while its source is at VDDH, so it limits
+       the pull-up current during an input edge but never stops it.
+     - medium
+     - The plan calls the device a current limiter and claims only the
+       reduction in contention.
+     - Not built yet. The width-ratio study (issue 4) covers pos_lsup_xc_1
+       only. Its extension to the pu cells, with their contention current
+       and delay, comes with issue 5.
+   * - R6, pu cells cannot power up high
+     - With VDD off both pull-downs are off, and the node that must fall
+       floats near 0.6 VDDH. The output inverter then conducts, X settles
+       low, and the planted fault catches nothing.
+     - high
+     - A cross-coupled HV NMOS pair on the two internal nodes makes the pu
+       cells a VDDH latch while VDD is off, and the VDDH current at the end
+       of power-up is bounded. pos_lsup_xc_1 keeps the plain form and reports
+       its VDD-off current.
+     - Not built yet. The power-up bench at every corner with its VDDH
+       current row, and the two pu faults, come with the pu cells (issue 5).
+   * - R7, CI budget
+     - The budgets fitted only an eight-core machine with one minute to
+       spare. On two cores characterisation alone would exceed the hard
+       limit.
+     - high
+     - Budgets for two cores, 45 minutes in all, with 5 x 5 tables and the
+       studies out of CI.
+     - The per-stage times that ``.ci/run`` prints.
+   * - R8, faults cannot be rebuilt
+     - A fault that patches a generator left the old GDS beside a patched
+       schematic, and extraction stopped with an error before the named row
+       could fail. A whole ``make`` per fault does not fit the budget.
+     - high
+     - ``make cell CELL=NAME`` rebuilds one cell and is each fault's build.
+       Every fault names one spec row.
+     - ``make cell CELL=NAME`` exists now. The faults that use it are not
+       built yet and come with pos_lsup_pu_1 (issue 5).
+   * - R9, power-up mismatch row
+     - A node settled at VDDH prints the same value in all 30 samples, which
+       signoff rejects, and the row could show no mismatch.
+     - medium
+     - The mismatch row bounds the split between the two internal nodes as
+       VDDH passes 1.0 V. The final level stays a per-corner row.
+     - Not built yet. The mismatch rows come with the pu cells and their
+       power-up bench (issue 5).
+   * - C1, no corner combines low VDD with -40 C
+     - The finding held. In the transient sweep of the schematic the least
+       switching pull-down to pull-up ratio is larger at sf 1.08/3.60 V -40 C
+       (between 5.56 and 5.93) than at sf 125 C (between 4.44 and 4.81), and
+       larger at ss -40 C (4.81 to 5.19) than at ss 125 C (3.33 to 3.70).
+     - high
+     - pos_lsup_xc_1 is sized at a ratio of 9.63, a margin of 1.62 over the
+       coldest case. The project's signoff configuration adds the corners
+       skewcold_1p08V_3p60V_m40C (sf) and slowcold_1p08V_3p00V_m40C (ss) to
+       the four locked ones, so every model and spec check also runs cold.
+       The locked limits file is unchanged.
+     - ``python3 benches/xc_ratio_sweep.py`` (*pos_lsup_xc_1 device sizing*,
+       Section 4) and the two cold corners in ``signoff run``.
+   * - C2, pu cells can power up low after a short power cycle
+     - With A low, X is low when the supplies drop. If both are off only
+       briefly, charge left on the internal nodes can steer the latch back to
+       that state as VDDH ramps again, and X comes up low.
+     - high
+     - No design change until the case has been run. The pu power-up bench of
+       issue 5 must add a run with A low, both supplies off briefly and VDDH
+       ramped again, and report the worst result in its existing rows.
+     - Not built yet. The run comes with the pu power-up bench (issue 5) and
+       is listed in signoff/pending.
