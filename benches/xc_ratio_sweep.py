@@ -18,14 +18,14 @@ WORKERS = min(4, os.cpu_count() or 1)
 
 # sweep corners and sizes
 SWEEP_CORNERS = ["ss", "sf", "ss_cold", "sf_cold"]
-SWEEP_OUTPUT = dict(wno=0.5e-6, wpo=1.0e-6)
+SWEEP_OUTPUT = dict(wno=0.5e-6, wpo=1.0e-6, wn0=0.5e-6, wp0=0.84e-6)
 SWEEP_POINTS = (
     [(1.0, 1, lp) for lp in (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.20, 1.50, 2.00)]
     + [(2.0, 2, lp) for lp in (0.45, 0.55, 0.65, 0.80, 1.00, 1.50, 2.00)]
 )
 
 # chosen sizes
-CHOSEN = dict(wn=2.0e-6, fingers=2, wp=0.30e-6, lp=0.65e-6, wno=0.5e-6, wpo=1.08e-6)
+CHOSEN = dict(wn=3.0e-6, fingers=3, wp=0.30e-6, lp=0.45e-6, wno=0.5e-6, wpo=1.08e-6, wn0=0.40e-6, wp0=0.55e-6)
 CHOSEN_CORNERS = ["tt", "ss", "ff", "sf", "ss_cold", "sf_cold"]
 
 # limit             value
@@ -53,7 +53,8 @@ def simulate(corner, sizes, name):
     text = set_line(text, r"^\.param\s+wn\s*=.*$",
                     f".param wn = {sizes['wn'] * 1e6:.2f}u  fingers = {sizes['fingers']}"
                     f"  wp = {sizes['wp'] * 1e6:.2f}u  lp = {sizes['lp'] * 1e6:.2f}u"
-                    f"  wno = {sizes['wno'] * 1e6:.2f}u  wpo = {sizes['wpo'] * 1e6:.2f}u")
+                    f"  wno = {sizes['wno'] * 1e6:.2f}u  wpo = {sizes['wpo'] * 1e6:.2f}u"
+                    f"  wn0 = {sizes['wn0'] * 1e6:.2f}u  wp0 = {sizes['wp0'] * 1e6:.2f}u")
     deck.write_text(text)
     run_deck(folder, deck)
 

@@ -10,7 +10,7 @@ xc_ratio_tran  pos_lsup_xc_1 switching and supply current
 .temp 25
 .param vdd = 1.20  vddh = 3.30
 .csparam vdd_hold = {vdd}
-.param wn = 1.0u  fingers = 1  wp = 0.30u  lp = 0.45u  wno = 0.5u  wpo = 0.6u
+.param wn = 1.0u  fingers = 1  wp = 0.30u  lp = 0.45u  wno = 0.5u  wpo = 0.6u  wn0 = 0.50u  wp0 = 0.84u
 
 * ----------------------------------------------------------------------------
 * cell under test
@@ -18,8 +18,8 @@ xc_ratio_tran  pos_lsup_xc_1 switching and supply current
 .subckt pos_lsup_xc_1 A X VDD VDDH VSS
 
 * input inverter
-XMN0  A_N  A    VSS   VSS   sg13_lv_nmos  w=0.50u  l=0.13u
-XMP0  A_N  A    VDD   VDD   sg13_lv_pmos  w=0.84u  l=0.13u
+XMN0  A_N  A    VSS   VSS   sg13_lv_nmos  w={wn0}  l=0.13u
+XMP0  A_N  A    VDD   VDD   sg13_lv_pmos  w={wp0}  l=0.13u
 
 * pull-downs
 XMN1  N1   A    VSS   VSS   sg13_hv_nmos  w={wn}   l=0.45u  ng={fingers}

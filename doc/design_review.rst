@@ -115,7 +115,7 @@ below.
        (between 5.56 and 5.93) than at sf 125 C (between 4.44 and 4.81), and
        larger at ss -40 C (4.81 to 5.19) than at ss 125 C (3.33 to 3.70).
      - high
-     - pos_lsup_xc_1 is sized at a ratio of 9.63, a margin of 1.62 over the
+     - pos_lsup_xc_1 is sized at a ratio of 10.0, a margin of 1.69 over the
        coldest case. The project's signoff configuration adds the corners
        skewcold_1p08V_3p60V_m40C (sf) and slowcold_1p08V_3p00V_m40C (ss) to
        the four locked ones, so every model and spec check also runs cold.

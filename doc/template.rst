@@ -108,7 +108,7 @@ listed below.
 Item               Value                               Reason
 =================  ==================================  ==========================================
 HV NMOS Activ      y = 0.77 to 1.77 um and             TGO.c (0.34 um) from the ThickGateOx edge
-                   5.79 to 6.79 um                     at 0.43 um, one 1.00 um finger tall
+                   5.79 to 6.79 um                     at 0.43 um, 1.00 um fingers at most
 HV PMOS rows       y = 3.01 to 3.31 um and             A mirror pair about y = 3.78 in the VDDH
                    4.25 to 4.55 um                     NWell
 Metal1 near rail   0.18 um or more from the VDD rail   M1.b (0.18 um)
@@ -165,21 +165,28 @@ VSS and VDDH as joined nets.
 ==========================
 
 pos_lsup_xc_1 is drawn by poshcells/cells/xc.py as a thin-oxide left strip
-beside a thick-oxide core. It is 20 sites wide (9.60 um), a footprint of
-72.58 um2. The VDD NWell band overhangs the left edge only, and the right edge
-carries no NWell. Device names follow *pos_lsup_xc_1 device sizing*,
+beside a thick-oxide core. It is 19 sites wide (9.12 um), a footprint of
+68.95 um2. The VDD NWell band overhangs the left edge only, and the right edge
+carries no NWell. The width is set by the chain of spacings from the left
+edge: the input inverter's PMOS ends 0.82 um from the edge, its VDD NWell
+0.31 um further (NW.c), the VDDH NWell 1.80 um beyond that (NW.b1), and the
+VDDH NWell ends 2.04 um before the right edge. The input inverter's gates
+therefore run along x, so the VDD NWell ends 1.13 um from the edge, against
+1.225 um for the least inverter with its gate along y. That 0.095 um brings
+the cell from 20 sites to 19. Device names follow *pos_lsup_xc_1 device sizing*,
 Section 1. The placement of each part is listed below.
 
 ================  ==============================================================
 Part              Placement
 ================  ==============================================================
-Input inverter    Left strip, with MN0 next to the lower VSS rail and MP0 in the
-                  VDD NWell below the VDD rail
-A                 Metal1 pin at x = 0.48 um with access points at y = 1.26 and
-                  1.68 um. A runs on poly from the inverter gate to the gate of
-                  MN1, the pull-down on A.
+Input inverter    Left strip, gates along x, MN0 next to the lower VSS rail and
+                  MP0 in the VDD NWell below the VDD rail. Activ starts 0.27 um
+                  from the edge, so the gate endcaps keep half of Gat.b from it.
+A                 Metal1 pin at x = 0.96 um with access points at y = 1.26 and
+                  1.68 um, on the poly connector of the two gates. A runs on poly
+                  from the connector to the gates of MN1, the pull-down on A.
 A_N               From the inverter drains to a poly column that passes under
-                  the VDD rail to the gate of MN2, the upper pull-down
+                  the VDD rail to the gates of MN2, the upper pull-down
 MP1, MP2          Cross-coupled pair, MP1 in the lower and MP2 in the upper PMOS
                   row. Each gate crosses the rail in poly to a contact beside
                   the other device's drain.
@@ -187,13 +194,20 @@ MP3               Output pull-up from y = 3.47 to 4.55 um, under the VDD rail,
                   sharing MP2's source. Its source and drain are contacted in the
                   upper PMOS row and its gate contact just below its Activ, with
                   Metal1 kept 0.18 um or more from the rail.
-MN1               Lower HV NMOS band, two fingers below MP1's drain
+MN1               Lower HV NMOS band, three fingers, its first drain below MP1's
+                  drain
 MN2, MN3          Upper HV NMOS band. MN3 takes its gate from the same poly
                   column as MP3.
-X                 Metal1 pin on the output drains with five access points
+X                 Metal1 pin at x = 6.24 um on the output drains, with five
+                  access points
 VDDH              Via stacks from MP1's source, the shared MP2 and MP3 source
                   and the VDDH NWell tie up to the two Metal3 lines
 ================  ==============================================================
+
+signoff's spec check measures the area of a cell as the bounding box of every
+drawn layer, which for pos_lsup_xc_1 adds the 0.24 um NWell and 0.07 um pSD
+overhangs and the rails' 0.22 um past the top and bottom edges. It reads
+75.44 um2 (9.43 x 8.00 um), under the 75.6 um2 bound.
 
 10. Source of the figures
 =========================

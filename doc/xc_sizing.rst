@@ -22,20 +22,19 @@ the ratio used throughout is (W/L)n/(W/L)p of MN1 against MP1.
 ======  ============  ==================  ========  ========  =======
 Device  Type          Role                W (um)    L (um)    Fingers
 ======  ============  ==================  ========  ========  =======
-MN0     sg13_lv_nmos  input inverter      0.50      0.13      1
-MP0     sg13_lv_pmos  input inverter      0.84      0.13      1
-MN1     sg13_hv_nmos  pull-down of N1     2.00      0.45      2
-MN2     sg13_hv_nmos  pull-down of N2     2.00      0.45      2
-MP1     sg13_hv_pmos  pull-up of N1       0.30      0.65      1
-MP2     sg13_hv_pmos  pull-up of N2       0.30      0.65      1
+MN0     sg13_lv_nmos  input inverter      0.40      0.13      1
+MP0     sg13_lv_pmos  input inverter      0.55      0.13      1
+MN1     sg13_hv_nmos  pull-down of N1     3.00      0.45      3
+MN2     sg13_hv_nmos  pull-down of N2     3.00      0.45      3
+MP1     sg13_hv_pmos  pull-up of N1       0.30      0.45      1
+MP2     sg13_hv_pmos  pull-up of N2       0.30      0.45      1
 MN3     sg13_hv_nmos  output pull-down    0.50      0.45      1
 MP3     sg13_hv_pmos  output pull-up      1.08      0.45      1
 ======  ============  ==================  ========  ========  =======
 
-The resulting ratio is (2.00/0.45)/(0.30/0.65) = 9.63. The floor plan allows
-WN of 1.0 um or 2.0 um (one or two 1.0 um fingers), WP from 0.30 um to
-0.37 um, LP from 0.45 um to 2.0 um in 0.05 um steps and WNO from 0.5 um to
-1.0 um. The output pull-up sits in the upper PMOS row with its gate contact
+The resulting ratio is (3.00/0.45)/(0.30/0.45) = 10.0. The floor plan allows
+WN of one to three 1.0 um fingers, WP from 0.30 um to 0.37 um, LP from
+0.45 um up and WNO from 0.5 um to 1.0 um. The output pull-up sits in the upper PMOS row with its gate contact
 below it, clear of the VDD rail, so WPO can be no less than 1.08 um.
 
 2. Operating corners
@@ -164,25 +163,32 @@ sf -40 C    901     767     687     627     602     655     778
 5. Chosen sizes
 ===============
 
-WN = 2.0 um is used because at the two ratios run with both widths (6.67 and
-14.81) it is about twice as fast. WP is kept at its 0.30 um minimum, since a
-wider WP at the same ratio needs a proportionally longer LP and adds gate
-capacitance without adding drive. LP = 0.65 um gives a ratio of 9.63, which
-also meets Equation 1 at every corner of Section 3.2. The sweep of Section 4
-used WNO = 0.50 um and WPO = 1.00 um. The layout needs WPO = 1.08 um at least
-(Section 1), so the chosen output inverter is WNO = 0.50 um and WPO = 1.08 um,
-which loads N1 lightly and gives a rise time of 413 ps at ss against the
-600 ps limit.
+The sweep points with WN = 2.0 um are about twice as fast as those with
+WN = 1.0 um at equal ratio, because the pull-ups are then twice as strong. The
+chosen point takes this one step further with three 1.0 um fingers and the
+shortest LP, 0.45 um, for a ratio of 10.0. It is faster than the LP = 0.65 um,
+WN = 2.0 um point of equal ratio (tp at sf 634 ps against 827 ps), and the
+shorter pull-ups narrow the cell, which is 19 sites wide as drawn. WP is kept
+at its 0.30 um minimum, since a wider WP at the same ratio adds gate
+capacitance without adding drive.
+
+The layout sets the output inverter and the input inverter. The output
+pull-up sits in the upper PMOS row with its gate contact below its Activ and
+clear of the VDD rail, so WPO can be no less than 1.08 um, and WNO = 0.50 um
+loads N1 lightly. The input inverter's gates run along x to keep the VDD
+NWell narrow, with MN0 = 0.40 um and MP0 = 0.55 um. The sweep of Section 4
+used WNO = 0.50 um, WPO = 1.00 um, MN0 = 0.50 um and MP0 = 0.84 um. Only the
+chosen point was run with the drawn sizes.
 
 The margin of the chosen ratio over the least switching ratio is listed below.
 
 ==========  ===============  ======
 Corner      Least switching  Margin
 ==========  ===============  ======
-ss          3.70             2.60
-sf          4.81             2.00
-ss -40 C    5.19             1.86
-sf -40 C    5.93             1.62
+ss          3.70             2.70
+sf          4.81             2.08
+ss -40 C    5.19             1.93
+sf -40 C    5.93             1.69
 ==========  ===============  ======
 
 6. Corner figures
@@ -217,19 +223,19 @@ Energy per 10 ns cycle       < 2000 fJ
 -----------
 
 The figures of the chosen sizes are listed below. Every limit is met at every
-corner. The tt goal of 300 ps is not met (415 ps). tphl is the longer delay
+corner. The tt goal of 300 ps is not met (354 ps). tphl is the longer delay
 because N1 rises through the weak MP1.
 
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
 Corner      tplh    tphl    tp      Rise    Fall    I, A low   I, A high   Energy
             (ps)    (ps)    (ps)    (ps)    (ps)    (nA)       (nA)        (fJ)
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
-tt          294     535     415     215     211     0.023      0.036       328
-ss          648     972     810     413     328     0.117      0.356       289
-ff          167     343     255     133     152     0.044      0.019       384
-sf          745     922     833     360     264     0.419      4.885       512
-ss -40 C    546     705     626     294     211     0.002      < 0.001     306
-sf -40 C    654     729     692     211     172     0.011      0.004       576
+tt          231     478     354     193     186     0.016      0.026       332
+ss          480     843     661     348     288     0.109      0.251       289
+ff          136     311     224     124     136     0.028      0.016       387
+sf          523     746     634     283     228     0.428      3.473       491
+ss -40 C    362     639     500     248     194     0.001      < 0.001     291
+sf -40 C    390     565     477     183     156     0.007      0.003       503
 ==========  ======  ======  ======  ======  ======  =========  ==========  ======
 
 7. Behaviour at -40 C
@@ -242,10 +248,10 @@ the opposite, a slightly smaller ratio when cold, even though both use the
 extracted -40 C thresholds, which are higher by about 0.11 V (Vtn) and 0.19 V
 (\|Vtp|). Neither saturation-based estimate can therefore be used to rank the
 temperatures. Of the four swept corners, sf -40 C needs the largest ratio and sets
-the least margin of the chosen ratio (1.62), ahead of sf 125 C (2.00).
+the least margin of the chosen ratio (1.69), ahead of sf 125 C (2.08).
 
 For the chosen sizes the -40 C corners are faster than the 125 C corners and
-draw less static current. The energy per cycle at sf -40 C (576 fJ) is the
+draw less static current. The energy per cycle at sf -40 C (503 fJ) is the
 highest of all corners, well inside its limit.
 
 8. Reproduction

@@ -6,7 +6,7 @@ MACRO pos_lsup_xc_1
   CLASS CORE ;
   FOREIGN pos_lsup_xc_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 9.600 BY 7.560 ;
+  SIZE 9.120 BY 7.560 ;
   SYMMETRY X Y ;
   SITE PosSiteDH ;
   PIN A
@@ -14,7 +14,7 @@ MACRO pos_lsup_xc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.115 0.585 1.825 ;
+        RECT 0.855 1.115 1.065 1.825 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO pos_lsup_xc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 6.640 4.270 6.640 4.475 6.615 4.475 6.615 6.445 6.640 6.445 6.640 6.670 6.850 6.670 6.850 4.270 ;
+        POLYGON 6.145 4.270 6.145 4.475 6.135 4.475 6.135 6.445 6.145 6.445 6.145 6.670 6.355 6.670 6.355 4.270 ;
     END
   END X
   PIN VDD
@@ -31,7 +31,7 @@ MACRO pos_lsup_xc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.175 2.420 0.175 3.560 0.000 3.560 0.000 4.000 9.600 4.000 9.600 3.560 0.335 3.560 0.335 2.420 ;
+        POLYGON 0.340 3.190 0.340 3.350 0.390 3.350 0.390 3.560 0.000 3.560 0.000 4.000 9.120 4.000 9.120 3.560 0.550 3.560 0.550 3.350 0.600 3.350 0.600 3.190 ;
     END
   END VDD
   PIN VDDH
@@ -39,8 +39,8 @@ MACRO pos_lsup_xc_1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.840 9.600 3.040 ;
-        RECT 0.000 4.520 9.600 4.720 ;
+        RECT 0.000 2.840 9.120 3.040 ;
+        RECT 0.000 4.520 9.120 4.720 ;
     END
   END VDDH
   PIN VSS
@@ -49,22 +49,22 @@ MACRO pos_lsup_xc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.000 -0.220 0.000 0.220 0.175 0.220 0.175 0.860 0.335 0.860 0.335 0.220 3.945 0.220 3.945 1.740 4.105 1.740 4.105 0.220 5.605 0.220 5.605 1.740 5.765 1.740 5.765 0.220 9.600 0.220 9.600 -0.220 ;
-        POLYGON 3.665 5.820 3.665 7.340 0.000 7.340 0.000 7.780 9.600 7.780 9.600 7.340 5.995 7.340 5.995 6.410 5.835 6.410 5.835 7.340 5.485 7.340 5.485 5.820 5.325 5.820 5.325 7.340 3.825 7.340 3.825 5.820 ;
+        POLYGON 0.000 -0.220 0.000 0.220 0.390 0.220 0.390 0.430 0.340 0.430 0.340 0.590 0.600 0.590 0.600 0.430 0.550 0.430 0.550 0.220 3.650 0.220 3.650 1.740 3.810 1.740 3.810 0.220 5.310 0.220 5.310 1.740 5.470 1.740 5.470 0.220 9.120 0.220 9.120 -0.220 ;
+        POLYGON 2.340 5.820 2.340 7.340 0.000 7.340 0.000 7.780 9.120 7.780 9.120 7.340 5.500 7.340 5.500 6.410 5.340 6.410 5.340 7.340 4.160 7.340 4.160 5.820 4.000 5.820 4.000 7.340 2.500 7.340 2.500 5.820 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 0.685 0.600 0.685 0.860 0.765 0.860 0.765 2.420 0.685 2.420 0.685 3.020 0.925 3.020 0.925 2.680 1.265 2.680 1.265 2.420 0.925 2.420 0.925 0.600 ;
-      POLYGON 4.775 0.800 4.775 3.290 5.270 3.290 5.270 3.330 6.460 3.330 6.460 3.170 5.480 3.170 5.480 3.030 4.935 3.030 4.935 0.800 ;
-      RECT 3.720 2.875 3.930 3.305 ;
-      POLYGON 3.690 4.255 3.690 4.320 3.665 4.320 3.665 4.480 3.690 4.480 3.690 4.685 3.900 4.685 3.900 4.480 3.925 4.480 3.925 4.320 3.900 4.320 3.900 4.255 ;
-      RECT 5.810 4.255 6.020 4.685 ;
-      POLYGON 4.260 4.270 4.260 4.530 4.495 4.530 4.495 6.760 4.655 6.760 4.655 4.530 4.965 4.530 4.965 4.270 ;
+      POLYGON 4.480 0.800 4.480 3.290 4.925 3.290 4.925 3.330 5.965 3.330 5.965 3.170 5.085 3.170 5.085 3.030 4.640 3.030 4.640 2.080 6.300 2.080 6.300 0.800 6.140 0.800 6.140 1.920 4.640 1.920 4.640 0.800 ;
+      POLYGON 0.340 0.940 0.340 1.100 0.390 1.100 0.390 2.680 0.340 2.680 0.340 2.840 1.510 2.840 1.510 2.680 0.550 2.680 0.550 1.100 0.600 1.100 0.600 0.940 ;
+      RECT 3.625 2.875 3.835 3.305 ;
+      POLYGON 3.595 4.255 3.595 4.320 3.570 4.320 3.570 4.480 3.595 4.480 3.595 4.685 3.805 4.685 3.805 4.480 3.830 4.480 3.830 4.320 3.805 4.320 3.805 4.255 ;
+      RECT 5.315 4.255 5.525 4.685 ;
+      POLYGON 4.065 4.270 4.065 4.530 4.830 4.530 4.830 5.480 3.170 5.480 3.170 6.760 3.330 6.760 3.330 5.640 4.830 5.640 4.830 6.760 4.990 6.760 4.990 4.270 ;
     LAYER Metal2 ;
-      RECT 3.725 2.690 3.925 3.410 ;
-      RECT 3.695 4.150 3.895 4.870 ;
-      RECT 5.815 4.150 6.015 4.870 ;
+      RECT 3.630 2.690 3.830 3.410 ;
+      RECT 3.600 4.150 3.800 4.870 ;
+      RECT 5.320 4.150 5.520 4.870 ;
   END
 END pos_lsup_xc_1
 

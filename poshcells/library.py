@@ -96,7 +96,7 @@ class ShifterXc(Base):
 
     def draw(self, canvas):
         sizes = Sizes(pull_down_w=self.length("pull_down_w"),
-                      pull_down_fingers=params.count("pull_down_fingers", self.pull_down_fingers, 1, 2),
+                      pull_down_fingers=params.count("pull_down_fingers", self.pull_down_fingers, 1, 3),
                       pull_up_w=self.length("pull_up_w"), pull_up_l=self.length("pull_up_l"))
         draw_xc(canvas, sizes)
 

@@ -83,3 +83,19 @@ class Canvas:
         half = self.rule("Vn_a") / 2
         self.box("via2", x - half, y - half, x + half, y + half)
         return half
+
+
+class Swapped:
+    """A canvas seen with x and y exchanged, for stacks whose gates run along x."""
+
+    def __init__(self, canvas):
+        self.base = canvas
+        self.tech = canvas.tech
+        self.rule = canvas.rule
+
+    def box(self, key, x0, y0, x1, y1):
+        drawn = self.base.box(key, y0, x0, y1, x1)
+        return db.DBox(drawn.bottom, drawn.left, drawn.top, drawn.right)
+
+    def contacts(self, x0, y0, x1, y1):
+        return [db.DBox(cut.bottom, cut.left, cut.top, cut.right) for cut in self.base.contacts(y0, x0, y1, x1)]

@@ -11,7 +11,7 @@ The library holds the following cells so far.
 
 | Cell            | Function                           | Width          | Supplies        |
 |-----------------|------------------------------------|----------------|-----------------|
-| pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 20 sites, 9.60 um | VDD, VDDH, VSS |
+| pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 19 sites, 9.12 um | VDD, VDDH, VSS |
 | pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
