@@ -2,6 +2,7 @@
 # frame.py  rails, ties, wells and VDDH lines of a double-height cell
 # ============================================================================
 from poshcells import template as tpl
+from poshcells.params import ParameterError
 
 
 def draw_frame(canvas, width, wells=()):
@@ -12,6 +13,11 @@ def draw_frame(canvas, width, wells=()):
     """
     tpl.check_width(width)
     rule = canvas.rule
+    # alone between kit cells, each VDDH piece must hold the least Metal3 area
+    least = rule("Mn_d") / tpl.VDDH_WIDTH
+    if width < least - 1e-9:
+        raise ParameterError(f"a double-height cell {width:g} um wide is narrower than {least:g} um, "
+                             "so its VDDH Metal3 pieces would be under the least Metal3 area")
     half = tpl.RAIL_WIDTH / 2
     cont = rule("Cnt_a")
 

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from poshcells import params
 from poshcells.template import M1_PITCH
-from poshcells.cells.spare import draw_fill, draw_tap
+from poshcells.cells.spare import draw_spare
 from poshcells.cells.xc import Sizes, draw_xc
 from poshcells.pcells.draw import Canvas
 from poshcells.pcells.mos import DEVICES, draw_stack
@@ -103,14 +103,14 @@ class ShifterXc(Base):
 
 class TapDh(Base):
     def draw(self, canvas):
-        draw_tap(canvas)
+        draw_spare(canvas)
 
 
 class FillDh(Base):
     fields = (("sites", "2", "Width in sites"),)
 
     def draw(self, canvas):
-        draw_fill(canvas, params.count("sites", self.sites, 1, 16))
+        draw_spare(canvas, params.count("sites", self.sites, 1, 16))
 
 
 PCELLS = {

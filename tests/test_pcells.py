@@ -80,7 +80,7 @@ REFUSED = {
     "many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "65"}, "fingers = 65 is outside"),
     "unknown device": ("pos_mos", {"device": "sg13_hv_nfet", "l": "0.45u"}, "'sg13_hv_nfet' is not one of"),
     "pin off track": ("pos_pin", {"x": "0.5u"}, "off the 0.48 um track grid"),
-    "fill one site": ("pos_fill_dh", {"sites": "1"}, "needs 2 sites or more, not 1"),
+    "fill one site": ("pos_fill_dh", {"sites": "1"}, "under the least Metal3 area"),
     "fill too wide": ("pos_fill_dh", {"sites": "17"}, "sites = 17 is outside 1 to 16"),
 }
 
