@@ -132,3 +132,84 @@ below.
        ramped again, and report the worst result in its existing rows.
      - Not built yet. The run comes with the pu power-up bench (issue 5) and
        is listed in signoff/pending.
+
+2. Review of the cold-corner change
+===================================
+
+The fix of C1 adds corners to the plan's four, so the change had its own
+review by a fresh reader who saw only the plan, the case of issue 8 and the
+change. Its findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - D1, budget margin
+     - Six corners make characterisation 18 minutes on two cores instead of
+       12, and the whole CI about 51 minutes against the plan's 45.
+     - high
+     - Open. The characteriser of issue 3 measures the six-corner run on two
+       cores and either fits it in the budget or characterises the locked
+       four and judges the cold two by the benches only.
+     - Not built yet. The per-stage times of ``.ci/run`` (issue 3).
+   * - D2, corner lists merge
+     - If signoff replaced the locked corners with the project's, the run
+       would lose four corners and still pass.
+     - medium
+     - None needed. The logic check of this landing lists all six corners
+       for pos_lsup_xc_1, so the two lists are added, not replaced.
+     - ``signoff run`` (logic items per corner).
+   * - D3, odd gaps in a double-height row
+     - The narrowest filler is two sites and pos_lsup_xc_1 is 19, so a gap
+       of one site cannot be filled and a gap of three needs a three-site
+       filler.
+     - medium
+     - Open. pos_fill_dh takes a ``sites`` parameter from 2 to 16; the block
+       of issue 6 adds the filler widths its rows need and keeps one-site
+       gaps out of placement. Listed in signoff/pending.
+     - Not built yet (issue 6).
+   * - D4, one-site tap
+     - The tap generator took one site, leaving 0.096 um2 VDDH pieces.
+     - low
+     - Fixed. The shared frame refuses any cell narrower than the Metal3
+       least area over the VDDH line width (0.72 um).
+     - tests/test_pcells.py, case "fill one site".
+   * - D5, sweep sizes differ from the drawn ones
+     - The sweep used other output and input inverter sizes than the
+       layout, and only the chosen point was run with the drawn sizes, on
+       the schematic.
+     - medium
+     - Open. The width-ratio study of issue 4 repeats the boundary with the
+       drawn sizes on the extracted netlist at the cold corners.
+     - Not built yet (issue 4).
+   * - D6, no area headroom
+     - signoff reads 75.44 um2 against 75.6 um2, so one more site fails the
+       area row.
+     - medium
+     - Recorded in the template (Section 9). Further ratio must come from
+       the pull-up length within 19 sites.
+     - ``signoff run`` (spec row xc_area).
+   * - D7, kit Liberty at the cold corners
+     - The kit's standard cells have no Liberty at 1.08 V and -40 C, so a
+       check that pairs kit views with a corner finds none there.
+     - low
+     - Open. The test block of issue 6 states which corners its flow uses.
+     - Not built yet (issue 6).
+   * - D8, documents and signoff disagree
+     - The sizing document called the cold corners information only, while
+       signoff judges them.
+     - low
+     - Fixed in the sizing document. The plan's corner table is the
+       owner's and still lists four.
+     - None.
+   * - D9, typical delay goal
+     - tp at the typical corner is 354 ps against the 300 ps stretch row.
+     - low
+     - None. The row is a stretch row and gates nothing. It is listed in
+       signoff/pending as unmet.
+     - ``signoff run`` (stretch note), from issue 4.

@@ -207,7 +207,11 @@ VDDH              Via stacks from MP1's source, the shared MP2 and MP3 source
 signoff's spec check measures the area of a cell as the bounding box of every
 drawn layer, which for pos_lsup_xc_1 adds the 0.24 um NWell and 0.07 um pSD
 overhangs and the rails' 0.22 um past the top and bottom edges. It reads
-75.44 um2 (9.43 x 8.00 um), under the 75.6 um2 bound.
+75.44 um2 (9.43 x 8.00 um), under the 75.6 um2 bound with 0.16 um2 to spare.
+One more site would add 3.84 um2 and miss the bound, so any further pull-down
+to pull-up ratio must fit in 19 sites. The drawn width needs 9.06 um of the
+9.12 um, which leaves room to lengthen MP1 and MP2 by 0.03 um each and no
+more.
 
 10. Source of the figures
 =========================

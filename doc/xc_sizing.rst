@@ -42,8 +42,9 @@ below it, clear of the VDD rail, so WPO can be no less than 1.08 um.
 
 Every figure in this document is a schematic simulation in ngspice 45 with the
 IHP SG13G2 MOS corner libraries (cornerMOSlv.lib and cornerMOShv.lib, same
-section for both). No layout parasitics are included. The rated corners and
-the two -40 C corners run for information are listed below.
+section for both). No layout parasitics are included. The four corners of the
+locked specification and the two -40 C corners that the project's signoff
+configuration adds are listed below.
 
 ==========  ========  =======  ========  ========  ================
 Corner      Section   VDD (V)  VDDH (V)  T (C)     Use
@@ -52,8 +53,8 @@ tt          mos_tt    1.20     3.30      25        rated
 ss          mos_ss    1.08     3.00      125       rated
 ff          mos_ff    1.32     3.60      -40       rated
 sf          mos_sf    1.08     3.60      125       rated
-ss -40 C    mos_ss    1.08     3.00      -40       information
-sf -40 C    mos_sf    1.08     3.60      -40       information
+ss -40 C    mos_ss    1.08     3.00      -40       project
+sf -40 C    mos_sf    1.08     3.60      -40       project
 ==========  ========  =======  ========  ========  ================
 
 3. Switching condition
