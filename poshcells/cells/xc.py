@@ -12,10 +12,6 @@ from poshcells.pcells.mos import draw_stack, end_extension, stack_length
 from poshcells.pcells.pin import access_half, draw_pin
 from poshcells.pcells.primitives import draw_cross_pair, draw_tie
 
-# HV PMOS rows, a mirror pair about the VDD rail
-BOTTOM_ROW = 3.01
-
-
 @dataclass
 class Sizes:
     lv_nmos_w: float = 0.40
@@ -100,18 +96,24 @@ def draw_xc(canvas, sizes=None):
     # ------------------------------------------------------------------
     lp = s.pull_up_l
     well_enclose = rule("NW_c1")
-    vddh_well_left_least = max(vdd_well_right + rule("NW_b1"), 2.04)
+    # a kit neighbour's VDD NWell overhangs the side edges
+    side_margin = rule("NW_b1") + tpl.WELL_OVERHANG
+    vddh_well_left_least = max(vdd_well_right + rule("NW_b1"), side_margin)
     # the VDDH well tie sits left of MP1's gate in the upper row
     tie_length = cont + 2 * rule("Cnt_c")
     tie_height = math.ceil(rule("Act_d") / tie_length / tech.grid) * tech.grid
     a = snap(vddh_well_left_least + well_enclose + tie_length - (extension - poly_space))
-    top_row = tpl.HEIGHT - BOTTOM_ROW - s.pull_up_w
+    # HV NMOS bands at the thick-oxide edge, PMOS rows a mirror pair inside the VDDH well
+    band_low = tpl.OXIDE_MARGIN + rule("TGO_c")
+    band_high = tpl.HEIGHT - band_low
+    bottom_row = snap(band_low + s.pull_down_w + rule("NW_d1") + well_enclose)
+    top_row = tpl.HEIGHT - bottom_row - s.pull_up_w
     row_top = top_row + s.pull_up_w
 
     # ------------------------------------------------------------------
     # Cross-coupled pull-ups
     # ------------------------------------------------------------------
-    pair = draw_cross_pair(canvas, "sg13_hv_pmos", s.pull_up_w, lp, a, BOTTOM_ROW, top_row)
+    pair = draw_cross_pair(canvas, "sg13_hv_pmos", s.pull_up_w, lp, a, bottom_row, top_row)
     mp1, mp2 = pair.left, pair.right
     g1_left = mp1.gates[0][0]
     g2_right = mp2.gates[0][1]
@@ -134,8 +136,6 @@ def draw_xc(canvas, sizes=None):
     # ------------------------------------------------------------------
     # Pull-downs and output NMOS
     # ------------------------------------------------------------------
-    band_low = tpl.OXIDE_MARGIN + rule("TGO_c")
-    band_high = tpl.HEIGHT - band_low
     pd_len = stack_length(tech, hv_l, s.pull_down_fingers)
     # MN1's first drain lies under MP1's drain
     mn1_x0 = snap(d1_x - extension - hv_l - column_to_gate)
@@ -220,13 +220,13 @@ def draw_xc(canvas, sizes=None):
     # Implant, wells and thick oxide of the core
     # ------------------------------------------------------------------
     psd_gate, psd_side = rule("pSD_i1"), rule("pSD_c")
-    canvas.box("psd", mp1.activ[0] - psd_side, BOTTOM_ROW - psd_gate, mp1.activ[2] + psd_side,
-               BOTTOM_ROW + s.pull_up_w + psd_gate)
-    canvas.box("psd", mp2.activ[0] - psd_side, BOTTOM_ROW - psd_gate, out_x1 + psd_side, row_top + psd_gate)
-    vddh_well = (tie_x0 - well_enclose, BOTTOM_ROW - well_enclose, out_x1 + well_enclose, row_top + well_enclose)
+    canvas.box("psd", mp1.activ[0] - psd_side, bottom_row - psd_gate, mp1.activ[2] + psd_side,
+               bottom_row + s.pull_up_w + psd_gate)
+    canvas.box("psd", mp2.activ[0] - psd_side, bottom_row - psd_gate, out_x1 + psd_side, row_top + psd_gate)
+    vddh_well = (tie_x0 - well_enclose, bottom_row - well_enclose, out_x1 + well_enclose, row_top + well_enclose)
     canvas.box("nwell", *vddh_well)
 
-    width = math.ceil((vddh_well[2] + 2.04) / tpl.SITE_WIDTH - 1e-9) * tpl.SITE_WIDTH
+    width = math.ceil((vddh_well[2] + side_margin) / tpl.SITE_WIDTH - 1e-9) * tpl.SITE_WIDTH
     vdd_tie_right = vdd_well_right - rule("NW_e")
     oxide_left = max(lv_x1, vdd_tie_right) + rule("TGO_b")
     canvas.box("tgo", oxide_left, tpl.OXIDE_MARGIN, width - tpl.OXIDE_MARGIN, tpl.HEIGHT - tpl.OXIDE_MARGIN)
