@@ -80,19 +80,79 @@ def run_deck(folder, deck):
         raise BenchError(f"ngspice failed in {folder}, see ngspice.log there")
 
 
+def read_table(path, columns):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read ({error.strerror})") from error
+    if not text.strip():
+        raise BenchError(f"{path} holds no data")
+    try:
+        table = np.loadtxt(text.splitlines(), ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is not a numeric table ({error})") from error
+    if table.shape[1] != columns:
+        raise BenchError(f"{path} has {table.shape[1]} columns, {columns} expected")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds values that are not finite")
+    return table
+
+
 # ----------------------------------------------------------------------------
 # threshold and gain extraction
 # ----------------------------------------------------------------------------
 def square_law(gate, current):
     """Tangent of sqrt(Id) against Vgs at its steepest point."""
+    gate, current = np.asarray(gate, dtype=float), np.asarray(current, dtype=float)
+    if gate.ndim != 1 or gate.shape != current.shape:
+        raise BenchError("gate voltage and drain current sweeps differ in shape")
+    if len(gate) < FIT_POINTS:
+        raise BenchError(f"sweep has {len(gate)} points, at least {FIT_POINTS} are needed for the fit")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise BenchError("sweep holds values that are not finite")
+    if np.any(np.diff(gate) <= 0):
+        raise BenchError("gate voltage of the sweep does not rise steadily")
+
     root = np.sqrt(np.abs(current))
     steepest = int(np.argmax(np.gradient(root, gate)))
     half = FIT_POINTS // 2
     window = slice(max(steepest - half, 0), steepest + half + 1)
     slope, offset = np.polyfit(gate[window], root[window], 1)
+    if not slope > 0:
+        raise BenchError("drain current does not rise with gate voltage, the device never conducts")
     threshold = -offset / slope
+    if not gate[0] <= threshold <= gate[-1]:
+        raise BenchError(f"extrapolated threshold {threshold:.3f} V lies outside the sweep")
     gain = 2.0 * slope ** 2 * DEVICE_L / DEVICE_W
     return threshold, gain
+
+
+def least_ratio(vdd, vddh, vtn, vtp, mobility):
+    """Equation 1, least (W/L)n/(W/L)p for the latch to flip."""
+    if vdd <= vtn:
+        raise BenchError(f"VDD {vdd:.2f} V is not above Vtn {vtn:.3f} V, so Equation 1 does not apply")
+    if vddh <= vtp:
+        raise BenchError(f"VDDH {vddh:.2f} V is not above |Vtp| {vtp:.3f} V, so Equation 1 does not apply")
+    return mobility * ((vddh - vtp) / (vdd - vtn)) ** 2
+
+
+def extract(data, vdd, vddh):
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise BenchError("DC data needs 4 columns (scale, gate, Idn, Idp)")
+    gate, current_n, current_p = data[:, 1], np.abs(data[:, 2]), np.abs(data[:, 3])
+    vtn, gain_n = square_law(gate, current_n)
+    vtp, gain_p = square_law(gate, current_p)
+
+    # np.interp holds the end value outside the sweep
+    for supply in (vdd, vddh):
+        if not gate[0] <= supply <= gate[-1]:
+            raise BenchError(f"supply {supply:.2f} V lies outside the gate sweep")
+    mobility = gain_p / gain_n
+    predicted = least_ratio(vdd, vddh, vtn, vtp, mobility)
+    current_ratio = np.interp(vddh, gate, current_p) / np.interp(vdd, gate, current_n)
+    return dict(vtn=vtn, vtp=vtp, gain_n=gain_n, gain_p=gain_p, mobility=mobility,
+                predicted=predicted, current_ratio=current_ratio)
 
 
 def dc_corner(corner):
@@ -103,16 +163,8 @@ def dc_corner(corner):
     deck.write_text(set_line(text, r"^\.param\s+vds\s*=.*$", f".param vds = {vddh:.2f}"))
     run_deck(folder, deck)
 
-    data = np.loadtxt(folder / "xc_ratio_dc.dat")
-    gate, current_n, current_p = data[:, 1], np.abs(data[:, 2]), np.abs(data[:, 3])
-    vtn, gain_n = square_law(gate, current_n)
-    vtp, gain_p = square_law(gate, current_p)
-    mobility = gain_p / gain_n
-    predicted = mobility * ((vddh - vtp) / (vdd - vtn)) ** 2
-    current_ratio = np.interp(vddh, gate, current_p) / np.interp(vdd, gate, current_n)
-    return dict(corner=corner, vdd=vdd, vddh=vddh, temp=temp, vtn=vtn, vtp=vtp,
-                gain_n=gain_n, gain_p=gain_p, mobility=mobility, predicted=predicted,
-                current_ratio=current_ratio)
+    data = read_table(folder / "xc_ratio_dc.dat", 4)
+    return dict(corner=corner, vdd=vdd, vddh=vddh, temp=temp, **extract(data, vdd, vddh))
 
 
 def main():

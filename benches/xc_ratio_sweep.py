@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, BenchError, prepare, run_deck, set_corner, set_line
+from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, BenchError, prepare, read_table, run_deck, set_corner, set_line
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
@@ -41,6 +41,10 @@ def ratio(sizes):
     return (sizes["wn"] / LN) / (sizes["wp"] / sizes["lp"])
 
 
+class NoSwitchingRatio(BenchError):
+    pass
+
+
 # ----------------------------------------------------------------------------
 # one transient and static run
 # ----------------------------------------------------------------------------
@@ -57,11 +61,23 @@ def simulate(corner, sizes, name):
                     f"  wn0 = {sizes['wn0'] * 1e6:.2f}u  wp0 = {sizes['wp0'] * 1e6:.2f}u")
     deck.write_text(text)
     run_deck(folder, deck)
+    return measure(*load_run(folder), vdd, vddh)
 
-    data = np.loadtxt(folder / "xc_ratio_tran.dat")
-    low = np.loadtxt(folder / "xc_ratio_low.dat", ndmin=1)[-3:]
-    high = np.loadtxt(folder / "xc_ratio_high.dat", ndmin=1)[-3:]
-    return measure(data, low, high, vdd, vddh)
+
+def load_run(folder):
+    data = read_table(folder / "xc_ratio_tran.dat", 5)
+    low = read_point(folder / "xc_ratio_low.dat")
+    high = read_point(folder / "xc_ratio_high.dat")
+    return data, low, high
+
+
+def read_point(path):
+    table = read_table(path, 4)
+    if len(table) != 1:
+        raise BenchError(f"{path} has {len(table)} rows, one row expected")
+
+    # the first value is the op plot's scale, not a written vector
+    return table[0, 1:]
 
 
 def crossings(time, wave, level, rising, start, stop):
@@ -73,7 +89,25 @@ def crossings(time, wave, level, rising, start, stop):
 
 
 def measure(data, low, high, vdd, vddh):
+    data = np.asarray(data, dtype=float)
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise BenchError("transient data needs 5 columns (time, A, X, I(VDD), I(VDDH))")
+    if low.shape != (3,) or high.shape != (3,):
+        raise BenchError("static data needs X, I(VDD) and I(VDDH)")
+    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise BenchError("transient or static data holds values that are not finite")
+
     time, wave_a, wave_x = data[:, 0], data[:, 1], data[:, 2]
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("transient time does not rise steadily")
+
+    # a run cut short would integrate a partial cycle
+    end = FIRST_EDGE - 1e-9 + 3 * PERIOD
+    if time[0] > FIRST_EDGE or time[-1] < end:
+        raise BenchError(f"transient data spans {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns,"
+                         f" not {FIRST_EDGE * 1e9:.0f} ns to {end * 1e9:.0f} ns")
+
     power = -(vdd * data[:, 3] + vddh * data[:, 4])
     result = dict(switched=0, tplh=[], tphl=[], rise=[], fall=[])
 
@@ -82,6 +116,9 @@ def measure(data, low, high, vdd, vddh):
         rising = edge % 2 == 0
         start = FIRST_EDGE + edge * PERIOD / 2
         stop = start + PERIOD / 2
+        input_mid = crossings(time, wave_a, 0.5 * vdd, rising, start, stop)
+        if len(input_mid) == 0:
+            raise BenchError(f"input A does not cross VDD/2 after input edge {edge + 1}")
         lower = crossings(time, wave_x, 0.1 * vddh, rising, start, stop)
         upper = crossings(time, wave_x, 0.9 * vddh, rising, start, stop)
         if len(lower) == 0 or len(upper) == 0:
@@ -91,13 +128,15 @@ def measure(data, low, high, vdd, vddh):
         # timing from cycles 2 and 3 only, cycle 1 is start-up
         if edge < 2:
             continue
-        input_mid = crossings(time, wave_a, 0.5 * vdd, rising, start, stop)[0]
-        output_mid = crossings(time, wave_x, 0.5 * vddh, rising, start, stop)[0]
+        output_mid = crossings(time, wave_x, 0.5 * vddh, rising, start, stop)
+        if len(output_mid) == 0:
+            raise BenchError(f"X crosses 10% and 90% but not VDDH/2 after input edge {edge + 1}")
+        output_mid = output_mid[0]
         if rising:
-            result["tplh"].append(output_mid - input_mid)
+            result["tplh"].append(output_mid - input_mid[0])
             result["rise"].append(upper[0] - lower[0])
         else:
-            result["tphl"].append(output_mid - input_mid)
+            result["tphl"].append(output_mid - input_mid[0])
             result["fall"].append(lower[0] - upper[0])
 
     # energy per cycle after start-up
@@ -121,9 +160,28 @@ def measure(data, low, high, vdd, vddh):
     return result
 
 
+def within_limits(result):
+    return (result["tp"] < LIMITS["tp"]
+            and max(result["rise"], result["fall"]) < LIMITS["edge"]
+            and max(result["static_low"], result["static_high"]) < LIMITS["static"]
+            and result["energy"] < LIMITS["energy"])
+
+
 # ----------------------------------------------------------------------------
 # ratio sweep
 # ----------------------------------------------------------------------------
+def switching_boundary(points):
+    """Least listed ratio at and above which every point switched, and largest failing ratio."""
+    if not points:
+        raise BenchError("no sweep points to judge")
+    failing = [value for value, switched in points if not switched]
+    largest = max(failing, default=None)
+    passing = [value for value, switched in points if switched and (largest is None or value > largest)]
+    if not passing:
+        raise NoSwitchingRatio(f"no listed ratio above the largest failing ratio {largest:.2f} switched")
+    return min(passing), largest
+
+
 def sweep_point(job):
     corner, wn, fingers, lp = job
     sizes = dict(SWEEP_OUTPUT, wn=wn * 1e-6, fingers=fingers, wp=0.30e-6, lp=lp * 1e-6)
@@ -147,10 +205,12 @@ def sweep():
     # least ratio above which every listed point switched
     print()
     for corner, points in outcome.items():
-        failing = [value for value, switched in points if not switched]
-        passing = [value for value, switched in points if switched and value > max(failing, default=0.0)]
-        largest = f"{max(failing):.2f}" if failing else "none"
-        least = f"{min(passing):.2f}" if passing else "none in the list"
+        try:
+            least, largest = switching_boundary(points)
+        except NoSwitchingRatio:
+            least, largest = None, max(value for value, switched in points)
+        largest = f"{largest:.2f}" if largest is not None else "none"
+        least = f"{least:.2f}" if least is not None else "none in the list"
         print(f"{corner:<9}least switching ratio {least:>6}   largest failing ratio {largest:>6}")
     print()
 
@@ -172,10 +232,7 @@ def corners():
             print(f"{corner:<9}{result['switched']:>5d}/{EDGES}  does not switch or hold")
             failures += 1
             continue
-        passed = (result["tp"] < LIMITS["tp"]
-                  and max(result["rise"], result["fall"]) < LIMITS["edge"]
-                  and max(result["static_low"], result["static_high"]) < LIMITS["static"]
-                  and result["energy"] < LIMITS["energy"])
+        passed = within_limits(result)
         failures += not passed
         print(f"{corner:<9}{result['switched']:>5d}/{EDGES}{result['tplh'] * 1e12:>9.0f}{result['tphl'] * 1e12:>9.0f}"
               f"{result['tp'] * 1e12:>7.0f}{result['rise'] * 1e12:>9.0f}{result['fall'] * 1e12:>9.0f}"
