@@ -19,7 +19,6 @@ def draw_frame(canvas, width, wells=()):
         raise ParameterError(f"a double-height cell {width:g} um wide is narrower than {least:g} um, "
                              "so its VDDH Metal3 pieces would be under the least Metal3 area")
     half = tpl.RAIL_WIDTH / 2
-    cont = rule("Cnt_a")
 
     # outline
     canvas.box("boundary", 0, 0, width, tpl.HEIGHT)

@@ -118,7 +118,7 @@ def draw_xc(canvas, sizes=None):
     g1_left = mp1.gates[0][0]
     g2_right = mp2.gates[0][1]
     g2_centre, bottom_cont_y = pair.low_contact
-    g1_centre, top_cont_y = pair.high_contact
+    top_cont_y = pair.high_contact[1]
     d1_x = mp1.columns[1]
 
     # ------------------------------------------------------------------
