@@ -15,8 +15,8 @@ The library holds the following cells so far.
 | pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
-The template is described in `doc/template.rst`, the sizing of pos_lsup_xc_1 in `doc/xc_sizing.rst`, and the
-review of the plan in `doc/design_review.rst`.
+The documents under `doc/` describe the template (*Double-height template*), the sizing of pos_lsup_xc_1
+(*pos_lsup_xc_1 device sizing*), the review of the plan (*Design review*) and the CI time per stage (*CI budget*).
 
 ## Build and test
 
