@@ -24,10 +24,7 @@ lef/%.lef: build/lef/%.lef
 # one cell, as a fault's build
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME" >&2; exit 2; }
-	$(KLAYOUT) -zz -r poshcells/build.py -rd cell=$(CELL) -rd out=build/gds/$(CELL).gds
-	@mkdir -p build/lef
-	$(PYTHON) -m poshcells.lef build/gds/$(CELL).gds cells/$(CELL).spice -o build/lef/$(CELL).lef
-	cp build/lef/$(CELL).lef lef/$(CELL).lef
+	$(MAKE) -B lef/$(CELL).lef
 
 test: all
 	$(PYTHON) -m pytest -q tests
