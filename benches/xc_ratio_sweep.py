@@ -2,13 +2,20 @@
 # ============================================================================
 # xc_ratio_sweep.py  pos_lsup_xc_1 width-ratio sweep and corner figures
 # ============================================================================
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, BenchError, prepare, read_table, run_deck, set_corner, set_line
+from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, ROOT, BenchError, prepare, read_table, run_deck, set_corner, set_line
+
+# run as a script, only benches/ is on the path
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from poshcells.spice import SpiceError, read_subckt
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
@@ -25,8 +32,31 @@ SWEEP_POINTS = (
 )
 
 # chosen sizes
-CHOSEN = dict(wn=3.0e-6, fingers=3, wp=0.30e-6, lp=0.45e-6, wno=0.5e-6, wpo=1.08e-6, wn0=0.40e-6, wp0=0.55e-6)
+CELL = "pos_lsup_xc_1"
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+DEVICES = ["MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MN3", "MP3"]
+PAIRS = [("MN1", "MN2"), ("MP1", "MP2")]
 CHOSEN_CORNERS = ["tt", "ss", "ff", "sf", "ss_cold", "sf_cold"]
+
+# device    bench size
+WIDTHS = dict(
+    MN1=        "wn",
+    MP1=        "wp",
+    MN3=        "wno",
+    MP3=        "wpo",
+    MN0=        "wn0",
+    MP0=        "wp0",
+)
+
+# device    deck length, um
+DECK_LENGTHS = dict(
+    MN0=        0.13,
+    MP0=        0.13,
+    MN1=        0.45,
+    MN2=        0.45,
+    MN3=        0.45,
+    MP3=        0.45,
+)
 
 # limit             value
 LIMITS = dict(
@@ -46,20 +76,83 @@ class NoSwitchingRatio(BenchError):
 
 
 # ----------------------------------------------------------------------------
+# chosen sizes from the schematic
+# ----------------------------------------------------------------------------
+def settings(device):
+    return dict(device.params, ng=device.params.get("ng", 1), m=device.params.get("m", 1))
+
+
+def describe(device):
+    return " ".join(f"{key}={value:g}" for key, value in settings(device).items())
+
+
+def chosen_sizes(path=SCHEMATIC):
+    """Bench sizes in metres, read from the cell's schematic."""
+    try:
+        subckt = read_subckt(path, CELL)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
+
+    devices = {}
+    for device in subckt.devices:
+        name = device.name.upper().removeprefix("X")
+        if name in devices:
+            raise BenchError(f"schematic {path} has {name} twice")
+        devices[name] = device
+    missing = [name for name in DEVICES if name not in devices]
+    if missing:
+        raise BenchError(f"schematic {path} has no {', '.join(missing)}, which the bench deck holds")
+    extra = [name for name in devices if name not in DEVICES]
+    if extra:
+        raise BenchError(f"schematic {path} has {', '.join(extra)}, which the bench deck lacks")
+
+    # one deck size per pair
+    for first, second in PAIRS:
+        if settings(devices[first]) != settings(devices[second]):
+            raise BenchError(f"schematic {path} sizes {first} ({describe(devices[first])}) and {second}"
+                             f" ({describe(devices[second])}) apart, the deck gives both one size")
+
+    # lengths, fingers and multipliers the deck writes out
+    for name, length in DECK_LENGTHS.items():
+        if not math.isclose(devices[name].length, length):
+            raise BenchError(f"schematic {path} gives {name} l={devices[name].length:g}u,"
+                             f" the deck has l={length:g}u")
+    for name in DEVICES:
+        for key in ("ng", "m"):
+            value = settings(devices[name])[key]
+            if value != 1 and not (key == "ng" and name in ("MN1", "MN2")):
+                raise BenchError(f"schematic {path} gives {name} {key}={value:g}, the deck has 1")
+    fingers = settings(devices["MN1"])["ng"]
+    if fingers < 1:
+        raise BenchError(f"schematic {path} gives MN1 ng={fingers}, not one finger or more")
+
+    sizes = {key: devices[name].width * 1e-6 for name, key in WIDTHS.items()}
+    return dict(sizes, fingers=int(fingers), lp=devices["MP1"].length * 1e-6)
+
+
+# ----------------------------------------------------------------------------
 # one transient and static run
 # ----------------------------------------------------------------------------
+def in_microns(value):
+    return f"{value * 1e6:g}u"
+
+
+def deck_text(corner, sizes):
+    section, vdd, vddh, temp = CORNERS[corner]
+    text = set_corner((BENCHES / "xc_ratio_tran.sp").read_text(), corner)
+    text = set_line(text, r"^\.param\s+vdd\s*=.*$", f".param vdd = {vdd:.2f}  vddh = {vddh:.2f}")
+    return set_line(text, r"^\.param\s+wn\s*=.*$",
+                    f".param wn = {in_microns(sizes['wn'])}  fingers = {sizes['fingers']}"
+                    f"  wp = {in_microns(sizes['wp'])}  lp = {in_microns(sizes['lp'])}"
+                    f"  wno = {in_microns(sizes['wno'])}  wpo = {in_microns(sizes['wpo'])}"
+                    f"  wn0 = {in_microns(sizes['wn0'])}  wp0 = {in_microns(sizes['wp0'])}")
+
+
 def simulate(corner, sizes, name):
     section, vdd, vddh, temp = CORNERS[corner]
     folder = prepare(BUILD / name)
     deck = folder / "xc_ratio_tran.sp"
-    text = set_corner((BENCHES / "xc_ratio_tran.sp").read_text(), corner)
-    text = set_line(text, r"^\.param\s+vdd\s*=.*$", f".param vdd = {vdd:.2f}  vddh = {vddh:.2f}")
-    text = set_line(text, r"^\.param\s+wn\s*=.*$",
-                    f".param wn = {sizes['wn'] * 1e6:.2f}u  fingers = {sizes['fingers']}"
-                    f"  wp = {sizes['wp'] * 1e6:.2f}u  lp = {sizes['lp'] * 1e6:.2f}u"
-                    f"  wno = {sizes['wno'] * 1e6:.2f}u  wpo = {sizes['wpo'] * 1e6:.2f}u"
-                    f"  wn0 = {sizes['wn0'] * 1e6:.2f}u  wp0 = {sizes['wp0'] * 1e6:.2f}u")
-    deck.write_text(text)
+    deck.write_text(deck_text(corner, sizes))
     run_deck(folder, deck)
     return measure(*load_run(folder), vdd, vddh)
 
@@ -219,7 +312,7 @@ def sweep():
 # chosen sizes at every corner
 # ----------------------------------------------------------------------------
 def corners():
-    sizes = CHOSEN
+    sizes = chosen_sizes()
     print(f"chosen sizes WN={sizes['wn'] * 1e6:.2f}u ({sizes['fingers']} fingers) WP={sizes['wp'] * 1e6:.2f}u"
           f" LP={sizes['lp'] * 1e6:.2f}u WNO={sizes['wno'] * 1e6:.2f}u WPO={sizes['wpo'] * 1e6:.2f}u,"
           f" ratio {ratio(sizes):.2f}")

@@ -12,6 +12,10 @@ MACRO pos_lsup_xc_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    SUPPLYSENSITIVITY VDD ;
+    GROUNDSENSITIVITY VSS ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.4735 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.115 1.065 1.825 ;
@@ -20,9 +24,12 @@ MACRO pos_lsup_xc_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    SUPPLYSENSITIVITY VDDH ;
+    GROUNDSENSITIVITY VSS ;
+    ANTENNADIFFAREA 0.5372 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        POLYGON 6.145 4.270 6.145 4.475 6.135 4.475 6.135 6.445 6.145 6.445 6.145 6.670 6.355 6.670 6.355 4.270 ;
+        RECT 6.135 4.270 6.355 6.670 ;
     END
   END X
   PIN VDD
@@ -60,7 +67,7 @@ MACRO pos_lsup_xc_1
       RECT 3.625 2.875 3.835 3.305 ;
       POLYGON 3.595 4.255 3.595 4.320 3.570 4.320 3.570 4.480 3.595 4.480 3.595 4.685 3.805 4.685 3.805 4.480 3.830 4.480 3.830 4.320 3.805 4.320 3.805 4.255 ;
       RECT 5.315 4.255 5.525 4.685 ;
-      POLYGON 4.065 4.270 4.065 4.530 4.830 4.530 4.830 5.480 3.170 5.480 3.170 6.760 3.330 6.760 3.330 5.640 4.830 5.640 4.830 6.760 4.990 6.760 4.990 4.270 ;
+      POLYGON 4.065 4.270 4.065 4.530 4.510 4.530 4.510 5.480 3.170 5.480 3.170 6.760 3.330 6.760 3.330 5.640 4.830 5.640 4.830 6.760 4.990 6.760 4.990 5.480 4.670 5.480 4.670 4.270 ;
     LAYER Metal2 ;
       RECT 3.630 2.690 3.830 3.410 ;
       RECT 3.600 4.150 3.800 4.870 ;

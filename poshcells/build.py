@@ -17,7 +17,7 @@ def fail(message):
     raise SystemExit(1)
 
 
-def build(cell_name, out_path, values=None):
+def build(cell_name, out_path, values=None, top_name=None):
     library.register()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -33,7 +33,7 @@ def build(cell_name, out_path, values=None):
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
-    top.name = cell_name
+    top.name = top_name or cell_name
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))
 

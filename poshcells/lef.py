@@ -3,19 +3,22 @@
 # ============================================================================
 import argparse
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as db
 
-from poshcells import tech
+from poshcells import spice, tech
+from poshcells.cells import table
 
 METALS = ("Metal1", "Metal2", "Metal3")
 SITE_WIDTH = 480
 SITES = {7560: None, 3780: "CoreSite"}
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 RAILS = ("VDD", "VSS")
 GDS_HEADER = b"\x00\x06\x00\x02"
+WIRING = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+AREA_STEP = Decimal("0.0001")
 
 
 class LefError(Exception):
@@ -28,41 +31,11 @@ class LefError(Exception):
 
 def read_schematic(spice_path, name):
     try:
-        text = Path(spice_path).read_text()
-    except FileNotFoundError:
-        raise LefError(f"schematic {spice_path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"schematic {spice_path} cannot be read: {error}") from None
+        subckt = spice.read_subckt(spice_path, name)
+    except spice.SpiceError as error:
+        raise LefError(str(error)) from None
+    ports, pininfo = subckt.ports, subckt.pininfo
 
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, pininfo, inside = None, None, False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            pininfo, inside = {}, True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and keyword == "*.pininfo":
-            for entry in words[1:]:
-                port, _, code = entry.rpartition(":")
-                if not port or code.upper() not in DIRECTIONS:
-                    raise LefError(f"schematic {spice_path} has an unreadable PININFO entry '{entry}'")
-                pininfo[port] = DIRECTIONS[code.upper()]
-
-    if ports is None:
-        raise LefError(f"schematic {spice_path} has no .subckt {name}")
-    if not ports:
-        raise LefError(f"schematic {spice_path} gives .subckt {name} no ports")
     if not pininfo:
         raise LefError(f"schematic {spice_path} has no *.PININFO line for {name}")
     missing = [port for port in ports if port not in pininfo]
@@ -72,6 +45,33 @@ def read_schematic(spice_path, name):
     if extra:
         raise LefError(f"schematic {spice_path} has PININFO for {', '.join(extra)}, not ports of {name}")
     return ports, pininfo
+
+
+# ----------------------------------------------------------------------------
+# Supply domains
+# ----------------------------------------------------------------------------
+
+def read_domains(name, ports, spice_path):
+    source = Path(table.__file__).name
+    signals = [port for port in ports if USES.get(port, "SIGNAL") == "SIGNAL"]
+    if name not in table.DOMAINS:
+        raise LefError(f"cell {name} of {spice_path} is missing from the domain table {source}")
+    domains = table.DOMAINS[name]
+
+    for port in signals:
+        if port not in domains:
+            raise LefError(f"cell {name} pin {port} of {spice_path} has no supply domain in {source}")
+    for port, supply in domains.items():
+        if port not in signals:
+            raise LefError(f"{source} gives cell {name} a domain for {port}, not a signal pin of {spice_path}")
+        if supply not in ports:
+            raise LefError(f"{source} puts cell {name} pin {port} on {supply}, not a port of {spice_path}")
+        if USES.get(supply) != "POWER":
+            raise LefError(f"{source} puts cell {name} pin {port} on {supply}, not a power port of {spice_path}")
+    if signals and (table.GROUND not in ports or USES.get(table.GROUND) != "GROUND"):
+        raise LefError(f"cell {name} pin {signals[0]} of {spice_path} has no ground port {table.GROUND}")
+
+    return {port: (domains[port], table.GROUND) for port in signals}
 
 
 # ----------------------------------------------------------------------------
@@ -199,6 +199,67 @@ def find_shapes(layout, cell, ports, gds_path, kit):
 
 
 # ----------------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------------
+
+def extract_nets(layout, cell, kit):
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name in ("Activ", "GatPoly") + WIRING:
+        layers[name] = nets.make_polygon_layer(layout.layer(*kit.layer(name)), name)
+
+    # Source and drain pieces only, so a gate never joins the nets on either side.
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    nets.register(diffusion, "diffusion")
+
+    for region in [layers["GatPoly"], diffusion] + [layers[name] for name in WIRING]:
+        nets.connect(region)
+    nets.connect(layers["GatPoly"], layers["Cont"])
+    nets.connect(diffusion, layers["Cont"])
+    for lower, upper in zip(WIRING, WIRING[1:]):
+        nets.connect(layers[lower], layers[upper])
+    nets.extract_netlist()
+    return nets, layers, diffusion
+
+
+def square_microns(layout, area):
+    scale = Decimal(str(layout.dbu)) ** 2
+    return (Decimal(int(area)) * scale).quantize(AREA_STEP, rounding=ROUND_HALF_UP)
+
+
+def antenna_areas(name, layout, cell, pininfo, signals, gds_path, kit):
+    nets, layers, diffusion = extract_nets(layout, cell, kit)
+    activ = layer_region(layout, cell, kit.layer("Activ"))
+
+    # label probes
+    reached = {port: {} for port in signals}
+    for metal in METALS:
+        for label, x, y in layer_texts(layout, cell, kit.layer(metal, "text")):
+            if label not in reached:
+                continue
+            net = nets.probe_net(layers[metal], db.Point(x, y))
+            if net is None:
+                at = f"{x * layout.dbu:.3f} {y * layout.dbu:.3f}"
+                raise LefError(f"layout {gds_path} cell {name} pin {label} has no net under its label at {at}")
+            reached[label][net.cluster_id] = net
+
+    # gate and diffusion sums
+    areas = {}
+    for port in signals:
+        gate = drain = 0
+        for net in reached[port].values():
+            gate += (nets.shapes_of_net(net, layers["GatPoly"], True) & activ).area()
+            drain += nets.shapes_of_net(net, diffusion, True).area()
+        areas[port] = (square_microns(layout, gate), square_microns(layout, drain))
+
+        if pininfo[port] == "INPUT" and not areas[port][0]:
+            raise LefError(f"layout {gds_path} cell {name} input pin {port} reaches no gate through Cont")
+        if pininfo[port] == "OUTPUT" and not areas[port][1]:
+            raise LefError(f"layout {gds_path} cell {name} output pin {port} reaches no diffusion through Cont")
+    return areas
+
+
+# ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
 
@@ -223,7 +284,21 @@ def shape_lines(layout, polygon, indent, gds_path):
     return [f"{indent}POLYGON {points} ;"]
 
 
-def lef_text(name, width, height, site, ports, pininfo, pins, obstructions, layout, gds_path):
+def signal_lines(direction, supplies, areas, metals):
+    power, ground = supplies
+    gate, drain = areas
+    lines = [f"    SUPPLYSENSITIVITY {power} ;", f"    GROUNDSENSITIVITY {ground} ;"]
+    if drain:
+        lines += [f"    ANTENNADIFFAREA {drain} LAYER {metal} ;" for metal in metals]
+
+    # Outputs get no gate area, as in the kit's own LEF, since their drains discharge the wire.
+    if gate and direction != "OUTPUT":
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {gate} LAYER {metal} ;" for metal in metals]
+    return lines
+
+
+def lef_text(name, width, height, site, ports, pininfo, pins, obstructions, supplies, areas, layout, gds_path):
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -244,6 +319,9 @@ def lef_text(name, width, height, site, ports, pininfo, pins, obstructions, layo
             f"    DIRECTION {pininfo[port]} ;",
             f"    USE {USES.get(port, 'SIGNAL')} ;",
         ]
+        if port in supplies:
+            metals = [metal for metal in METALS if metal in pins[port]]
+            lines += signal_lines(pininfo[port], supplies[port], areas[port], metals)
         if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
@@ -272,9 +350,11 @@ def write_lef(gds_path, spice_path, lef_path, site="PosSiteDH"):
     name = Path(gds_path).stem
     layout, cell = read_layout(gds_path, name)
     ports, pininfo = read_schematic(spice_path, name)
+    supplies = read_domains(name, ports, spice_path)
     width, height = read_size(layout, cell, gds_path, kit)
     pins, obstructions = find_shapes(layout, cell, ports, gds_path, kit)
-    text = lef_text(name, width, height, site, ports, pininfo, pins, obstructions, layout, gds_path)
+    areas = antenna_areas(name, layout, cell, pininfo, list(supplies), gds_path, kit)
+    text = lef_text(name, width, height, site, ports, pininfo, pins, obstructions, supplies, areas, layout, gds_path)
 
     lef_path = Path(lef_path)
     lef_path.parent.mkdir(parents=True, exist_ok=True)

@@ -11,8 +11,8 @@ class ParameterError(ValueError):
     pass
 
 
-def length(name, text, grid):
-    """Parse '2u', '450n' or '0.45u' into microns on the grid."""
+def length(name, text, grid, least=None, most=None):
+    """Parse '2u', '450n' or '0.45u' into microns on the grid, inside least to most."""
     if not isinstance(text, str):
         raise ParameterError(f"{name} must be a string such as '0.45u', not {text!r}")
     match = NUMBER.fullmatch(text)
@@ -27,7 +27,10 @@ def length(name, text, grid):
     steps = value / grid
     if abs(steps - round(steps)) > 1e-6:
         raise ParameterError(f"{name} = '{text}' is not on the {grid} um grid")
-    return round(round(steps) * grid, 6)
+    value = round(round(steps) * grid, 6)
+    if least is not None and not least - 1e-9 <= value <= most + 1e-9:
+        raise ParameterError(f"{name} = '{text}' is outside {least:g}u to {most:g}u")
+    return value
 
 
 def count(name, text, least=1, most=64):

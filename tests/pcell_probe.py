@@ -75,7 +75,28 @@ def probe(cell_name, values):
     # gates
     if "1/0" in regions and "5/0" in regions:
         report["gates"] = boxes(regions["1/0"] & regions["5/0"], layout.dbu)
+    report["pin_contacts"] = pin_contacts(layout, cell, regions)
     return report
+
+
+def pin_contacts(layout, cell, regions):
+    """Contacts on P+ and N+ diffusion under the Metal1 piece of each Metal1 label."""
+    metal, cont = regions.get("8/0", db.Region()), regions.get("6/0", db.Region())
+    diffusion = regions.get("1/0", db.Region()) - regions.get("5/0", db.Region())
+    plus_p = diffusion & regions.get("14/0", db.Region())
+    plus_n = diffusion - regions.get("14/0", db.Region())
+    found = {}
+    index = layout.find_layer(8, 25)
+    if index is None:
+        return found
+    for shape in cell.shapes(index).each():
+        if not shape.is_text():
+            continue
+        point = db.Point(shape.text_pos.x, shape.text_pos.y)
+        pieces = [piece for piece in metal.each() if piece.inside(point)]
+        under = cont.interacting(db.Region(pieces)) if pieces else db.Region()
+        found[shape.text_string] = {"p": under.interacting(plus_p).count(), "n": under.interacting(plus_n).count()}
+    return found
 
 
 def main(namespace):

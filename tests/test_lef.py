@@ -7,10 +7,17 @@ import klayout.db as db
 import pytest
 
 from poshcells import lef, tech
+from poshcells.cells import table
 
 NAME = "posh_demo"
 PORTS = "A X VDD VDDH VSS"
 PININFO = "*.PININFO A:I X:O VDD:B VDDH:B VSS:B"
+DOMAINS = {"A": "VDD", "X": "VDDH"}
+
+
+@pytest.fixture(autouse=True)
+def demo_domains(monkeypatch):
+    monkeypatch.setitem(table.DOMAINS, NAME, dict(DOMAINS))
 
 
 # ----------------------------------------------------------------------------
@@ -35,6 +42,15 @@ def standard_shapes(width):
     }
 
 
+def device_shapes():
+    # One gate under A and one drain under X, with an open piece left of the gate.
+    return {
+        "Activ": [db.Box(300, 2200, 900, 2600)],
+        "GatPoly": [db.Box(200, 1500, 630, 1700), db.Box(500, 1500, 630, 2700)],
+        "Cont": [db.Box(250, 1550, 350, 1650), db.Box(650, 2350, 750, 2450)],
+    }
+
+
 def standard_labels():
     return [
         ("Metal1", "VSS", 480, 0),
@@ -47,7 +63,8 @@ def standard_labels():
     ]
 
 
-def draw(tmp_path, name=NAME, top=NAME, width=960, height=7560, boundary=True, labels=None):
+def draw(tmp_path, name=NAME, top=NAME, width=960, height=7560, boundary=True, labels=None,
+         devices=None, extra=None):
     kit = tech.current()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -55,9 +72,11 @@ def draw(tmp_path, name=NAME, top=NAME, width=960, height=7560, boundary=True, l
 
     if boundary:
         cell.shapes(layout.layer(*kit.layer("prBoundary", "boundary"))).insert(db.Box(0, 0, width, height))
-    for metal, shapes in standard_shapes(width).items():
-        for shape in shapes:
-            cell.shapes(layout.layer(*kit.layer(metal))).insert(shape)
+    groups = [standard_shapes(width), device_shapes() if devices is None else devices, extra or {}]
+    for group in groups:
+        for layer, shapes in group.items():
+            for shape in shapes:
+                cell.shapes(layout.layer(*kit.layer(layer))).insert(shape)
     for metal, label, x, y in standard_labels() if labels is None else labels:
         cell.shapes(layout.layer(*kit.layer(metal, "text"))).insert(db.Text(label, x, y))
 
@@ -72,9 +91,9 @@ def schematic(tmp_path, pininfo=PININFO, ports=PORTS):
     return path
 
 
-def build(tmp_path, **options):
+def build(tmp_path, spice=None, **options):
     path = tmp_path / f"{NAME}.lef"
-    lef.write_lef(draw(tmp_path, **options), schematic(tmp_path), path)
+    lef.write_lef(draw(tmp_path, **options), spice or schematic(tmp_path), path)
     return path.read_text()
 
 
@@ -257,3 +276,192 @@ def test_bad_width(tmp_path):
 
 def test_bad_height(tmp_path):
     expect_error(tmp_path, "5.000 high, not 7.56 or 3.78", gds=draw(tmp_path, height=5000))
+
+
+# ----------------------------------------------------------------------------
+# Supply domains and antenna areas
+# ----------------------------------------------------------------------------
+
+def second_input_shapes():
+    return {
+        "Metal1": [db.Box(100, 5400, 400, 6400)],
+        "Activ": [db.Box(450, 6200, 900, 6600)],
+        "GatPoly": [db.Box(200, 5600, 700, 5800), db.Box(600, 5600, 700, 6800)],
+        "Cont": [db.Box(250, 5650, 350, 5750)],
+    }
+
+
+def test_signal_pin_domain_and_antenna(tmp_path):
+    text = build(tmp_path)
+    assert pin_block(text, "A").startswith(
+        "    DIRECTION INPUT ;\n    USE SIGNAL ;\n"
+        "    SUPPLYSENSITIVITY VDD ;\n    GROUNDSENSITIVITY VSS ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.0520 LAYER Metal1 ;\n    PORT\n")
+    assert pin_block(text, "X").startswith(
+        "    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n"
+        "    SUPPLYSENSITIVITY VDDH ;\n    GROUNDSENSITIVITY VSS ;\n"
+        "    ANTENNADIFFAREA 0.1080 LAYER Metal1 ;\n    PORT\n")
+    for port in ("VDD", "VDDH", "VSS"):
+        block = pin_block(text, port)
+        assert "ANTENNA" not in block
+        assert "SENSITIVITY" not in block
+
+
+@pytest.mark.parametrize("input_supply, output_supply", [("VDD", "VDDH"), ("VDDH", "VDD")])
+def test_domains_follow_table(tmp_path, monkeypatch, input_supply, output_supply):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": input_supply, "X": output_supply})
+    text = build(tmp_path)
+    assert f"    SUPPLYSENSITIVITY {input_supply} ;\n" in pin_block(text, "A")
+    assert f"    SUPPLYSENSITIVITY {output_supply} ;\n" in pin_block(text, "X")
+
+
+@pytest.mark.parametrize("first, second", [((200, 1500), (200, 6000)), ((200, 6000), (200, 1500))])
+def test_two_inputs_keep_their_own_gate_area(tmp_path, monkeypatch, first, second):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": "VDD", "B": "VDD", "X": "VDDH"})
+    spice = schematic(tmp_path, ports="A B X VDD VDDH VSS", pininfo="*.PININFO A:I B:I X:O VDD:B VDDH:B VSS:B")
+    labels = [label for label in standard_labels() if label[1] != "A"]
+    labels += [("Metal1", "A", *first), ("Metal1", "B", *second)]
+    text = build(tmp_path, spice=spice, labels=labels, extra=second_input_shapes())
+
+    # The gate under y 1.5 is 0.13 x 0.40 and the gate under y 6.0 is 0.10 x 0.40.
+    areas = {(200, 1500): "0.0520", (200, 6000): "0.0400"}
+    assert f"ANTENNAGATEAREA {areas[first]} LAYER Metal1 ;" in pin_block(text, "A")
+    assert f"ANTENNAGATEAREA {areas[second]} LAYER Metal1 ;" in pin_block(text, "B")
+
+
+@pytest.mark.parametrize("bridge, expected", [
+    (db.Box(340, 2300, 460, 3600), "0.1080"),
+    (db.Box(340, 2300, 700, 2500), "0.1880"),
+])
+def test_split_diffusion_counts_contacted_pieces(tmp_path, bridge, expected):
+    # The piece left of the gate is tied to the VDD rail in one drawing and to X in the other.
+    extra = {"Cont": [db.Box(350, 2350, 450, 2450)], "Metal1": [bridge]}
+    text = build(tmp_path, extra=extra)
+    assert f"    ANTENNADIFFAREA {expected} LAYER Metal1 ;\n" in pin_block(text, "X")
+    assert "ANTENNAGATEAREA 0.0520 " in pin_block(text, "A")
+
+
+def test_input_diffusion_and_output_gate(tmp_path):
+    # A also reaches the open piece left of its gate, and X also drives a small gate.
+    extra = {
+        "Metal1": [db.Box(340, 1900, 460, 2500)],
+        "Activ": [db.Box(820, 1100, 950, 1300)],
+        "GatPoly": [db.Box(650, 1150, 900, 1250)],
+        "Cont": [db.Box(350, 2350, 450, 2450), db.Box(670, 1160, 730, 1240)],
+    }
+    text = build(tmp_path, extra=extra)
+    assert ("    ANTENNADIFFAREA 0.0800 LAYER Metal1 ;\n    ANTENNAMODEL OXIDE1 ;\n"
+            "      ANTENNAGATEAREA 0.0520 LAYER Metal1 ;\n    PORT\n") in pin_block(text, "A")
+    assert "    ANTENNADIFFAREA 0.1080 LAYER Metal1 ;\n    PORT\n" in pin_block(text, "X")
+    assert "OXIDE1" not in pin_block(text, "X")
+
+
+def test_rail_ties_stay_off_signal_pins(tmp_path):
+    extra = {
+        "Activ": [db.Box(100, -150, 860, 150), db.Box(100, 3630, 860, 3930)],
+        "Cont": [db.Box(400, -50, 500, 50), db.Box(400, 3730, 500, 3830)],
+    }
+    text = build(tmp_path, extra=extra)
+    assert "    ANTENNADIFFAREA 0.1080 LAYER Metal1 ;\n" in pin_block(text, "X")
+    assert "ANTENNADIFFAREA" not in pin_block(text, "A")
+
+
+def test_thick_oxide_device_counts(tmp_path):
+    text = build(tmp_path, extra={"ThickGateOx": [db.Box(0, 1400, 960, 2800)]})
+    assert "ANTENNAGATEAREA 0.0520 LAYER Metal1 ;" in pin_block(text, "A")
+    assert "ANTENNADIFFAREA 0.1080 LAYER Metal1 ;" in pin_block(text, "X")
+
+
+def via_route(metal3=True):
+    # X reaches its drain through Metal2, Metal3 and back down to a Metal1 island.
+    route = {
+        "Metal1": [db.Box(810, 2240, 900, 2340)],
+        "Metal2": [db.Box(620, 2240, 740, 2340), db.Box(780, 2240, 900, 2340)],
+        "Via1": [db.Box(640, 2260, 700, 2320), db.Box(820, 2260, 880, 2320)],
+        "Via2": [db.Box(640, 2260, 700, 2320), db.Box(800, 2260, 880, 2320)],
+        "Cont": [db.Box(820, 2260, 880, 2320)],
+    }
+    if metal3:
+        route["Metal3"] = [db.Box(620, 2240, 900, 2340)]
+    return route
+
+
+def gate_contact_only():
+    devices = device_shapes()
+    devices["Cont"] = devices["Cont"][:1]
+    return devices
+
+
+def test_drain_reached_through_vias(tmp_path):
+    text = build(tmp_path, devices=gate_contact_only(), extra=via_route())
+    assert "    ANTENNADIFFAREA 0.1080 LAYER Metal1 ;\n" in pin_block(text, "X")
+
+
+def test_drain_cut_off_without_metal3(tmp_path):
+    gds = draw(tmp_path, devices=gate_contact_only(), extra=via_route(metal3=False))
+    expect_error(tmp_path, f"{NAME}.gds cell {NAME} output pin X reaches no diffusion", gds=gds)
+
+
+# ----------------------------------------------------------------------------
+# Domain and antenna faults
+# ----------------------------------------------------------------------------
+
+def test_cell_missing_from_table(tmp_path, monkeypatch):
+    monkeypatch.delitem(table.DOMAINS, NAME)
+    expect_error(tmp_path, f"cell {NAME} of .*{NAME}.spice is missing from the domain table table.py")
+
+
+def test_signal_pin_missing_from_table(tmp_path, monkeypatch):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": "VDD"})
+    expect_error(tmp_path, f"cell {NAME} pin X of .*{NAME}.spice has no supply domain in table.py")
+
+
+def test_domain_not_a_port(tmp_path, monkeypatch):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": "VDD", "X": "VDDX"})
+    expect_error(tmp_path, f"table.py puts cell {NAME} pin X on VDDX, not a port of .*{NAME}.spice")
+
+
+def test_domain_not_a_supply(tmp_path, monkeypatch):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": "X", "X": "VDDH"})
+    expect_error(tmp_path, f"table.py puts cell {NAME} pin A on X, not a power port")
+
+
+def test_table_names_a_pin_the_cell_lacks(tmp_path, monkeypatch):
+    monkeypatch.setitem(table.DOMAINS, NAME, {"A": "VDD", "X": "VDDH", "Y": "VDD"})
+    expect_error(tmp_path, f"table.py gives cell {NAME} a domain for Y, not a signal pin")
+
+
+def test_ground_not_a_port(tmp_path, monkeypatch):
+    monkeypatch.setattr(table, "GROUND", "GND")
+    expect_error(tmp_path, f"cell {NAME} pin A of .* has no ground port GND")
+
+
+def test_input_without_gate_contact(tmp_path):
+    devices = device_shapes()
+    devices["Cont"] = devices["Cont"][1:]
+    gds = draw(tmp_path, devices=devices)
+    expect_error(tmp_path, f"{NAME}.gds cell {NAME} input pin A reaches no gate", gds=gds)
+
+
+def test_input_poly_off_active(tmp_path):
+    devices = device_shapes()
+    devices["GatPoly"] = [db.Box(200, 1500, 630, 1700)]
+    gds = draw(tmp_path, devices=devices)
+    expect_error(tmp_path, f"{NAME}.gds cell {NAME} input pin A reaches no gate", gds=gds)
+
+
+def test_output_without_drain_contact(tmp_path):
+    gds = draw(tmp_path, devices=gate_contact_only())
+    expect_error(tmp_path, f"{NAME}.gds cell {NAME} output pin X reaches no diffusion", gds=gds)
+
+
+def test_garbled_device_line(tmp_path):
+    spice = tmp_path / f"{NAME}.spice"
+    spice.write_text(f".subckt {NAME} {PORTS}\n{PININFO}\nXMN0 A_N A VSS sg13_lv_nmos w=0.40u l=0.13u\n.ends\n")
+    expect_error(tmp_path, "a MOS call needs four nets and a model", spice=spice)
+
+
+def test_unfinished_subcircuit(tmp_path):
+    spice = tmp_path / f"{NAME}.spice"
+    spice.write_text(f".subckt {NAME} {PORTS}\n{PININFO}\n")
+    expect_error(tmp_path, f"does not end .subckt {NAME}", spice=spice)

@@ -69,20 +69,87 @@ for device, length in LENGTHS.items():
     DRAWN[f"mos {device}"] = ("pos_mos", {"device": device, "w": "2u", "l": length, "fingers": "3"})
 
 REFUSED = {
-    "hv_nmos short": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.4u"}, "least length 0.45u"),
-    "hv_pmos short": ("pos_mos", {"device": "sg13_hv_pmos", "l": "0.35u"}, "least length 0.4u"),
-    "lv_nmos short": ("pos_mos", {"device": "sg13_lv_nmos", "l": "0.125u"}, "least length 0.13u"),
-    "narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.2u", "l": "0.45u"}, "least contacted width 0.3u"),
-    "just narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.295u", "l": "0.45u"}, "least contacted width"),
+    # devices just past each end
+    "hv_nmos short": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.445u"}, "l = 0.445u is outside 0.45u to 10u"),
+    "hv_pmos short": ("pos_mos", {"device": "sg13_hv_pmos", "l": "0.395u"}, "l = 0.395u is outside 0.4u to 10u"),
+    "lv_nmos short": ("pos_mos", {"device": "sg13_lv_nmos", "l": "0.125u"}, "l = 0.125u is outside 0.13u to 10u"),
+    "lv_pmos long": ("pos_mos", {"device": "sg13_lv_pmos", "l": "10.005u"}, "l = 10.005u is outside 0.13u to 10u"),
+    "narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.2u", "l": "0.45u"}, "w = 0.2u is outside 0.3u to 10u"),
+    "just narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.295u", "l": "0.45u"}, "w = 0.295u is outside"),
+    "just wide": ("pos_mos", {"device": "sg13_lv_nmos", "w": "10.005u"}, "w = 10.005u is outside 0.3u to 10u"),
     "no unit": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.45"}, "l = '0.45' is not a length"),
     "not a number": ("pos_mos", {"device": "sg13_hv_nmos", "l": "abc"}, "l = 'abc' is not a length"),
-    "no fingers": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.45u", "fingers": "0"}, "fingers = 0 is outside"),
-    "many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "65"}, "fingers = 65 is outside"),
+    "no fingers": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.45u", "fingers": "0"}, "fingers = 0 is outside 1 to 64"),
+    "many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "65"}, "fingers = 65 is outside 1 to 64"),
     "unknown device": ("pos_mos", {"device": "sg13_hv_nfet", "l": "0.45u"}, "'sg13_hv_nfet' is not one of"),
+    "unknown gate side": ("pos_mos", {"gate": "left"}, "gate = 'left' is not one of top, bottom, none"),
+
+    # diffusions and ties
+    "diffusion narrow": ("pos_diffusion", {"w": "0.295u"}, "w = 0.295u is outside 0.3u to 10u"),
+    "diffusion wide": ("pos_diffusion", {"w": "10.005u"}, "w = 10.005u is outside 0.3u to 10u"),
+    "diffusion short": ("pos_diffusion", {"l": "0.295u"}, "l = 0.295u is outside 0.3u to 20u"),
+    "diffusion long": ("pos_diffusion", {"l": "20.005u"}, "l = 20.005u is outside 0.3u to 20u"),
+    "diffusion polarity": ("pos_diffusion", {"polarity": "x"}, "polarity = 'x' is not one of n, p"),
+    "diffusion oxide": ("pos_diffusion", {"oxide": "mv"}, "oxide = 'mv' is not one of lv, hv"),
+    "tie short": ("pos_tie", {"l": "0.295u"}, "l = 0.295u is outside 0.3u to 20u"),
+    "tie long": ("pos_tie", {"l": "20.005u"}, "l = 20.005u is outside 0.3u to 20u"),
+    "tie kind": ("pos_tie", {"kind": "deep"}, "kind = 'deep' is not one of substrate, well"),
+
+    # cross-coupled pair
+    "pair narrow": ("pos_cross_pair", {"w": "0.295u"}, "w = 0.295u is outside 0.3u to 10u"),
+    "pair short": ("pos_cross_pair", {"l": "0.395u"}, "l = 0.395u is outside 0.4u to 10u"),
+    "pair low rise": ("pos_cross_pair", {"w": "0.5u", "rise": "0.935u"}, "rise = 0.935u is outside 0.94u to 20u"),
+    "pair high rise": ("pos_cross_pair", {"rise": "20.005u"}, "rise = 20.005u is outside 0.74u to 20u"),
+
+    # pin stubs
     "pin off track": ("pos_pin", {"x": "0.5u"}, "off the 0.48 um track grid"),
-    "fill one site": ("pos_fill_dh", {"sites": "1"}, "under the least Metal3 area"),
-    "fill too wide": ("pos_fill_dh", {"sites": "17"}, "sites = 17 is outside 1 to 16"),
+    "pin one point": ("pos_pin", {"points": "1"}, "points = 1 is outside 2 to 16"),
+    "pin many points": ("pos_pin", {"points": "17"}, "points = 17 is outside 2 to 16"),
+    "pin far x": ("pos_pin", {"x": "100.32u"}, "x = '100.32u' is outside 0u to 100u"),
+    "pin far y": ("pos_pin", {"y": "100.38u"}, "y = '100.38u' is outside 0u to 100u"),
+    "pin bad port": ("pos_pin", {"port": "A B"}, "port = 'A B' is not a name"),
+
+    # cells
+    "fill one site": ("pos_fill_dh", {"sites": "1"}, "sites = 1 is outside 2 to 16"),
+    "fill too wide": ("pos_fill_dh", {"sites": "17"}, "sites = 17 is outside 2 to 16"),
+    "xc pull-down narrow": ("pos_lsup_xc_1", {"pull_down_w": "0.295u"}, "pull_down_w = 0.295u is outside 0.3u to 1.035u"),
+    "xc pull-down wide": ("pos_lsup_xc_1", {"pull_down_w": "1.04u"}, "pull_down_w = 1.04u is outside 0.3u to 1.035u"),
+    "xc pull-down 1.2u": ("pos_lsup_xc_1", {"pull_down_w": "1.2u"}, "pull_down_w = 1.2u is outside 0.3u to 1.035u"),
+    "xc no fingers": ("pos_lsup_xc_1", {"pull_down_fingers": "0"}, "pull_down_fingers = 0 is outside 1 to 3"),
+    "xc four fingers": ("pos_lsup_xc_1", {"pull_down_fingers": "4"}, "pull_down_fingers = 4 is outside 1 to 3"),
+    "xc pull-up narrow": ("pos_lsup_xc_1", {"pull_up_w": "0.295u"}, "pull_up_w = 0.295u is outside 0.3u to 0.37u"),
+    "xc pull-up wide": ("pos_lsup_xc_1", {"pull_up_w": "0.375u"}, "pull_up_w = 0.375u is outside 0.3u to 0.37u"),
+    "xc pull-up wide, narrow pull-down": ("pos_lsup_xc_1", {"pull_down_w": "0.5u", "pull_up_w": "0.395u"},
+                                          "pull_up_w = 0.395u is outside 0.3u to 0.39u"),
+    "xc pull-up short": ("pos_lsup_xc_1", {"pull_up_l": "0.395u"}, "pull_up_l = 0.395u is outside 0.4u to 2u"),
+    "xc pull-up long": ("pos_lsup_xc_1", {"pull_up_l": "2.005u"}, "pull_up_l = 2.005u is outside 0.4u to 2u"),
 }
+
+# each end of each range, drawn
+ENDS = {
+    "mos wide": ("pos_mos", {"device": "sg13_hv_pmos", "w": "10u", "l": "10u", "fingers": "2"}),
+    "mos many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "64", "gate": "bottom"}),
+    "diffusion widest": ("pos_diffusion", {"w": "10u", "l": "20u"}),
+    "tie shortest": ("pos_tie", {"l": "0.3u"}),
+    "tie longest": ("pos_tie", {"kind": "well", "l": "20u"}),
+    "pair lowest rise": ("pos_cross_pair", {"w": "0.5u", "rise": "0.94u"}),
+    "pair highest rise": ("pos_cross_pair", {"w": "10u", "l": "10u", "rise": "20u"}),
+    "pin farthest": ("pos_pin", {"x": "99.84u", "y": "84u", "points": "16"}),
+    "pin origin": ("pos_pin", {"x": "0u", "y": "0u"}),
+    "xc pull-down narrowest": ("pos_lsup_xc_1", {"pull_down_w": "0.3u"}),
+    "xc pull-down widest": ("pos_lsup_xc_1", {"pull_down_w": "1.035u"}),
+    "xc one finger": ("pos_lsup_xc_1", {"pull_down_fingers": "1"}),
+    "xc pull-up widest": ("pos_lsup_xc_1", {"pull_up_w": "0.37u"}),
+    "xc pull-up widest, narrow pull-down": ("pos_lsup_xc_1", {"pull_down_w": "0.5u", "pull_up_w": "0.39u"}),
+    "xc pull-up shortest": ("pos_lsup_xc_1", {"pull_up_l": "0.4u"}),
+    "xc pull-up longest": ("pos_lsup_xc_1", {"pull_up_l": "2u"}),
+}
+DRAWN.update(ENDS)
+
+# pull_up_l over its whole range in 5 nm steps
+PULL_UP_LENGTHS = [f"{400 + 5 * step}n" for step in range(321)]
+for length in PULL_UP_LENGTHS:
+    DRAWN[f"xc pull_up_l {length}"] = ("pos_lsup_xc_1", {"pull_up_l": length})
 
 
 # ----------------------------------------------------------------------------
@@ -280,6 +347,26 @@ def test_cell_outline(reports, name, sites):
     assert on_grid(width, 0.48)
     if sites:
         assert width == pytest.approx(sites * 0.48)
+
+
+@pytest.mark.parametrize("name", list(ENDS))
+def test_range_ends_drawn(reports, name):
+    drawn(reports, name)
+
+
+def test_x_pin_joins_output_drains(reports):
+    """The X stub stays on the output drain strap at every pull-up length."""
+    floating = []
+    for length in PULL_UP_LENGTHS:
+        contacts = drawn(reports, f"xc pull_up_l {length}")["pin_contacts"].get("X", {"p": 0, "n": 0})
+        if contacts["p"] == 0 or contacts["n"] == 0:
+            floating.append(length)
+    assert floating == []
+
+
+def test_pin_contacts_see_a_floating_stub(reports):
+    contacts = drawn(reports, "pin default")["pin_contacts"]
+    assert contacts == {"A": {"p": 0, "n": 0}}
 
 
 # ----------------------------------------------------------------------------

@@ -440,7 +440,7 @@ def test_measure_needs_both_energy_windows(first, last, accepted):
 
 def test_ratio_by_hand():
     # (3.00 / 0.45) / (0.30 / 0.45) = 10.0 and (1.0 / 0.45) / (0.30 / 0.90) = 6.67
-    assert sweep.ratio(sweep.CHOSEN) == pytest.approx(10.0, rel=1e-9)
+    assert sweep.ratio(dict(wn=3.0e-6, wp=0.30e-6, lp=0.45e-6)) == pytest.approx(10.0, rel=1e-9)
     assert sweep.ratio(dict(wn=1.0e-6, wp=0.30e-6, lp=0.90e-6)) == pytest.approx(6.667, rel=1e-3)
 
 

@@ -4,11 +4,11 @@
 import math
 from dataclasses import dataclass
 
-from poshcells import template as tpl
+from poshcells import template
 from poshcells.frame import draw_frame
 from poshcells.params import ParameterError
 from poshcells.pcells.draw import Swapped
-from poshcells.pcells.mos import draw_stack, end_extension, stack_length
+from poshcells.pcells.mos import draw_stack, end_extension, least_width, stack_length
 from poshcells.pcells.pin import access_half, draw_pin
 from poshcells.pcells.primitives import draw_cross_pair, draw_tie
 
@@ -24,6 +24,63 @@ class Sizes:
     out_pmos_w: float = 1.08
 
 
+# ----------------------------------------------------------------------------
+# Size ranges
+# ----------------------------------------------------------------------------
+FINGERS = (1, 3)
+PULL_UP_LENGTH_MOST = 2.0
+
+
+def rows(tech, sizes):
+    """Lower edge of the HV NMOS band and of the lower PMOS row."""
+    rule = tech.rule
+    band_low = template.OXIDE_MARGIN + rule("TGO_c")
+
+    # The output pull-up hangs from the top of the upper row and its gate contact must stay below the
+    # VDD rail, so narrow pull-downs do not let the rows spread further apart.
+    rail_clear = template.VDD_RAIL - template.RAIL_WIDTH / 2 - rule("M1_e")
+    bottom_row = max(band_low + sizes.pull_down_w + rule("NW_d1") + rule("NW_c1"),
+                     template.HEIGHT - sizes.out_pmos_w - rule("Cnt_e") - rail_clear)
+    return band_low, tech.snap(bottom_row)
+
+
+def size_ranges(tech, sizes):
+    """Least and most of each size parameter; pull_up_w shares its room with pull_down_w."""
+    rule = tech.rule
+    least_w = tech.snap(least_width(tech))
+
+    # PMOS row contacts keep their Via1 landings clear of the VDD rail, by M1.e for long straps
+    contact_limit = (template.VDD_RAIL - template.RAIL_WIDTH / 2 - rule("M1_e")
+                     - rule("V1_a") / 2 - rule("V1_c1"))
+    band_low = template.OXIDE_MARGIN + rule("TGO_c")
+    pull_down_most = floor(tech, contact_limit - least_w / 2 - band_low - rule("NW_d1") - rule("NW_c1"))
+    pull_up_most = floor(tech, 2 * (contact_limit - rows(tech, sizes)[1]))
+    return {
+        "pull_down_w": (least_w, pull_down_most),
+        "pull_down_fingers": FINGERS,
+        "pull_up_w": (least_w, pull_up_most),
+        "pull_up_l": (rule("Gat_a4"), PULL_UP_LENGTH_MOST),
+    }
+
+
+def floor(tech, value):
+    return tech.snap(math.floor(value / tech.grid + 1e-6) * tech.grid)
+
+
+def check_sizes(tech, sizes):
+    ranges = size_ranges(tech, sizes)
+    for name in ("pull_down_w", "pull_down_fingers", "pull_up_l"):
+        least, most = ranges[name]
+        value = getattr(sizes, name)
+        if not least - 1e-9 <= value <= most + 1e-9:
+            unit = "" if name == "pull_down_fingers" else "u"
+            raise ParameterError(f"{name} = {value:g}{unit} is outside {least:g}{unit} to {most:g}{unit}")
+    least, most = ranges["pull_up_w"]
+    if not least - 1e-9 <= sizes.pull_up_w <= most + 1e-9:
+        raise ParameterError(f"pull_up_w = {sizes.pull_up_w:g}u is outside {least:g}u to {most:g}u, "
+                             f"the room that pull_down_w = {sizes.pull_down_w:g}u leaves")
+
+
 def draw_xc(canvas, sizes=None):
     """Draw pos_lsup_xc_1 and return its width.
 
@@ -31,19 +88,20 @@ def draw_xc(canvas, sizes=None):
     the pull-up of N1; the top half mirrors them for N2. The cross-coupled
     gates, A_N and the output inverter's gate pass under the VDD rail in poly.
     """
-    s = sizes or Sizes()
+    sizes = sizes or Sizes()
     rule = canvas.rule
     tech = canvas.tech
+    check_sizes(tech, sizes)
     snap = tech.snap
-    hv_l = rule("Gat_a3")
-    lv_l = rule("Gat_a1")
+    hv_length = rule("Gat_a3")
+    lv_length = rule("Gat_a1")
     cont = rule("Cnt_a")
     half = cont / 2
     m1_end = rule("M1_c1")
     m1_space = rule("M1_b")
     poly_enclose = rule("Cnt_d")
     poly_space = rule("Gat_d")
-    rail_half = tpl.RAIL_WIDTH / 2
+    rail_half = template.RAIL_WIDTH / 2
     extension = end_extension(tech)
     column_to_gate = half + rule("Cnt_f")
     bar = cont + 2 * poly_enclose
@@ -53,26 +111,26 @@ def draw_xc(canvas, sizes=None):
     # ------------------------------------------------------------------
     # the endcaps keep half the poly space from the edge
     lv_x0 = math.ceil((rule("Gat_c") + rule("Gat_b") / 2) / tech.grid) * tech.grid
-    lv_height = 2 * extension + lv_l
-    nmos_y0 = max(tpl.TIE_HALF + rule("Act_b"), tpl.TIE_IMPLANT_HALF + rule("pSD_j") - extension)
-    pmos_y1 = tpl.VDD_RAIL - tpl.TIE_HALF - rule("Act_b")
+    lv_height = 2 * extension + lv_length
+    nmos_y0 = max(template.TIE_HALF + rule("Act_b"), template.TIE_IMPLANT_HALF + rule("pSD_j") - extension)
+    pmos_y1 = template.VDD_RAIL - template.TIE_HALF - rule("Act_b")
     pmos_y0 = snap(pmos_y1 - lv_height)
-    column_span = {0: (lv_x0, lv_x0 + s.lv_nmos_w), 1: (lv_x0, lv_x0 + s.lv_nmos_w)}
+    column_span = {0: (lv_x0, lv_x0 + sizes.lv_nmos_w), 1: (lv_x0, lv_x0 + sizes.lv_nmos_w)}
     swapped = Swapped(canvas)
-    inverter_n = draw_stack(swapped, "sg13_lv_nmos", s.lv_nmos_w, lv_l, 1, nmos_y0, lv_x0, spans=column_span)
-    inverter_p = draw_stack(swapped, "sg13_lv_pmos", s.lv_pmos_w, lv_l, 1, pmos_y0, lv_x0, spans=column_span)
-    lv_x1 = lv_x0 + max(s.lv_nmos_w, s.lv_pmos_w)
-    vdd_well_right = snap(lv_x0 + s.lv_pmos_w + rule("NW_c"))
-    column_x = lv_x0 + s.lv_nmos_w / 2
+    inverter_n = draw_stack(swapped, "sg13_lv_nmos", sizes.lv_nmos_w, lv_length, 1, nmos_y0, lv_x0, spans=column_span)
+    inverter_p = draw_stack(swapped, "sg13_lv_pmos", sizes.lv_pmos_w, lv_length, 1, pmos_y0, lv_x0, spans=column_span)
+    lv_x1 = lv_x0 + max(sizes.lv_nmos_w, sizes.lv_pmos_w)
+    vdd_well_right = snap(lv_x0 + sizes.lv_pmos_w + rule("NW_c"))
+    column_x = lv_x0 + sizes.lv_nmos_w / 2
 
     # pSD runs past the edge to merge with a neighbour's
-    canvas.box("psd", -tpl.TIE_IMPLANT_SIDE, pmos_y0 - rule("pSD_c"), lv_x0, pmos_y1 + rule("pSD_c"))
+    canvas.box("psd", -template.TIE_IMPLANT_SIDE, pmos_y0 - rule("pSD_c"), lv_x0, pmos_y1 + rule("pSD_c"))
 
     # sources to the rails, drains joined as A_N
     n_source, n_drain = inverter_n.columns
     p_drain, p_source = inverter_p.columns
     canvas.box("m1", column_x - half, -rail_half, column_x + half, n_source + half)
-    canvas.box("m1", column_x - half, p_source - half, column_x + half, tpl.VDD_RAIL)
+    canvas.box("m1", column_x - half, p_source - half, column_x + half, template.VDD_RAIL)
     canvas.box("m1", column_x - half, n_drain - half, column_x + half, p_drain + half)
 
     # A: the two gates joined by a poly connector beside the Activ
@@ -81,12 +139,12 @@ def draw_xc(canvas, sizes=None):
     canvas.box("poly", lv_x0, n_gate[0], connector[1], n_gate[1])
     canvas.box("poly", lv_x0, p_gate[0], connector[1], p_gate[1])
     canvas.box("poly", connector[0], n_gate[0], connector[1], p_gate[1])
-    pin_x = math.ceil((connector[0] + connector[1]) / 2 / tpl.M2_PITCH - 0.5) * tpl.M2_PITCH
-    pin_points = [3 * tpl.M1_PITCH, 4 * tpl.M1_PITCH]
+    pin_x = math.ceil((connector[0] + connector[1]) / 2 / template.M2_PITCH - 0.5) * template.M2_PITCH
+    pin_points = [3 * template.M1_PITCH, 4 * template.M1_PITCH]
     pad_y = sum(pin_points) / 2
     canvas.box("poly", pin_x - half - poly_enclose, pad_y - half - poly_enclose, pin_x + half + poly_enclose,
                pad_y + half + poly_enclose)
-    canvas.box("cont", pin_x - half, pad_y - half, pin_x + half, pad_y + half)
+    canvas.cut("cont", pin_x, pad_y, cont)
     pin_box = draw_pin(canvas, "A", pin_x, pin_points)
     if pin_box[0] - m1_space < column_x + half - 1e-9:
         raise ParameterError("the A pin comes too close to the A_N strap")
@@ -94,26 +152,24 @@ def draw_xc(canvas, sizes=None):
     # ------------------------------------------------------------------
     # Core placement
     # ------------------------------------------------------------------
-    lp = s.pull_up_l
+    pull_up_length = sizes.pull_up_l
     well_enclose = rule("NW_c1")
     # a kit neighbour's VDD NWell overhangs the side edges
-    side_margin = rule("NW_b1") + tpl.WELL_OVERHANG
+    side_margin = rule("NW_b1") + template.WELL_OVERHANG
     vddh_well_left_least = max(vdd_well_right + rule("NW_b1"), side_margin)
     # the VDDH well tie sits left of MP1's gate in the upper row
     tie_length = cont + 2 * rule("Cnt_c")
     tie_height = math.ceil(rule("Act_d") / tie_length / tech.grid) * tech.grid
-    a = snap(vddh_well_left_least + well_enclose + tie_length - (extension - poly_space))
-    # HV NMOS bands at the thick-oxide edge, PMOS rows a mirror pair inside the VDDH well
-    band_low = tpl.OXIDE_MARGIN + rule("TGO_c")
-    band_high = tpl.HEIGHT - band_low
-    bottom_row = snap(band_low + s.pull_down_w + rule("NW_d1") + well_enclose)
-    top_row = tpl.HEIGHT - bottom_row - s.pull_up_w
-    row_top = top_row + s.pull_up_w
+    core_x = snap(vddh_well_left_least + well_enclose + tie_length - (extension - poly_space))
+    band_low, bottom_row = rows(tech, sizes)
+    band_high = template.HEIGHT - band_low
+    top_row = template.HEIGHT - bottom_row - sizes.pull_up_w
+    row_top = top_row + sizes.pull_up_w
 
     # ------------------------------------------------------------------
     # Cross-coupled pull-ups
     # ------------------------------------------------------------------
-    pair = draw_cross_pair(canvas, "sg13_hv_pmos", s.pull_up_w, lp, a, bottom_row, top_row)
+    pair = draw_cross_pair(canvas, "sg13_hv_pmos", sizes.pull_up_w, pull_up_length, core_x, bottom_row, top_row)
     mp1, mp2 = pair.left, pair.right
     g1_left = mp1.gates[0][0]
     g2_right = mp2.gates[0][1]
@@ -127,38 +183,36 @@ def draw_xc(canvas, sizes=None):
     shared_x = mp2.columns[1]
     out_x0 = snap(g2_right + poly_space)
     out_gate = snap(shared_x + column_to_gate)
-    out_drain_x = snap(out_gate + hv_l + column_to_gate)
+    out_drain_x = snap(out_gate + hv_length + column_to_gate)
     out_x1 = snap(out_drain_x + half + rule("Cnt_c"))
-    out_y0 = snap(row_top - s.out_pmos_w)
+    out_y0 = snap(row_top - sizes.out_pmos_w)
     canvas.box("activ", out_x0, out_y0, out_x1, row_top)
     canvas.contacts(out_drain_x - half, top_row + rule("Cnt_c"), out_drain_x + half, row_top - rule("Cnt_c"))
 
     # ------------------------------------------------------------------
     # Pull-downs and output NMOS
     # ------------------------------------------------------------------
-    pd_len = stack_length(tech, hv_l, s.pull_down_fingers)
+    pull_down_length = stack_length(tech, hv_length, sizes.pull_down_fingers)
     # MN1's first drain lies under MP1's drain
-    mn1_x0 = snap(d1_x - extension - hv_l - column_to_gate)
-    mn1 = draw_stack(canvas, "sg13_hv_nmos", s.pull_down_w, hv_l, s.pull_down_fingers, mn1_x0, band_low)
+    mn1_x0 = snap(d1_x - extension - hv_length - column_to_gate)
+    mn1 = draw_stack(canvas, "sg13_hv_nmos", sizes.pull_down_w, hv_length, sizes.pull_down_fingers, mn1_x0, band_low)
     mn3_x0 = snap(out_gate - extension)
-    mn2_x0 = snap(mn3_x0 - rule("Act_b") - pd_len)
-    mn2 = draw_stack(canvas, "sg13_hv_nmos", s.pull_down_w, hv_l, s.pull_down_fingers, mn2_x0,
-                     band_high - s.pull_down_w)
-    mn3 = draw_stack(canvas, "sg13_hv_nmos", s.out_nmos_w, hv_l, 1, mn3_x0, band_high - s.out_nmos_w, wells=False)
+    mn2_x0 = snap(mn3_x0 - rule("Act_b") - pull_down_length)
+    mn2 = draw_stack(canvas, "sg13_hv_nmos", sizes.pull_down_w, hv_length, sizes.pull_down_fingers, mn2_x0,
+                     band_high - sizes.pull_down_w)
+    mn3 = draw_stack(canvas, "sg13_hv_nmos", sizes.out_nmos_w, hv_length, 1, mn3_x0, band_high - sizes.out_nmos_w, wells=False)
 
     # gate bars: A from the connector under MN1, A_N over MN2's bottom
-    bar_low = band_low + s.pull_down_w + poly_space
+    bar_low = band_low + sizes.pull_down_w + poly_space
     canvas.box("poly", connector[0], bar_low, mn1.gates[-1][1], bar_low + bar)
-    mn2_bar_high = band_high - s.pull_down_w - poly_space
+    mn2_bar_high = band_high - sizes.pull_down_w - poly_space
     canvas.box("poly", mn2.gates[0][0], mn2_bar_high - bar, mn2.gates[-1][1], mn2_bar_high)
 
     # output gate: one poly column from the pull-up head to MN3
     head_y = out_y0 - rule("Cnt_e") - half
-    if head_y + half > tpl.VDD_RAIL - rail_half - m1_space + 1e-9:
-        raise ParameterError(f"the output pull-up w = {s.out_pmos_w:g}u leaves its gate contact under the VDD rail")
-    canvas.box("poly", out_gate, head_y - half - poly_enclose, out_gate + hv_l, mn3.activ[3] + rule("Gat_c"))
-    out_gate_centre = out_gate + hv_l / 2
-    canvas.box("cont", out_gate_centre - half, head_y - half, out_gate_centre + half, head_y + half)
+    canvas.box("poly", out_gate, head_y - half - poly_enclose, out_gate + hv_length, mn3.activ[3] + rule("Gat_c"))
+    out_gate_centre = out_gate + hv_length / 2
+    canvas.cut("cont", out_gate_centre, head_y, cont)
 
     # ------------------------------------------------------------------
     # Wiring
@@ -173,36 +227,35 @@ def draw_xc(canvas, sizes=None):
     canvas.box("m1", mn1_drains[0] - half, join_low, mn1_drains[-1] + half, join_low + cont)
     canvas.box("m1", d1_x - half, drain_top, d1_x + half, pair.n1[3])
     canvas.box("m1", g2_centre - half, head_y - half, out_gate_centre + half + m1_end, head_y + half)
+    canvas.box("m1", g2_centre - half, min(head_y, bottom_cont_y) - half, g2_centre + half,
+               max(head_y, bottom_cont_y) + half)
 
-    # N2: MP2 drain to MN2 drains, joined below MN2
+    # N2: MP2 drain up to MN2 drains, joined below MN2
     mn2_drains = mn2.columns[1::2]
-    reach = [x for x in mn2_drains if x >= pair.n2[0]]
-    if not reach:
-        raise ParameterError("no drain of the upper pull-down lies right of MP1's gate contact")
-    n2_x = min(reach, key=lambda x: abs(x - pair.n2[2]))
-    canvas.box("m1", pair.n2[0], pair.n2[1], max(pair.n2[2], n2_x + half), pair.n2[3])
+    n2_x = mp2.columns[0]
+    canvas.box("m1", pair.n2[0], pair.n2[1], pair.n2[2], pair.n2[3])
     join_high = mn2.straps[0][1] - m1_space
     for x in mn2_drains:
         canvas.box("m1", x - half, join_high - cont, x + half, mn2.straps[1][3])
-    canvas.box("m1", mn2_drains[0] - half, join_high - cont, mn2_drains[-1] + half, join_high)
+    canvas.box("m1", min(mn2_drains[0], n2_x) - half, join_high - cont, max(mn2_drains[-1], n2_x) + half, join_high)
     canvas.box("m1", n2_x - half, pair.n2[1], n2_x + half, join_high)
 
     # sources to VSS
     for x, strap in zip(mn1.columns[0::2], mn1.straps[0::2]):
         canvas.box("m1", x - half, -rail_half, x + half, strap[3])
     for x, strap in zip(mn2.columns[0::2], mn2.straps[0::2]):
-        canvas.box("m1", x - half, strap[1], x + half, tpl.HEIGHT + rail_half)
-    canvas.box("m1", mn3.columns[0] - half, mn3.straps[0][1], mn3.columns[0] + half, tpl.HEIGHT + rail_half)
+        canvas.box("m1", x - half, strap[1], x + half, template.HEIGHT + rail_half)
+    canvas.box("m1", mn3.columns[0] - half, mn3.straps[0][1], mn3.columns[0] + half, template.HEIGHT + rail_half)
 
-    # X: output drains joined on the pin column
+    # X: output drains joined, strap widened to the pin track
     side, end = access_half(rule)
-    x_low = snap(top_cont_y - half - m1_end)
-    x_high = mn3.straps[1][3]
-    canvas.box("m1", out_drain_x - side, x_low, out_drain_x + side, x_high)
-    track_x = round(out_drain_x / tpl.M2_PITCH) * tpl.M2_PITCH
-    x_points = [j * tpl.M1_PITCH for j in range(int(tpl.HEIGHT / tpl.M1_PITCH) + 1)
-                if x_low + end <= j * tpl.M1_PITCH + 1e-9 and j * tpl.M1_PITCH <= x_high - end + 1e-9]
-    draw_pin(canvas, "X", track_x, x_points)
+    output_low = snap(top_cont_y - half - m1_end)
+    output_high = mn3.straps[1][3]
+    track_x = round(out_drain_x / template.M2_PITCH) * template.M2_PITCH
+    canvas.box("m1", min(out_drain_x, track_x) - side, output_low, max(out_drain_x, track_x) + side, output_high)
+    output_points = [j * template.M1_PITCH for j in range(int(template.HEIGHT / template.M1_PITCH) + 1)
+                if output_low + end <= j * template.M1_PITCH + 1e-9 and j * template.M1_PITCH <= output_high - end + 1e-9]
+    draw_pin(canvas, "X", track_x, output_points)
 
     # ------------------------------------------------------------------
     # VDDH: MP1 source, shared source and the well tie
@@ -212,37 +265,37 @@ def draw_xc(canvas, sizes=None):
     tie_y0 = snap(row_top - tie_height)
     draw_tie(canvas, "well", "hv", tie_x0, tie_y0, tie_length, tie_height, wells=False, span=(top_row, row_top))
     tie_x = (tie_x0 + tie_x1) / 2
-    vddh_stack(canvas, mp1.columns[0], bottom_cont_y, tpl.VDDH_TRACKS[0])
-    vddh_stack(canvas, tie_x, top_cont_y, tpl.VDDH_TRACKS[1])
-    vddh_stack(canvas, shared_x, top_cont_y, tpl.VDDH_TRACKS[1])
+    vddh_stack(canvas, mp1.columns[0], bottom_cont_y, template.VDDH_TRACKS[0])
+    vddh_stack(canvas, tie_x, top_cont_y, template.VDDH_TRACKS[1])
+    vddh_stack(canvas, shared_x, top_cont_y, template.VDDH_TRACKS[1])
 
     # ------------------------------------------------------------------
     # Implant, wells and thick oxide of the core
     # ------------------------------------------------------------------
     psd_gate, psd_side = rule("pSD_i1"), rule("pSD_c")
     canvas.box("psd", mp1.activ[0] - psd_side, bottom_row - psd_gate, mp1.activ[2] + psd_side,
-               bottom_row + s.pull_up_w + psd_gate)
+               bottom_row + sizes.pull_up_w + psd_gate)
     canvas.box("psd", mp2.activ[0] - psd_side, bottom_row - psd_gate, out_x1 + psd_side, row_top + psd_gate)
     vddh_well = (tie_x0 - well_enclose, bottom_row - well_enclose, out_x1 + well_enclose, row_top + well_enclose)
     canvas.box("nwell", *vddh_well)
 
-    width = math.ceil((vddh_well[2] + side_margin) / tpl.SITE_WIDTH - 1e-9) * tpl.SITE_WIDTH
+    width = math.ceil((vddh_well[2] + side_margin) / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH
     vdd_tie_right = vdd_well_right - rule("NW_e")
     oxide_left = max(lv_x1, vdd_tie_right) + rule("TGO_b")
-    canvas.box("tgo", oxide_left, tpl.OXIDE_MARGIN, width - tpl.OXIDE_MARGIN, tpl.HEIGHT - tpl.OXIDE_MARGIN)
+    canvas.box("tgo", oxide_left, template.OXIDE_MARGIN, width - template.OXIDE_MARGIN, template.HEIGHT - template.OXIDE_MARGIN)
 
     # ------------------------------------------------------------------
     # A_N: drain strap to a poly column under the rail and over to MN2
     # ------------------------------------------------------------------
     # the contact sits on the level of MP0's drain, so the two Metal1 pieces merge
-    an_y = p_drain
-    pad_low = an_y - half - poly_enclose
+    inverted_y = p_drain
+    pad_low = inverted_y - half - poly_enclose
     if pad_low < bar_low + bar + rule("Gat_b") - 1e-9:
         raise ParameterError("the A_N contact comes too close to the poly run of A")
-    an_x = snap(connector[1] + rule("Gat_b") + poly_enclose + half)
-    canvas.box("cont", an_x - half, an_y - half, an_x + half, an_y + half)
-    canvas.box("m1", column_x - half, an_y - half, an_x + half + m1_end, an_y + half)
-    pad = (an_x - half - poly_enclose, pad_low, an_x + half + poly_enclose, an_y + half + poly_enclose)
+    inverted_x = snap(connector[1] + rule("Gat_b") + poly_enclose + half)
+    canvas.cut("cont", inverted_x, inverted_y, cont)
+    canvas.box("m1", column_x - half, inverted_y - half, inverted_x + half + m1_end, inverted_y + half)
+    pad = (inverted_x - half - poly_enclose, pad_low, inverted_x + half + poly_enclose, inverted_y + half + poly_enclose)
     canvas.box("poly", *pad)
     if pad[0] < vdd_tie_right + poly_space - 1e-9:
         raise ParameterError("the A_N poly column comes too close to the VDD tie")
@@ -269,6 +322,39 @@ def vddh_stack(canvas, x, y_contact, y_track):
     canvas.via2(x, y_track)
     m2_half = max(rule("Mn_a"), via + 2 * rule("Mn_c")) / 2
     low, high = sorted((y_contact, y_track))
-    length = max(high - low + via + 2 * rule("Vn_c1"), rule("Mn_d") / (2 * m2_half))
+    enclose = via / 2 + rule("Vn_c1")
+    least = rule("Mn_d") / (2 * m2_half)
     middle = (low + high) / 2
-    canvas.box("m2", x - m2_half, middle - length / 2, x + m2_half, middle + length / 2)
+    bottom = math.floor(min(low - enclose, middle - least / 2) / grid + 1e-6) * grid
+    top = math.ceil(max(high + enclose, bottom + least) / grid - 1e-6) * grid
+    canvas.box("m2", x - m2_half, bottom, x + m2_half, top)
+
+
+# ----------------------------------------------------------------------------
+# Schematic of a size variant
+# ----------------------------------------------------------------------------
+def schematic(tech, name, sizes):
+    """The cell's circuit at these sizes, device for device as cells/pos_lsup_xc_1.spice."""
+    hv_length, lv_length = tech.rule("Gat_a3"), tech.rule("Gat_a1")
+    pull_down = sizes.pull_down_w * sizes.pull_down_fingers
+    devices = [
+        ("input inverter on VDD", [
+            ("XMN0", "A_N A VSS VSS", "sg13_lv_nmos", sizes.lv_nmos_w, lv_length, 1),
+            ("XMP0", "A_N A VDD VDD", "sg13_lv_pmos", sizes.lv_pmos_w, lv_length, 1)]),
+        ("pull-downs", [
+            ("XMN1", "N1 A VSS VSS", "sg13_hv_nmos", pull_down, hv_length, sizes.pull_down_fingers),
+            ("XMN2", "N2 A_N VSS VSS", "sg13_hv_nmos", pull_down, hv_length, sizes.pull_down_fingers)]),
+        ("cross-coupled pull-ups", [
+            ("XMP1", "N1 N2 VDDH VDDH", "sg13_hv_pmos", sizes.pull_up_w, sizes.pull_up_l, 1),
+            ("XMP2", "N2 N1 VDDH VDDH", "sg13_hv_pmos", sizes.pull_up_w, sizes.pull_up_l, 1)]),
+        ("output inverter on VDDH", [
+            ("XMN3", "X N1 VSS VSS", "sg13_hv_nmos", sizes.out_nmos_w, hv_length, 1),
+            ("XMP3", "X N1 VDDH VDDH", "sg13_hv_pmos", sizes.out_pmos_w, hv_length, 1)]),
+    ]
+    lines = [f"* {name}  pos_lsup_xc_1 at {sizes}", f".subckt {name} A X VDD VDDH VSS",
+             "*.PININFO A:I X:O VDD:B VDDH:B VSS:B"]
+    for title, group in devices:
+        lines += ["", f"* {title}"]
+        lines += [f"{device} {nets} {model} w={width:.3f}u l={length:.3f}u ng={fingers} m=1"
+                  for device, nets, model, width, length, fingers in group]
+    return "\n".join(lines + [".ends", ""])

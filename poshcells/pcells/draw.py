@@ -67,22 +67,25 @@ class Canvas:
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
-                placed.append(self.box(key, x, y, x + size, y + size))
+                placed.append(self.cut(key, x + size / 2, y + size / 2, size))
         return placed
+
+    def cut(self, key, x, y, size):
+        """Square cut centred on (x, y), moved onto the grid whole so it keeps its size."""
+        left, bottom = self.tech.snap(x - size / 2), self.tech.snap(y - size / 2)
+        return self.box(key, left, bottom, left + size, bottom + size)
 
     def contacts(self, x0, y0, x1, y1):
         return self.cuts("cont", x0, y0, x1, y1, self.rule("Cnt_a"), self.rule("Cnt_b"))
 
     def via1(self, x, y):
         """Via1 centred on (x, y) with Metal1 and Metal2 landings."""
-        half = self.rule("V1_a") / 2
-        self.box("via1", x - half, y - half, x + half, y + half)
-        return half
+        self.cut("via1", x, y, self.rule("V1_a"))
+        return self.rule("V1_a") / 2
 
     def via2(self, x, y):
-        half = self.rule("Vn_a") / 2
-        self.box("via2", x - half, y - half, x + half, y + half)
-        return half
+        self.cut("via2", x, y, self.rule("Vn_a"))
+        return self.rule("Vn_a") / 2
 
 
 class Swapped:
@@ -99,3 +102,7 @@ class Swapped:
 
     def contacts(self, x0, y0, x1, y1):
         return [db.DBox(cut.bottom, cut.left, cut.top, cut.right) for cut in self.base.contacts(y0, x0, y1, x1)]
+
+    def cut(self, key, x, y, size):
+        drawn = self.base.cut(key, y, x, size)
+        return db.DBox(drawn.bottom, drawn.left, drawn.top, drawn.right)

@@ -35,17 +35,29 @@ class Stack:
     gate_contacts: list = field(default_factory=list)
 
 
+# most width, length and fingers of a drawn stack
+MOST_WIDTH = 10.0
+MOST_LENGTH = 10.0
+FINGERS = (1, 64)
+
+
+def least_width(tech):
+    return max(tech.rule("Act_a"), tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
+
+
+def least_length(tech, device):
+    return tech.rule(LENGTH_RULE[DEVICES[device]])
+
+
 def check(tech, device, w, l, fingers):
     if device not in DEVICES:
         raise ParameterError(f"unknown device '{device}': use one of {', '.join(DEVICES)}")
-    least_l = tech.rule(LENGTH_RULE[DEVICES[device]])
-    if l < least_l - 1e-9:
-        raise ParameterError(f"{device} l = {l:g}u is under the kit's least length {least_l:g}u")
-    least_w = max(tech.rule("Act_a"), tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
-    if w < least_w - 1e-9:
-        raise ParameterError(f"{device} w = {w:g}u is under the least contacted width {least_w:g}u")
-    if fingers < 1:
-        raise ParameterError(f"{device} needs one finger or more, not {fingers}")
+    sizes = (("w", w, least_width(tech), MOST_WIDTH), ("l", l, least_length(tech, device), MOST_LENGTH))
+    for name, value, least, most in sizes:
+        if not least - 1e-9 <= value <= most + 1e-9:
+            raise ParameterError(f"{device} {name} = {value:g}u is outside {least:g}u to {most:g}u")
+    if not FINGERS[0] <= fingers <= FINGERS[1]:
+        raise ParameterError(f"{device} fingers = {fingers} is outside {FINGERS[0]} to {FINGERS[1]}")
 
 
 def end_extension(tech):
@@ -118,7 +130,7 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
         canvas.box("poly", *stack.gate_bar)
         for left_edge, right_edge in stack.gates:
             centre = (left_edge + right_edge) / 2
-            canvas.box("cont", centre - cont / 2, c0, centre + cont / 2, c0 + cont)
+            canvas.cut("cont", centre, c0 + cont / 2, cont)
             stack.gate_contacts.append((centre, c0 + cont / 2))
     elif gate != "none":
         raise ParameterError(f"gate = '{gate}' is not one of top, bottom, none")

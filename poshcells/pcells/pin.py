@@ -1,8 +1,10 @@
 # ============================================================================
 # pin.py  on-grid Metal1 pin stubs
 # ============================================================================
-from poshcells import template as tpl
+from poshcells import template
 from poshcells.params import ParameterError
+
+LEAST_POINTS = 2
 
 
 def access_half(rule):
@@ -13,9 +15,9 @@ def access_half(rule):
 
 def draw_pin(canvas, name, x, ys):
     """A vertical Metal1 stub over the access points (x, y) for y in ys."""
-    if not ys:
-        raise ParameterError(f"pin {name} has no access point")
-    for value, pitch, axis in [(x, tpl.M2_PITCH, "x")] + [(y, tpl.M1_PITCH, "y") for y in ys]:
+    if len(ys) < LEAST_POINTS:
+        raise ParameterError(f"pin {name} has {len(ys)} access points, under the template's {LEAST_POINTS}")
+    for value, pitch, axis in [(x, template.M2_PITCH, "x")] + [(y, template.M1_PITCH, "y") for y in ys]:
         if abs(value / pitch - round(value / pitch)) > 1e-6:
             raise ParameterError(f"pin {name} access point {axis} = {value:g} is off the {pitch} um track grid")
     side, end = access_half(canvas.rule)

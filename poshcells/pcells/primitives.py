@@ -4,10 +4,16 @@
 from dataclasses import dataclass
 
 from poshcells.params import ParameterError
-from poshcells.pcells.mos import DEVICES, draw_stack
+from poshcells.pcells.mos import DEVICES, draw_stack, draw_wells
 
 OXIDES = ("lv", "hv")
 POLARITIES = ("n", "p")
+KINDS = ("substrate", "well")
+
+# most diffusion width and length, most rise of a pair
+MOST_WIDTH = 10.0
+MOST_LENGTH = 20.0
+MOST_RISE = 20.0
 
 
 def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True, span=None):
@@ -22,8 +28,9 @@ def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True,
     rule = canvas.rule
     cont, enclose = rule("Cnt_a"), rule("Cnt_c")
     least = cont + 2 * enclose
-    if width < least - 1e-9 or length < least - 1e-9:
-        raise ParameterError(f"diffusion {length:g}u x {width:g}u is under the least contacted size {least:g}u")
+    for name, value, most in (("w", width, MOST_WIDTH), ("l", length, MOST_LENGTH)):
+        if not least - 1e-9 <= value <= most + 1e-9:
+            raise ParameterError(f"diffusion {name} = {value:g}u is outside {least:g}u to {most:g}u")
     x1, y1 = x0 + length, y0 + width
     canvas.box("activ", x0, y0, x1, y1)
     low, high = span or (y0, y1)
@@ -43,7 +50,7 @@ def draw_diffusion(canvas, polarity, oxide, x0, y0, width, length, implant=True,
 
 def draw_tie(canvas, kind, oxide, x0, y0, length, width=None, wells=True, span=None):
     """Substrate tie (P+ in PWell) or well tie (N+ in its own NWell)."""
-    if kind not in ("substrate", "well"):
+    if kind not in KINDS:
         raise ParameterError(f"tie kind '{kind}' is not one of substrate, well")
     rule = canvas.rule
     width = width or rule("Cnt_a") + 2 * rule("Cnt_c")
@@ -69,20 +76,25 @@ class Pair:
     high_contact: tuple
 
 
-def draw_cross_pair(canvas, device, w, l, x0, y_low, y_high):
+def draw_cross_pair(canvas, device, w, l, x0, y_low, y_high, wells=False):
     """Two single-finger devices in rows y_low and y_high, gates crossed.
 
     The left device (source, gate, drain) sits in the lower row; the right
     one (drain, gate, source) in the upper row, offset so that each gate
     runs past the other device in poly to a contact beside its drain.
-    N1 is the lower drain and the upper gate, N2 the reverse.
+    N1 is the lower drain and the upper gate, N2 the reverse. With wells,
+    one implant, well and oxide box covers both devices.
     """
     if device not in DEVICES:
         raise ParameterError(f"unknown device '{device}': use one of {', '.join(DEVICES)}")
     rule = canvas.rule
-    if y_high < y_low + w + 2 * rule("Cnt_e") + rule("Cnt_a"):
-        raise ParameterError("the rows of a cross-coupled pair overlap")
-    half = rule("Cnt_a") / 2
+    least_rise = w + 2 * rule("Cnt_e") + rule("Cnt_a")
+    rise = y_high - y_low
+    if not least_rise - 1e-9 <= rise <= MOST_RISE + 1e-9:
+        raise ParameterError(f"rise = {rise:g}u is outside {least_rise:g}u to {MOST_RISE:g}u, "
+                             "w plus a gate contact up")
+    cont = rule("Cnt_a")
+    half = cont / 2
     end = rule("M1_c1")
     left = draw_stack(canvas, device, w, l, 1, x0, y_low, wells=False)
     x_right = canvas.tech.snap(left.gates[0][1] + rule("Gat_d"))
@@ -90,12 +102,16 @@ def draw_cross_pair(canvas, device, w, l, x0, y_low, y_high):
     (g1_left, g1_right), (g2_left, g2_right) = left.gates[0], right.gates[0]
     canvas.box("poly", g1_left, y_low, g1_right, y_high + w)
     canvas.box("poly", g2_left, y_low, g2_right, y_high)
-    g1, g2 = (g1_left + g1_right) / 2, (g2_left + g2_right) / 2
-    y1, y2 = y_low + w / 2, y_high + w / 2
-    canvas.box("cont", g2 - half, y1 - half, g2 + half, y1 + half)
-    canvas.box("cont", g1 - half, y2 - half, g1 + half, y2 + half)
+    snap = canvas.tech.snap
+    g1, g2 = snap((g1_left + g1_right) / 2), snap((g2_left + g2_right) / 2)
+    y1, y2 = snap(y_low + w / 2), snap(y_high + w / 2)
+    canvas.cut("cont", g2, y1, cont)
+    canvas.cut("cont", g1, y2, cont)
     n1 = (left.columns[1] - half, y1 - half - end, g2 + half, y1 + half + end)
     n2 = (g1 - half, y2 - half - end, right.columns[0] + half, y2 + half + end)
     canvas.box("m1", *n1)
     canvas.box("m1", *n2)
+    if wells:
+        oxide, polarity = DEVICES[device]
+        draw_wells(canvas, oxide, polarity, (left.activ[0], left.activ[1], right.activ[2], right.activ[3]))
     return Pair(left, right, n1, n2, (g2, y1), (g1, y2))
