@@ -65,34 +65,35 @@ class Mos(Base):
     def draw(self, canvas):
         device = params.choice("device", self.device, tuple(DEVICES))
         gate = params.choice("gate", self.gate, GATES)
+        grow = {"top": "down", "bottom": "up", "none": "both"}[gate]
         mos.draw_stack(canvas, device, self.length("w"), self.length("l"),
-                       params.count("fingers", self.fingers, *mos.FINGERS), 0, 0, gate=gate)
+                       params.count("fingers", self.fingers, *mos.FINGERS), 0, 0, gate=gate, grow=grow)
 
 
 class Diffusion(Base):
     fields = (("polarity", "n", "n or p"), ("oxide", "lv", "lv or hv"),
               ("w", "0.3u", f"Width, 0.3u to {primitives.MOST_WIDTH:g}u"),
-              ("l", "1u", f"Length, 0.3u to {primitives.MOST_LENGTH:g}u"))
+              ("l", "1u", f"Length, 0.3u or the least Activ area, to {primitives.MOST_LENGTH:g}u"))
 
     def draw(self, canvas):
         polarity = params.choice("polarity", self.polarity, primitives.POLARITIES)
         oxide = params.choice("oxide", self.oxide, primitives.OXIDES)
-        primitives.draw_diffusion(canvas, polarity, oxide, 0, 0, self.length("w"), self.length("l"))
+        primitives.draw_diffusion(canvas, polarity, oxide, 0, 0, self.length("w"), self.length("l"), grow=True)
 
 
 class Tie(Base):
     fields = (("kind", "substrate", "substrate or well"), ("oxide", "lv", "lv or hv"),
-              ("l", "2u", f"Length, 0.3u to {primitives.MOST_LENGTH:g}u"))
+              ("l", "2u", f"Length, the least Activ area to {primitives.MOST_LENGTH:g}u"))
 
     def draw(self, canvas):
         kind = params.choice("kind", self.kind, primitives.KINDS)
         oxide = params.choice("oxide", self.oxide, primitives.OXIDES)
-        primitives.draw_tie(canvas, kind, oxide, 0, 0, self.length("l"))
+        primitives.draw_tie(canvas, kind, oxide, 0, 0, self.length("l"), grow=True)
 
 
 class CrossPair(Base):
     fields = (("device", "sg13_hv_pmos", "Device"), ("w", "0.3u", f"Width, 0.3u to {mos.MOST_WIDTH:g}u"),
-              ("l", "0.45u", f"Length, the kit's least to {mos.MOST_LENGTH:g}u"),
+              ("l", "0.45u", f"Length, the kit's least or a gate contact, to {mos.MOST_LENGTH:g}u"),
               ("rise", "1.24u", f"Upper row offset, w plus two Cnt.e and a contact, to {primitives.MOST_RISE:g}u"))
 
     def draw(self, canvas):

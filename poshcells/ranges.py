@@ -44,10 +44,63 @@ VARIANTS = {
 }
 
 
+# primitive          PCell             parameters
+PRIMITIVES = {
+    "hv_nmos_least":    ("pos_mos",        {"device": "sg13_hv_nmos", "w": "0.3u", "l": "0.45u"}),
+    "hv_pmos_least":    ("pos_mos",        {"device": "sg13_hv_pmos", "w": "0.3u", "l": "0.4u", "gate": "bottom"}),
+    "lv_nmos_least":    ("pos_mos",        {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "gate": "none"}),
+    "lv_pmos_least":    ("pos_mos",        {"device": "sg13_lv_pmos", "w": "0.3u", "l": "0.13u"}),
+    "hv_nmos_most":     ("pos_mos",        {"device": "sg13_hv_nmos", "w": "10u", "l": "10u", "fingers": "2"}),
+    "hv_pmos_most":     ("pos_mos",        {"device": "sg13_hv_pmos", "w": "10u", "l": "10u", "fingers": "2",
+                                            "gate": "bottom"}),
+    "lv_nmos_fingers":  ("pos_mos",        {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "fingers": "64"}),
+    "lv_pmos_odd":      ("pos_mos",        {"device": "sg13_lv_pmos", "w": "0.305u", "l": "0.135u", "fingers": "3"}),
+    "diffusion_least":  ("pos_diffusion",  {"polarity": "n", "oxide": "lv", "w": "0.3u", "l": "0.41u"}),
+    "diffusion_most":   ("pos_diffusion",  {"polarity": "p", "oxide": "hv", "w": "10u", "l": "20u"}),
+    "diffusion_p_lv":   ("pos_diffusion",  {"polarity": "p", "oxide": "lv", "w": "0.305u", "l": "0.4u"}),
+    "diffusion_n_hv":   ("pos_diffusion",  {"polarity": "n", "oxide": "hv", "w": "0.41u", "l": "0.3u"}),
+    "tie_least":        ("pos_tie",        {"kind": "substrate", "oxide": "lv", "l": "0.41u"}),
+    "tie_most":         ("pos_tie",        {"kind": "well", "oxide": "hv", "l": "20u"}),
+    "tie_well_lv":      ("pos_tie",        {"kind": "well", "oxide": "lv", "l": "0.41u"}),
+    "tie_substrate_hv": ("pos_tie",        {"kind": "substrate", "oxide": "hv", "l": "0.415u"}),
+    "pair_least":       ("pos_cross_pair", {"device": "sg13_hv_pmos", "w": "0.3u", "l": "0.4u", "rise": "0.74u"}),
+    "pair_most":        ("pos_cross_pair", {"device": "sg13_hv_nmos", "w": "10u", "l": "10u", "rise": "20u"}),
+    "pair_lv":          ("pos_cross_pair", {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.3u", "rise": "0.74u"}),
+    "pair_odd":         ("pos_cross_pair", {"device": "sg13_lv_pmos", "w": "0.305u", "l": "0.305u", "rise": "1.05u"}),
+    "pin_least":        ("pos_pin",        {"x": "0u", "y": "0u", "points": "2"}),
+    "pin_most":         ("pos_pin",        {"x": "99.84u", "y": "99.96u", "points": "16"}),
+}
+
+CONFIG = """# written by poshcells/ranges.py
+kind = "{kind}"
+kit  = "ihp-sg13g2"
+name = "{name}"
+
+[library]
+cells  = [{cells}]
+layout = "{folder}/{{cell}}.gds"
+{extra}"""
+
+XC_LIBRARY = """schematic = "{folder}/{{cell}}.spice"
+lef       = ["{folder}/{{cell}}.lef", "lef/poshcells_site.lef"]
+joined    = ["VSS", "VDDH"]
+bias      = {{VDDH = "vddh"}}
+"""
+
+
+def config(path, kind, names, extra=""):
+    folder = path.parent.as_posix()
+    cells = ", ".join(f'"{name}"' for name in names)
+    path.write_text(CONFIG.format(kind=kind, name=path.stem, cells=cells, folder=folder, extra=extra))
+
+
 def main(out):
     kit = tech.current()
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # pos_lsup_xc_1 variants with schematic and LEF
+    names = []
     for variant, values in VARIANTS.items():
         name = f"{CELL}_{variant}"
         build(CELL, folder / f"{name}.gds", values, top_name=name)
@@ -57,7 +110,16 @@ def main(out):
         # a size variant keeps the cell's pin domains
         table.DOMAINS[name] = table.DOMAINS[CELL]
         lef.write_lef(folder / f"{name}.gds", folder / f"{name}.spice", folder / f"{name}.lef")
-    (folder / "cells.txt").write_text("\n".join(f"{CELL}_{variant}" for variant in VARIANTS) + "\n")
+        names.append(name)
+    config(folder / "xc_ranges.toml", "cells", names, XC_LIBRARY.format(folder=folder.as_posix()))
+
+    # primitives, layout only
+    names = []
+    for variant, (pcell, values) in PRIMITIVES.items():
+        name = f"prim_{variant}"
+        build(pcell, folder / f"{name}.gds", values, top_name=name)
+        names.append(name)
+    config(folder / "primitives.toml", "analog", names)
 
 
 if __name__ == "__main__":

@@ -55,7 +55,7 @@ DRAWN = {
     "tie well lv": ("pos_tie", {"kind": "well", "oxide": "lv", "l": "2u"}),
     "tie well hv": ("pos_tie", {"kind": "well", "oxide": "hv", "l": "2u"}),
     "pair hv_pmos": ("pos_cross_pair", {"device": "sg13_hv_pmos", "w": "0.5u", "l": "0.5u", "rise": "1.5u"}),
-    "pair lv_nmos": ("pos_cross_pair", {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.13u", "rise": "1.24u"}),
+    "pair lv_nmos": ("pos_cross_pair", {"device": "sg13_lv_nmos", "w": "0.3u", "l": "0.3u", "rise": "1.24u"}),
     "pin default": ("pos_pin", {}),
     "pin three": ("pos_pin", {"port": "B", "x": "0.96u", "y": "0.84u", "points": "3"}),
 
@@ -93,11 +93,17 @@ REFUSED = {
     "diffusion oxide": ("pos_diffusion", {"oxide": "mv"}, "oxide = 'mv' is not one of lv, hv"),
     "tie short": ("pos_tie", {"l": "0.295u"}, "l = 0.295u is outside 0.3u to 20u"),
     "tie long": ("pos_tie", {"l": "20.005u"}, "l = 20.005u is outside 0.3u to 20u"),
+    "diffusion under Act.d": ("pos_diffusion", {"w": "0.3u", "l": "0.405u"},
+                              "l = 0.405u is outside 0.41u to 20u, the least Activ area at w = 0.3u"),
+    "diffusion under Act.d, wider": ("pos_diffusion", {"w": "0.305u", "l": "0.395u"},
+                                     "l = 0.395u is outside 0.4u to 20u, the least Activ area at w = 0.305u"),
+    "tie under Act.d": ("pos_tie", {"l": "0.405u"}, "l = 0.405u is outside 0.41u to 20u"),
     "tie kind": ("pos_tie", {"kind": "deep"}, "kind = 'deep' is not one of substrate, well"),
 
     # cross-coupled pair
     "pair narrow": ("pos_cross_pair", {"w": "0.295u"}, "w = 0.295u is outside 0.3u to 10u"),
     "pair short": ("pos_cross_pair", {"l": "0.395u"}, "l = 0.395u is outside 0.4u to 10u"),
+    "pair lv short": ("pos_cross_pair", {"device": "sg13_lv_nmos", "l": "0.295u"}, "l = 0.295u is outside 0.3u to 10u"),
     "pair low rise": ("pos_cross_pair", {"w": "0.5u", "rise": "0.935u"}, "rise = 0.935u is outside 0.94u to 20u"),
     "pair high rise": ("pos_cross_pair", {"rise": "20.005u"}, "rise = 20.005u is outside 0.74u to 20u"),
 
@@ -130,7 +136,9 @@ ENDS = {
     "mos wide": ("pos_mos", {"device": "sg13_hv_pmos", "w": "10u", "l": "10u", "fingers": "2"}),
     "mos many fingers": ("pos_mos", {"device": "sg13_lv_nmos", "fingers": "64", "gate": "bottom"}),
     "diffusion widest": ("pos_diffusion", {"w": "10u", "l": "20u"}),
-    "tie shortest": ("pos_tie", {"l": "0.3u"}),
+    "tie shortest": ("pos_tie", {"l": "0.41u"}),
+    "diffusion shortest": ("pos_diffusion", {"w": "0.305u", "l": "0.4u"}),
+    "pair lv shortest": ("pos_cross_pair", {"device": "sg13_lv_pmos", "l": "0.3u"}),
     "tie longest": ("pos_tie", {"kind": "well", "l": "20u"}),
     "pair lowest rise": ("pos_cross_pair", {"w": "0.5u", "rise": "0.94u"}),
     "pair highest rise": ("pos_cross_pair", {"w": "10u", "l": "10u", "rise": "20u"}),
@@ -295,7 +303,7 @@ def test_tie(reports, kind, oxide):
 # Cross-coupled pair
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, width, length", [("pair hv_pmos", 0.5, 0.5), ("pair lv_nmos", 0.3, 0.13)])
+@pytest.mark.parametrize("name, width, length", [("pair hv_pmos", 0.5, 0.5), ("pair lv_nmos", 0.3, 0.3)])
 def test_cross_pair(reports, name, width, length):
     report = drawn(reports, name)
     activs = report["layers"][ACTIV]

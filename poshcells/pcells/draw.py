@@ -56,11 +56,20 @@ class Canvas:
     def label(self, key, text, x, y):
         self.cell.shapes(self.layer(key)).insert(db.DText(text, self.tech.snap(x), self.tech.snap(y)))
 
-    def cuts(self, key, x0, y0, x1, y1, size, space):
-        """Centred array of square cuts filling a box."""
+    def cuts(self, key, x0, y0, x1, y1, size, space, crowded=None):
+        """Centred array of square cuts filling a box.
+
+        crowded gives (count, space): an array of more than count rows and
+        columns takes that wider space.
+        """
+        def count(span, pitch):
+            return max(1, int(math.floor((span - size) / pitch + 1e-9)) + 1)
+
         pitch = size + space
-        columns = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-9)) + 1)
-        rows = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-9)) + 1)
+        columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
+        if crowded and columns > crowded[0] and rows > crowded[0]:
+            pitch = size + crowded[1]
+            columns, rows = count(x1 - x0, pitch), count(y1 - y0, pitch)
         left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
         bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
         placed = []
@@ -76,7 +85,8 @@ class Canvas:
         return self.box(key, left, bottom, left + size, bottom + size)
 
     def contacts(self, x0, y0, x1, y1):
-        return self.cuts("cont", x0, y0, x1, y1, self.rule("Cnt_a"), self.rule("Cnt_b"))
+        crowded = (int(self.rule("Cnt_b1_nr")), self.rule("Cnt_b1"))
+        return self.cuts("cont", x0, y0, x1, y1, self.rule("Cnt_a"), self.rule("Cnt_b"), crowded)
 
     def via1(self, x, y):
         """Via1 centred on (x, y) with Metal1 and Metal2 landings."""

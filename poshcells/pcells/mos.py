@@ -1,6 +1,7 @@
 # ============================================================================
 # mos.py  transistor stacks with vertical gates
 # ============================================================================
+import math
 from dataclasses import dataclass, field
 
 from poshcells.params import ParameterError
@@ -73,12 +74,14 @@ def stack_length(tech, l, fingers):
     return 2 * end_extension(tech) + fingers * l + (fingers - 1) * inner_spacing(tech)
 
 
-def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, wells=True):
+def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, wells=True, grow=None):
     """Draw a stack with its Activ corner at (x0, y0); W runs along y.
 
     gate is 'top', 'bottom' or 'none' for a poly bar with contacts joining
     every gate; spans maps a diffusion column to the y range its contacts
-    may use, so that a column can be contacted at one end only.
+    may use, so that a column can be contacted at one end only. grow ('up',
+    'down' or 'both') lengthens each column's Metal1 to the least Metal1 area,
+    for a stack that nothing else wires.
     """
     tech = canvas.tech
     check(tech, device, w, l, fingers)
@@ -101,6 +104,9 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
             stack.gates.append((x, x + l))
             x += l + rule("Cnt_f")
     endcap = rule("Gat_c")
+    if gate == "none":
+        # a lone short gate reaches Gat.e area through its endcaps
+        endcap = max(endcap, math.ceil((rule("Gat_e") / l - w) / 2 / tech.grid - 1e-6) * tech.grid)
     for left, right in stack.gates:
         canvas.box("poly", left, y0 - endcap, right, y1 + endcap)
 
@@ -114,12 +120,16 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
         cuts = canvas.contacts(centre - cont / 2, low, centre + cont / 2, high)
         bottom = min(cut.bottom for cut in cuts) - rule("M1_c1")
         top = max(cut.top for cut in cuts) + rule("M1_c1")
+        if grow:
+            bottom, top = least_area(tech, bottom, top, cont, grow)
         stack.straps.append((centre - cont / 2, bottom, centre + cont / 2, top))
         canvas.box("m1", *stack.straps[-1])
 
     # gate bar with contacts
     if gate in ("top", "bottom"):
-        gap, poly_enclose = rule("Cnt_e"), rule("Cnt_d")
+        # the gate contacts' Metal1 keeps M1.b from the column straps
+        gap = max(rule("Cnt_e"), rule("M1_b") + rule("M1_c1") - enclose)
+        poly_enclose = rule("Cnt_d")
         if gate == "top":
             c0 = y1 + gap
         else:
@@ -130,8 +140,11 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
         canvas.box("poly", *stack.gate_bar)
         for left_edge, right_edge in stack.gates:
             centre = (left_edge + right_edge) / 2
-            canvas.cut("cont", centre, c0 + cont / 2, cont)
+            cut = canvas.cut("cont", centre, c0 + cont / 2, cont)
             stack.gate_contacts.append((centre, c0 + cont / 2))
+        first, last = stack.gate_contacts[0][0], stack.gate_contacts[-1][0]
+        left, right = least_area(tech, first - cont / 2 - rule("M1_c1"), last + cont / 2 + rule("M1_c1"), cont, "both")
+        canvas.box("m1", left, cut.bottom, right, cut.top)
     elif gate != "none":
         raise ParameterError(f"gate = '{gate}' is not one of top, bottom, none")
 
@@ -139,6 +152,20 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
     if wells:
         draw_wells(canvas, oxide, polarity, stack.activ)
     return stack
+
+
+def least_area(tech, low, high, width, direction):
+    """Stretch a Metal1 run of this width from low to high until it holds M1.d."""
+    missing = tech.rule("M1_d") / width - (high - low)
+    if missing <= 0:
+        return low, high
+    step = 2 * tech.grid
+    missing = math.ceil(missing / step - 1e-9) * step
+    if direction == "up":
+        return low, high + missing
+    if direction == "down":
+        return low - missing, high
+    return low - missing / 2, high + missing / 2
 
 
 def draw_wells(canvas, oxide, polarity, activ):
