@@ -177,7 +177,8 @@ change. Its findings and what was done are listed below.
      - The tap generator took one site, leaving 0.096 um2 VDDH pieces.
      - low
      - Fixed. The shared frame refuses any cell narrower than the Metal3
-       least area over the VDDH line width (0.72 um).
+       least area over the VDDH line width (0.72 um), and the filler's
+       ``sites`` range starts at the two sites that this asks for.
      - tests/test_pcells.py, case "fill one site".
    * - D5, sweep sizes differ from the drawn ones
      - The sweep used other output and input inverter sizes than the
@@ -199,6 +200,7 @@ change. Its findings and what was done are listed below.
        check that pairs kit views with a corner finds none there.
      - low
      - Open. The test block of issue 6 states which corners its flow uses.
+       Listed in signoff/pending.
      - Not built yet (issue 6).
    * - D8, documents and signoff disagree
      - The sizing document called the cold corners information only, while
@@ -213,3 +215,72 @@ change. Its findings and what was done are listed below.
      - None. The row is a stretch row and gates nothing. It is listed in
        signoff/pending as unmet.
      - ``signoff run`` (stretch note), from issue 4.
+
+3. Review of the first landing
+==============================
+
+A review of the first landing read the code and drew the PCells at values
+other than the defaults. Its cases, the repair and the covering tests are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - E1, X pin cut off
+     - At pull_up_l from 0.555 to 0.575 um and from 0.795 to 0.815 um the
+       X stub on its Metal2 track and the output drain strap were 0.02 um
+       apart. X floated and the LEF still wrote the stub as pin X.
+     - high
+     - The drain strap is widened to the pin track. The LEF writer refuses
+       an output that reaches no diffusion.
+     - tests/test_pcells.py, pull_up_l in 5 nm steps over its range;
+       ``make ranges`` (*PCell parameter ranges*, Section 2).
+   * - E2, sizes without ranges
+     - pull_down_w = 1.2 um drew with M1.b errors, 0.5 um was refused with
+       a message about the output pull-up, and the sizing document gave
+       another pull-up width range than the generator drew.
+     - high
+     - Every parameter of every PCell has a range, computed from kit rules
+       where one sets it, and a value outside it is refused with a message
+       that names the parameter and the range.
+     - tests/test_pcells.py, a value past each end and each end itself;
+       ``make ranges`` for pos_lsup_xc_1 through drc and lvs.
+   * - E3, one-point pin
+     - pos_pin with points = 1 drew a stub with one access point.
+     - low
+     - The pin stub refuses fewer than two points, in the PCell and in the
+       code every generator calls.
+     - tests/test_pcells.py, case "pin one point".
+   * - E4, LEF without antenna or domain data
+     - Pin A drives about 1.47 um2 of gate and nothing in the LEF said so,
+       nor that A belongs to VDD and X to VDDH.
+     - medium
+     - ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs from the
+       layout, SUPPLYSENSITIVITY and GROUNDSENSITIVITY from the cell table.
+     - tests/test_lef.py; tests/test_lef_library.py (hand sum of pin A,
+       OpenROAD reads every LEF with no warning).
+   * - E5, three set-up commands
+     - A fresh machine needed pip, ``make`` and ``make test``.
+     - low
+     - ``make`` installs the imported packages where they are missing.
+       ``.ci/run`` calls ``make`` and ``make test`` only.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - E6, open findings without rows
+     - D7 and the pin-access comparison of the counter bits had no row in
+       signoff/pending.
+     - low
+     - Both rows added.
+     - None.
+   * - E7, bench netlist apart from the schematic
+     - The width-ratio deck kept its own netlist and the sweep typed the
+       chosen sizes again.
+     - medium
+     - The sweep reads the chosen sizes from the schematic.
+     - tests/test_bench_sizes.py, deck against schematic and the
+       generator's defaults.

@@ -108,10 +108,11 @@ listed below.
 Item               Value                               Reason
 =================  ==================================  ==========================================
 HV NMOS Activ      y = 0.77 to 1.77 um and             TGO.c (0.34 um) from the ThickGateOx edge
-                   5.79 to 6.79 um                     at 0.43 um, 1.00 um fingers at most
+                   5.79 to 6.79 um                     at 0.43 um, 1.00 um fingers by default
 HV PMOS rows       y = 3.01 to 3.31 um and             A mirror pair about y = 3.78 in the VDDH
                    4.25 to 4.55 um                     NWell
-Metal1 near rail   0.18 um or more from the VDD rail   M1.b (0.18 um)
+Metal1 near rail   0.22 um or more from the VDD rail   M1.e (0.22 um beside a wide line over a
+                                                       1.0 um run)
 =================  ==================================  ==========================================
 
 6. Pin access
@@ -193,13 +194,14 @@ MP1, MP2          Cross-coupled pair, MP1 in the lower and MP2 in the upper PMOS
 MP3               Output pull-up from y = 3.47 to 4.55 um, under the VDD rail,
                   sharing MP2's source. Its source and drain are contacted in the
                   upper PMOS row and its gate contact just below its Activ, with
-                  Metal1 kept 0.18 um or more from the rail.
+                  Metal1 kept 0.22 um or more from the rail.
 MN1               Lower HV NMOS band, three fingers, its first drain below MP1's
                   drain
 MN2, MN3          Upper HV NMOS band. MN3 takes its gate from the same poly
                   column as MP3.
-X                 Metal1 pin at x = 6.24 um on the output drains, with five
-                  access points
+X                 Metal1 pin at x = 6.24 um, the Metal2 track nearest the output
+                  drains, with five access points. The drain strap is widened
+                  to the track for any pull-up length.
 VDDH              Via stacks from MP1's source, the shared MP2 and MP3 source
                   and the VDDH NWell tie up to the two Metal3 lines
 ================  ==============================================================

@@ -14,7 +14,18 @@ pos_lsup_xc_1 is a cross-coupled level-up shifter. It takes input A in the
 1.2 V domain (VDD) and drives output X in the 3.3 V domain (VDDH), with X
 following A. An LV inverter makes A_N, the HV pull-downs MN1 and MN2 steer the
 internal nodes N1 and N2, the cross-coupled pull-ups MP1 and MP2 latch the
-state, and an HV inverter buffers N1 onto X. The port order is A X VDD VDDH VSS.
+state, and an HV inverter buffers N1 onto X. The ports are listed below in
+the order of the schematic and the LEF.
+
+====  =========  ======  ===================================================
+Port  Direction  Domain  Function
+====  =========  ======  ===================================================
+A     input      VDD     Logic input, 0 V to VDD
+X     output     VDDH    Logic output, X = A, 0 V to VDDH
+VDD   supply     \-      1.2 V supply of the input inverter and the VDD NWell
+VDDH  supply     \-      3.3 V supply of the core, on two Metal3 lines
+VSS   ground     \-      Ground, on both outer rails
+====  =========  ======  ===================================================
 
 The devices and their chosen sizes are listed below. Widths are totals, and
 the ratio used throughout is (W/L)n/(W/L)p of MN1 against MP1.
@@ -32,10 +43,9 @@ MN3     sg13_hv_nmos  output pull-down    0.50      0.45      1
 MP3     sg13_hv_pmos  output pull-up      1.08      0.45      1
 ======  ============  ==================  ========  ========  =======
 
-The resulting ratio is (3.00/0.45)/(0.30/0.45) = 10.0. The floor plan allows
-WN of one to three 1.0 um fingers, WP from 0.30 um to 0.37 um, LP from
-0.45 um up and WNO from 0.5 um to 1.0 um. The output pull-up sits in the upper PMOS row with its gate contact
-below it, clear of the VDD rail, so WPO can be no less than 1.08 um.
+The resulting ratio is (3.00/0.45)/(0.30/0.45) = 10.0. The sizes that the
+PCell accepts for WN (per finger and fingers), WP and LP are given in *PCell
+parameter ranges*, Section 1.
 
 2. Operating corners
 ====================

@@ -73,6 +73,7 @@ REFUSED = {
     "hv_nmos short": ("pos_mos", {"device": "sg13_hv_nmos", "l": "0.445u"}, "l = 0.445u is outside 0.45u to 10u"),
     "hv_pmos short": ("pos_mos", {"device": "sg13_hv_pmos", "l": "0.395u"}, "l = 0.395u is outside 0.4u to 10u"),
     "lv_nmos short": ("pos_mos", {"device": "sg13_lv_nmos", "l": "0.125u"}, "l = 0.125u is outside 0.13u to 10u"),
+    "lv_pmos short": ("pos_mos", {"device": "sg13_lv_pmos", "l": "0.125u"}, "l = 0.125u is outside 0.13u to 10u"),
     "lv_pmos long": ("pos_mos", {"device": "sg13_lv_pmos", "l": "10.005u"}, "l = 10.005u is outside 0.13u to 10u"),
     "narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.2u", "l": "0.45u"}, "w = 0.2u is outside 0.3u to 10u"),
     "just narrow": ("pos_mos", {"device": "sg13_hv_nmos", "w": "0.295u", "l": "0.45u"}, "w = 0.295u is outside"),
@@ -102,6 +103,8 @@ REFUSED = {
 
     # cross-coupled pair
     "pair narrow": ("pos_cross_pair", {"w": "0.295u"}, "w = 0.295u is outside 0.3u to 10u"),
+    "pair wide": ("pos_cross_pair", {"w": "10.005u", "rise": "12u"}, "w = 10.005u is outside 0.3u to 10u"),
+    "pair long": ("pos_cross_pair", {"l": "10.005u"}, "l = 10.005u is outside 0.4u to 10u"),
     "pair short": ("pos_cross_pair", {"l": "0.395u"}, "l = 0.395u is outside 0.4u to 10u"),
     "pair lv short": ("pos_cross_pair", {"device": "sg13_lv_nmos", "l": "0.295u"}, "l = 0.295u is outside 0.3u to 10u"),
     "pair low rise": ("pos_cross_pair", {"w": "0.5u", "rise": "0.935u"}, "rise = 0.935u is outside 0.94u to 20u"),
@@ -111,6 +114,7 @@ REFUSED = {
     "pin off track": ("pos_pin", {"x": "0.5u"}, "off the 0.48 um track grid"),
     "pin one point": ("pos_pin", {"points": "1"}, "points = 1 is outside 2 to 16"),
     "pin many points": ("pos_pin", {"points": "17"}, "points = 17 is outside 2 to 16"),
+    "pin negative x": ("pos_pin", {"x": "-0.48u"}, "x = '-0.48u' is not a length"),
     "pin far x": ("pos_pin", {"x": "100.32u"}, "x = '100.32u' is outside 0u to 100u"),
     "pin far y": ("pos_pin", {"y": "100.38u"}, "y = '100.38u' is outside 0u to 100u"),
     "pin bad port": ("pos_pin", {"port": "A B"}, "port = 'A B' is not a name"),

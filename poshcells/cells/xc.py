@@ -12,6 +12,7 @@ from poshcells.pcells.mos import draw_stack, end_extension, least_width, stack_l
 from poshcells.pcells.pin import access_half, draw_pin
 from poshcells.pcells.primitives import draw_cross_pair, draw_tie
 
+
 @dataclass
 class Sizes:
     lv_nmos_w: float = 0.40
@@ -52,9 +53,9 @@ def size_ranges(tech, sizes):
     # PMOS row contacts keep their Via1 landings clear of the VDD rail, by M1.e for long straps
     contact_limit = (template.VDD_RAIL - template.RAIL_WIDTH / 2 - rule("M1_e")
                      - rule("V1_a") / 2 - rule("V1_c1"))
-    band_low = template.OXIDE_MARGIN + rule("TGO_c")
+    band_low, bottom_row = rows(tech, sizes)
     pull_down_most = floor(tech, contact_limit - least_w / 2 - band_low - rule("NW_d1") - rule("NW_c1"))
-    pull_up_most = floor(tech, 2 * (contact_limit - rows(tech, sizes)[1]))
+    pull_up_most = floor(tech, 2 * (contact_limit - bottom_row))
     return {
         "pull_down_w": (least_w, pull_down_most),
         "pull_down_fingers": FINGERS,
@@ -68,17 +69,12 @@ def floor(tech, value):
 
 
 def check_sizes(tech, sizes):
-    ranges = size_ranges(tech, sizes)
-    for name in ("pull_down_w", "pull_down_fingers", "pull_up_l"):
-        least, most = ranges[name]
+    for name, (least, most) in size_ranges(tech, sizes).items():
         value = getattr(sizes, name)
         if not least - 1e-9 <= value <= most + 1e-9:
             unit = "" if name == "pull_down_fingers" else "u"
-            raise ParameterError(f"{name} = {value:g}{unit} is outside {least:g}{unit} to {most:g}{unit}")
-    least, most = ranges["pull_up_w"]
-    if not least - 1e-9 <= sizes.pull_up_w <= most + 1e-9:
-        raise ParameterError(f"pull_up_w = {sizes.pull_up_w:g}u is outside {least:g}u to {most:g}u, "
-                             f"the room that pull_down_w = {sizes.pull_down_w:g}u leaves")
+            shared = f", the room that pull_down_w = {sizes.pull_down_w:g}u leaves" if name == "pull_up_w" else ""
+            raise ParameterError(f"{name} = {value:g}{unit} is outside {least:g}{unit} to {most:g}{unit}{shared}")
 
 
 def draw_xc(canvas, sizes=None):
@@ -200,7 +196,8 @@ def draw_xc(canvas, sizes=None):
     mn2_x0 = snap(mn3_x0 - rule("Act_b") - pull_down_length)
     mn2 = draw_stack(canvas, "sg13_hv_nmos", sizes.pull_down_w, hv_length, sizes.pull_down_fingers, mn2_x0,
                      band_high - sizes.pull_down_w)
-    mn3 = draw_stack(canvas, "sg13_hv_nmos", sizes.out_nmos_w, hv_length, 1, mn3_x0, band_high - sizes.out_nmos_w, wells=False)
+    mn3 = draw_stack(canvas, "sg13_hv_nmos", sizes.out_nmos_w, hv_length, 1, mn3_x0, band_high - sizes.out_nmos_w,
+                     wells=False)
 
     # gate bars: A from the connector under MN1, A_N over MN2's bottom
     bar_low = band_low + sizes.pull_down_w + poly_space
@@ -253,8 +250,8 @@ def draw_xc(canvas, sizes=None):
     output_high = mn3.straps[1][3]
     track_x = round(out_drain_x / template.M2_PITCH) * template.M2_PITCH
     canvas.box("m1", min(out_drain_x, track_x) - side, output_low, max(out_drain_x, track_x) + side, output_high)
-    output_points = [j * template.M1_PITCH for j in range(int(template.HEIGHT / template.M1_PITCH) + 1)
-                if output_low + end <= j * template.M1_PITCH + 1e-9 and j * template.M1_PITCH <= output_high - end + 1e-9]
+    tracks = [j * template.M1_PITCH for j in range(int(template.HEIGHT / template.M1_PITCH) + 1)]
+    output_points = [y for y in tracks if output_low + end <= y + 1e-9 and y <= output_high - end + 1e-9]
     draw_pin(canvas, "X", track_x, output_points)
 
     # ------------------------------------------------------------------
@@ -282,7 +279,8 @@ def draw_xc(canvas, sizes=None):
     width = math.ceil((vddh_well[2] + side_margin) / template.SITE_WIDTH - 1e-9) * template.SITE_WIDTH
     vdd_tie_right = vdd_well_right - rule("NW_e")
     oxide_left = max(lv_x1, vdd_tie_right) + rule("TGO_b")
-    canvas.box("tgo", oxide_left, template.OXIDE_MARGIN, width - template.OXIDE_MARGIN, template.HEIGHT - template.OXIDE_MARGIN)
+    canvas.box("tgo", oxide_left, template.OXIDE_MARGIN, width - template.OXIDE_MARGIN,
+               template.HEIGHT - template.OXIDE_MARGIN)
 
     # ------------------------------------------------------------------
     # A_N: drain strap to a poly column under the rail and over to MN2
@@ -295,7 +293,8 @@ def draw_xc(canvas, sizes=None):
     inverted_x = snap(connector[1] + rule("Gat_b") + poly_enclose + half)
     canvas.cut("cont", inverted_x, inverted_y, cont)
     canvas.box("m1", column_x - half, inverted_y - half, inverted_x + half + m1_end, inverted_y + half)
-    pad = (inverted_x - half - poly_enclose, pad_low, inverted_x + half + poly_enclose, inverted_y + half + poly_enclose)
+    pad = (inverted_x - half - poly_enclose, pad_low, inverted_x + half + poly_enclose,
+           inverted_y + half + poly_enclose)
     canvas.box("poly", *pad)
     if pad[0] < vdd_tie_right + poly_space - 1e-9:
         raise ParameterError("the A_N poly column comes too close to the VDD tie")

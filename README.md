@@ -16,22 +16,22 @@ The library holds the following cells so far.
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
 The documents under `doc/` describe the template (*Double-height template*), the sizing of pos_lsup_xc_1
-(*pos_lsup_xc_1 device sizing*), the review of the plan (*Design review*) and the CI time per stage (*CI budget*).
+(*pos_lsup_xc_1 device sizing*), the parameter ranges of every PCell (*PCell parameter ranges*), the review of the
+plan (*Design review*) and the CI time per stage (*CI budget*).
 
 ## Build and test
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`. Install the package and build every view with
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with KLayout, ngspice, Magic, Netgen, OpenROAD and `signoff`
+on the path. On a fresh machine two commands do the whole set-up and run:
 
-    python3 -m pip install -e ".[test]"
     make
-
-`make` writes one flat GDS per cell to `build/gds/` and the committed LEF views to `lef/`. `make cell CELL=NAME`
-rebuilds one cell. The tests and the sign-off run with
-
     make test
 
-which runs pytest and then `signoff run signoff/poshcells.toml`. `make studies` runs the sizing study, which is not
-part of the tests.
+`make` installs the Python packages the project imports where they are missing (`pip install -e ".[test]"`), writes
+one flat GDS per cell to `build/gds/` and the committed LEF views to `lef/`. `make cell CELL=NAME` rebuilds one cell.
+`make test` runs the size variants of pos_lsup_xc_1 through `signoff` drc and lvs, then pytest, then `signoff run
+signoff/poshcells.toml`. `make ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make
+studies` runs the sizing study; neither is part of the tests.
 
 ## Sign-off
 
@@ -42,5 +42,5 @@ is never edited here.
 
 ## Packages
 
-`.ci/run` installs the Python packages the project imports (klayout, numpy, pytest) from PyPI. No package named by
+`make` installs the Python packages the project imports (klayout, numpy, pytest) from PyPI. No package named by
 the plan has been refused so far.
