@@ -142,8 +142,9 @@ def draw_stack(canvas, device, w, l, fingers, x0, y0, gate="none", spans=None, w
             centre = (left_edge + right_edge) / 2
             cut = canvas.cut("cont", centre, c0 + cont / 2, cont)
             stack.gate_contacts.append((centre, c0 + cont / 2))
+        end = cont / 2 + rule("M1_c1")
         first, last = stack.gate_contacts[0][0], stack.gate_contacts[-1][0]
-        left, right = least_area(tech, first - cont / 2 - rule("M1_c1"), last + cont / 2 + rule("M1_c1"), cont, "both")
+        left, right = least_area(tech, first - end, last + end, cont, "both")
         canvas.box("m1", left, cut.bottom, right, cut.top)
     elif gate != "none":
         raise ParameterError(f"gate = '{gate}' is not one of top, bottom, none")
