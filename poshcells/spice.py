@@ -84,7 +84,9 @@ def read_subckt(path, name):
             for entry in words[1:]:
                 port, _, code = entry.rpartition(":")
                 if not port or code.upper() not in DIRECTIONS:
-                    raise SpiceError(f"schematic {path} has an unreadable PININFO entry '{entry}'")
+                    raise SpiceError(f"{where}: unreadable PININFO entry '{entry}'")
+                if port in subckt.pininfo:
+                    raise SpiceError(f"{where}: PININFO gives {port} twice")
                 subckt.pininfo[port] = DIRECTIONS[code.upper()]
         elif inside and keyword[0] == "x":
             subckt.devices.append(read_device(words, where))

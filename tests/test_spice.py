@@ -46,7 +46,8 @@ def test_bare_sizes_are_metres(tmp_path):
     ("w=3.00u ", "", "gives no w"),
     ("X A VSS VSS sg13_hv_nmos", "X A VSS sg13_hv_nmos", "four nets"),
     ("XMN1", "MN1", "cannot read"),
-    ("X:O", "X:Q", "unreadable PININFO"),
+    ("X:O", "X:Q", "line 3: unreadable PININFO"),
+    ("X:O", "X:O A:I", "PININFO gives A twice"),
     (".subckt posh_demo A X VDD VSS", ".subckt posh_demo", "no ports"),
 ])
 def test_refuses_garbled(tmp_path, old, new, message):
