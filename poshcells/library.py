@@ -5,7 +5,7 @@ import re
 
 import klayout.db as db
 
-from poshcells import params
+from poshcells import params, tech
 from poshcells.cells import xc
 from poshcells.cells.spare import draw_spare
 from poshcells.cells.xc import Sizes
@@ -36,7 +36,10 @@ class Base(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         for name, default, text in self.fields:
-            self.param(name, self.TypeString, text, default=default)
+            self.param(name, self.TypeString, self.describe(name, text), default=default)
+
+    def describe(self, name, text):
+        return text
 
     def canvas(self):
         return Canvas(self.layout, self.cell)
@@ -121,11 +124,13 @@ class PinStub(Base):
 # ----------------------------------------------------------------------------
 
 class ShifterXc(Base):
-    fields = (("pull_down_w", f"{Sizes.pull_down_w:g}u", "Pull-down width per finger, 0.3u to 1.25u"),
-              ("pull_down_fingers", f"{Sizes.pull_down_fingers}",
-               f"Pull-down fingers, {xc.FINGERS[0]} to {xc.FINGERS[1]}"),
-              ("pull_up_w", f"{Sizes.pull_up_w:g}u", "Pull-up width, 0.3u to 1.55u less pull_down_w"),
-              ("pull_up_l", f"{Sizes.pull_up_l:g}u", f"Pull-up length, 0.4u to {xc.PULL_UP_LENGTH_MOST:g}u"))
+    fields = (("pull_down_w", f"{Sizes.pull_down_w:g}u", "Pull-down width per finger"),
+              ("pull_down_fingers", f"{Sizes.pull_down_fingers}", "Pull-down fingers"),
+              ("pull_up_w", f"{Sizes.pull_up_w:g}u", "Pull-up width at the default pull-down"),
+              ("pull_up_l", f"{Sizes.pull_up_l:g}u", "Pull-up length"))
+
+    def describe(self, name, text):
+        return f"{text}, {xc.span(name, *xc.size_ranges(tech.current(), Sizes())[name])}"
 
     def draw(self, canvas):
         values = {name: getattr(self, name) for name, _, _ in self.fields}

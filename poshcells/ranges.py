@@ -1,5 +1,5 @@
 # ============================================================================
-# ranges.py  pos_lsup_xc_1 size variants, run by klayout -zz -r
+# ranges.py  PCells at their range ends, run by klayout -zz -r
 # ============================================================================
 import sys
 from pathlib import Path
@@ -27,9 +27,9 @@ VARIANTS = {
     "pul_0p56":             {"pull_up_l": "0.56u"},
     "pul_0p805":            {"pull_up_l": "0.805u"},
     "pdw_0p5":              {"pull_down_w": "0.5u"},
-    "puw_0p335":            {"pull_up_w": "0.335u"},
 
     # odd grid steps
+    "puw_0p335":            {"pull_up_w": "0.335u"},
     "pdw_0p305":            {"pull_down_w": "0.305u"},
     "puw_0p305":            {"pull_up_w": "0.305u"},
     "pul_0p455":            {"pull_up_l": "0.455u"},

@@ -68,13 +68,19 @@ def floor(tech, value):
     return tech.snap(math.floor(value / tech.grid + 1e-6) * tech.grid)
 
 
+def span(name, least, most):
+    """A range as messages give it, such as '0.3u to 1.035u'."""
+    unit = "" if name == "pull_down_fingers" else "u"
+    return f"{least:g}{unit} to {most:g}{unit}"
+
+
 def check_sizes(tech, sizes):
     for name, (least, most) in size_ranges(tech, sizes).items():
         value = getattr(sizes, name)
         if not least - 1e-9 <= value <= most + 1e-9:
             unit = "" if name == "pull_down_fingers" else "u"
             shared = f", the room that pull_down_w = {sizes.pull_down_w:g}u leaves" if name == "pull_up_w" else ""
-            raise ParameterError(f"{name} = {value:g}{unit} is outside {least:g}{unit} to {most:g}{unit}{shared}")
+            raise ParameterError(f"{name} = {value:g}{unit} is outside {span(name, least, most)}{shared}")
 
 
 def draw_xc(canvas, sizes=None):
