@@ -5,10 +5,16 @@ PYTHON  ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CELLS   := pos_lsup_xc_1 pos_tap_dh pos_fill_dh
-SOURCES := $(wildcard poshcells/*.py poshcells/*/*.py)
+VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/verilog.py
+SOURCES := $(filter-out $(VIEWERS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
+CONFIG  := signoff/poshcells.toml
+TYPICAL := typ_1p20V_3p30V_25C
+CORNERS  = $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
+LIBS     = $(CORNERS:%=build/lib/poshcells_%.lib)
+MODELS  := $(CELLS:%=build/verilog/%.v)
 
-all: setup $(CELLS:%=lef/%.lef)
+all: setup $(CELLS:%=build/lef/%.lef) $(LIBS) $(MODELS)
 
 # Python packages the project imports, installed where missing
 setup:
@@ -24,13 +30,32 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice
 	@mkdir -p build/lef
 	$(PYTHON) -m poshcells.lef $< cells/$*.spice -o $@
 
-lef/%.lef: build/lef/%.lef
-	cp $< $@
+# netlist that signoff simulates, and so the one characterised
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract $(CONFIG) $* --out build/extract/$*
+
+# Liberty, one file per corner of the sign-off configuration
+$(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) \
+           $(wildcard poshcells/characterize/*.py) poshcells/liberty.py \
+           $(CONFIG) signoff/poshcells.limits.toml
+	$(PYTHON) -m poshcells.characterize $(CONFIG) $(CELLS)
+
+# Verilog models, from the typical corner's Liberty
+build/verilog/%.v: build/lib/poshcells_$(TYPICAL).lib poshcells/verilog.py
+	@mkdir -p build/verilog
+	$(PYTHON) -m poshcells.verilog $< $* -o $@
+
+# committed views, which signoff's rebuilt check compares with build/
+views: all
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	@mkdir -p lib
+	cp $(LIBS) lib/
+	cp $(MODELS) cells/
 
 # one cell, as a fault's build
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME" >&2; exit 2; }
-	$(MAKE) -B lef/$(CELL).lef
+	$(MAKE) -B build/lef/$(CELL).lef
 
 # size variants of pos_lsup_xc_1 and the primitives at their range ends
 build/ranges/xc_ranges.toml: $(SOURCES) | setup
@@ -54,5 +79,5 @@ studies: setup
 clean:
 	rm -rf build
 
-.PHONY: all setup cell xc-ranges ranges test studies clean
+.PHONY: all setup views cell xc-ranges ranges test studies clean
 .SECONDARY:

@@ -1,11 +1,30 @@
 # ============================================================================
-# table.py  supply domain of every signal pin
+# table.py  supplies, pin domains and functions of every cell
 # ============================================================================
 # Each signal pin names the supply it swings to; every cell's ground is VSS.
 GROUND = "VSS"
+
+# supply pins and the corner value each carries
+SUPPLIES = {
+    "VDD":  "vdd",
+    "VDDH": "vddh",
+    "VSS":  None,
+}
 
 DOMAINS = {
     "pos_lsup_xc_1": {"A": "VDD", "X": "VDDH"},
     "pos_tap_dh":    {},
     "pos_fill_dh":   {},
+}
+
+# output functions in Liberty syntax
+FUNCTIONS = {
+    "pos_lsup_xc_1": {"X": "A"},
+    "pos_tap_dh":    {},
+    "pos_fill_dh":   {},
+}
+
+# level shifters and their type
+SHIFTERS = {
+    "pos_lsup_xc_1": "LH",
 }
