@@ -1,0 +1,103 @@
+..
+   ============================================================================
+   characterisation.rst  Liberty and Verilog views and how they are made
+   ============================================================================
+
+==================================
+Characterisation and Liberty views
+==================================
+
+1. Method
+=========
+
+Every cell is characterised with ngspice on the netlist that ``signoff
+extract`` writes from its layout (build/extracted/CELL.spice), which is the
+netlist that signoff itself simulates. The model sections, temperature and
+supplies are those of each corner of the sign-off configuration: the four
+locked corners and the two cold corners added by the design review (finding
+C1). ``python3 -m poshcells.characterize`` writes one Liberty file per corner
+to build/lib/, and ``python3 -m poshcells.verilog`` writes each cell's Verilog
+model from the typical corner's file. ``make`` runs both, and ``make views``
+copies the results to the committed lib/ and cells/ folders, which signoff's
+rebuilt check compares with build/.
+
+The characteriser needs only the schematic's ports and directions and the
+cell table in poshcells/cells/table.py, which gives each signal pin its supply
+and each output its function. For every output and every input that the
+function depends on, each side state under which the output follows that
+input is simulated, and each table point keeps the slowest state for each
+output edge. Every run has its own folder under build/characterize/ and uses
+one ngspice thread. Runs are spread over all available cores.
+
+The definitions are listed below.
+
+==================  =====================================================================
+Figure              Definition
+==================  =====================================================================
+Table index 1       Input slew, 20 to 80% of the input's supply, from a straight ramp
+Table index 2       Load on the output, in pF, to ground
+Delay               50% of the input's supply to 50% of the output's supply
+Output slew         20 to 80% (rise) or 80 to 20% (fall) of the output's supply
+Pin capacitance     Charge drawn from the input source over an edge's window, over its
+                    swing, at the middle table point; rise and fall are given apart
+Leakage             Power from every supply with the inputs held, plus the input sources'
+                    power, which is booked to the input's own supply; one group for each
+                    input state and supply
+Internal energy     Energy from each supply over the edge's window, less that supply's
+                    leakage over the window, less the load's C V\ :sup:`2` drawn from the
+                    output's supply on a rising output
+==================  =====================================================================
+
+The tables have five input slews (0.02, 0.1, 0.35, 1.0 and 2.5 ns) and five
+loads (0.001, 0.008, 0.025, 0.07 and 0.2 pF). The characteriser refuses a
+point outside 0.01 to 2.5 ns or 0.5 fF to 0.2 pF. Each edge's window lasts
+the input ramp plus 3 ns plus 60 ns per pF of load, and the output must be
+within 2% of its rail at the end of the window or the run fails.
+
+pos_lsup_xc_1 is marked ``is_level_shifter`` of type LH, with an input
+voltage range of 1.08 to 1.32 V and an output range of 3.0 to 3.6 V, the
+spread of VDD and VDDH over the corners. Pin A is related to VDD and pin X to
+VDDH. The Verilog models take the delay at the middle table point (0.35 ns,
+0.025 pF) of the typical corner for their ``specify`` blocks.
+
+2. Results
+==========
+
+The table below gives pos_lsup_xc_1 at the middle table point of every
+corner. It was read from the Liberty files that ``make views`` wrote from the
+sources of commit 4ede499. Leakage is the sum over the supplies.
+
+==========================  ======  ======  ======  ======  =======  ========  ========  =======  =======
+Corner                      Rise    Fall    Rise    Fall    Pin A    Leakage   Leakage   Energy   Energy
+                            delay   delay   slew    slew    (fF)     A low     A high    rise     fall
+                            (ps)    (ps)    (ps)    (ps)             (pW)      (pW)      (fJ)     (fJ)
+==========================  ======  ======  ======  ======  =======  ========  ========  =======  =======
+typ_1p20V_3p30V_25C         531     718     276     242     9.42     18.6      42.3      113.2    126.0
+slow_1p08V_3p00V_125C       848     1165    443     364     8.99     224.9     350.7     95.4     107.3
+fast_1p32V_3p60V_m40C       375     489     187     179     10.00    31.9      69.8      146.0    152.7
+skew_1p08V_3p60V_125C       831     986     299     292     9.55     1056.5    4156.0    179.0    181.2
+skewcold_1p08V_3p60V_m40C   679     806     210     214     9.26     6.5       4.9       189.2    188.0
+slowcold_1p08V_3p00V_m40C   698     943     325     259     8.70     1.1       0.8       97.3     108.5
+==========================  ======  ======  ======  ======  =======  ========  ========  =======  =======
+
+The pin capacitance of A is about three times that of the kit's
+sg13g2_inv_1, because A drives the three 1.0 um thick-oxide pull-down
+fingers. At the skew corner the leakage with A high is dominated by the
+off pull-up fighting nothing but the thick-oxide subthreshold current of the
+output stage at 125 C.
+
+Six corners of the three cells took 22 s on eight cores. The run on two
+cores is given in the *CI budget* document.
+
+3. Checks
+=========
+
+``signoff run`` reads each Liberty file with OpenSTA and Yosys and
+re-simulates one grid point of every delay and slew table, the pin
+capacitance, the leakage states and the rise plus fall energy of each arc.
+The project's own tests cover what that leaves out. tests/test_liberty_figures.py
+repeats the leakage of both states, the rise and fall energy apart and the
+pin capacitance with its own decks at the typical corner, and sets the pin
+capacitance beside a hand calculation from gate area and oxide thickness.
+tests/test_characterize.py and tests/test_liberty.py test the characteriser,
+the Liberty reader and the Verilog writer on cut and garbled inputs.

@@ -16,8 +16,9 @@ The library holds the following cells so far.
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
 The documents under `doc/` describe the template (*Double-height template*), the sizing of pos_lsup_xc_1
-(*pos_lsup_xc_1 device sizing*), the parameter ranges of every PCell (*PCell parameter ranges*), the review of the
-plan (*Design review*) and the CI time per stage (*CI budget*).
+(*pos_lsup_xc_1 device sizing*), the parameter ranges of every PCell (*PCell parameter ranges*), the Liberty and
+Verilog views (*Characterisation and Liberty views*), the review of the plan (*Design review*) and the CI time per
+stage (*CI budget*).
 
 ## Build and test
 
@@ -28,7 +29,11 @@ on the path. On a fresh machine two commands do the whole set-up and run:
     make test
 
 `make` installs the Python packages the project imports where they are missing (`pip install -e ".[test]"`), writes
-one flat GDS per cell to `build/gds/` and the committed LEF views to `lef/`. `make cell CELL=NAME` rebuilds one cell.
+one flat GDS per cell to `build/gds/`, its LEF to `build/lef/`, the netlist that `signoff extract` draws from the
+layout to `build/extracted/`, one Liberty file per sign-off corner to `build/lib/` (characterised with ngspice on
+those netlists) and Verilog models written from the typical corner's Liberty to `build/verilog/`. `make views`
+copies these to the committed `lef/`, `lib/` and `cells/*.v`, and signoff's rebuilt check compares the two. `make
+cell CELL=NAME` rebuilds one cell.
 `make test` runs the size variants of pos_lsup_xc_1 through `signoff` drc and lvs, then pytest, then `signoff run
 signoff/poshcells.toml`. `make ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make
 studies` runs the sizing study; neither is part of the tests.
