@@ -81,10 +81,11 @@ slowcold_1p08V_3p00V_m40C   698     943     325     259     8.70     1.1       0
 ==========================  ======  ======  ======  ======  =======  ========  ========  =======  =======
 
 The pin capacitance of A is about three times that of the kit's
-sg13g2_inv_1, because A drives the three 1.0 um thick-oxide pull-down
-fingers. At the skew corner the leakage with A high is dominated by the
-off pull-up fighting nothing but the thick-oxide subthreshold current of the
-output stage at 125 C.
+sg13g2_inv_1 (2.87 fF at the typical corner), because A drives the three
+1.0 um thick-oxide pull-down fingers, which hold about 6.3 fF of the 8.3 fF
+of gate on A by the hand calculation of the tests. With A high, about a
+quarter of the typical leakage (10.3 of 42.3 pW) is gate current drawn
+through pin A.
 
 Six corners of the three cells took 22 s on eight cores. The run on two
 cores is given in the *CI budget* document.

@@ -153,10 +153,10 @@ change. Its findings and what was done are listed below.
      - Six corners make characterisation 18 minutes on two cores instead of
        12, and the whole CI about 51 minutes against the plan's 45.
      - high
-     - Open. The characteriser of issue 3 measures the six-corner run on two
-       cores and either fits it in the budget or characterises the locked
-       four and judges the cold two by the benches only.
-     - Not built yet. The per-stage times of ``.ci/run`` (issue 3).
+     - Fixed by measurement. The characteriser runs all six corners with
+       5 x 5 tables in 64 s on two cores, against the 12 minutes of the
+       budget, so every corner has its Liberty file.
+     - The per-stage times of ``.ci/run`` (*CI budget*, Section 1).
    * - D2, corner lists merge
      - If signoff replaced the locked corners with the project's, the run
        would lose four corners and still pass.

@@ -141,6 +141,20 @@ def test_pick_slowest_per_edge(first, second):
     assert picked["fall"][1].energy["fall"]["VDD"] == 4e-10
 
 
+@pytest.mark.parametrize("charges", [(1e-15, 2e-15), (2e-15, 1e-15)])
+def test_pin_capacitance_largest_state(charges):
+    arcs = [measure.Arc("A", "Y", {"B": 0}, "positive"), measure.Arc("A", "Y", {"B": 1}, "positive")]
+    result = measure.Result(None, None, measure.Grid(slews=(0.1, 1.0), loads=(0.001, 0.01)))
+    measured = []
+    for arc, charge in zip(arcs, charges):
+        each = point(1e-10, 1e-10)
+        each.charge = {"rise": charge, "fall": charge / 2}
+        measured.append((arc, each))
+    result.tables[("A", "Y")] = {(row, column): list(measured) for row in range(2) for column in range(2)}
+    measure.pick_slowest(result)
+    assert result.capacitance["A"] == (2e-15, 1e-15)
+
+
 # ----------------------------------------------------------------------------
 # One arc's figures
 # ----------------------------------------------------------------------------

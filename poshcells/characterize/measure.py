@@ -68,7 +68,6 @@ class Point:
 
 @dataclass
 class Job:
-    kind: str
     folder: Path
     deck: str
     names: list
@@ -273,7 +272,7 @@ def characterize(cells, corner, netlists, folder, grid=None, workers=None):
     for cell in cells:
         for number, state in enumerate(logic.states(cell.inputs)):
             deck, names = leakage_deck(cell, corner, netlists[cell.name], state)
-            jobs.append(Job("leakage", folder / cell.name / f"leakage_{number}", deck, names,
+            jobs.append(Job(folder / cell.name / f"leakage_{number}", deck, names,
                             (cell, state)))
     run_jobs(jobs, workers)
     results = {cell.name: Result(cell, corner, grid) for cell in cells}
@@ -291,7 +290,7 @@ def characterize(cells, corner, netlists, folder, grid=None, workers=None):
             for row, slew in enumerate(grid.slews):
                 for column, load in enumerate(grid.loads):
                     deck, names = arc_deck(cell, corner, netlists[cell.name], arc, slew, load)
-                    jobs.append(Job("arc", folder / cell.name / f"arc_{number}_{row}_{column}",
+                    jobs.append(Job(folder / cell.name / f"arc_{number}_{row}_{column}",
                                     deck, names, (cell, arc, slew, load, row, column)))
     run_jobs(jobs, workers)
 
@@ -313,7 +312,8 @@ def characterize(cells, corner, netlists, folder, grid=None, workers=None):
 
 
 def pick_slowest(result):
-    """Per point and output edge, the side state with the greatest delay; input capacitance."""
+    """Per point and output edge, the side state with the greatest delay; the input capacitance
+    is the largest over side states at the middle point."""
     middle = result.grid.middle
     for key, points in result.tables.items():
         picked = {}
@@ -323,8 +323,8 @@ def pick_slowest(result):
                 delay, arc, point = slowest([(point.delay[toward], arc, point) for arc, point in measured])
                 picked[place][toward] = (arc, point)
         pin = key[0]
-        arc, point = points[middle][0]
-        rise, fall = point.charge["rise"], point.charge["fall"]
+        rise = max(point.charge["rise"] for arc, point in points[middle])
+        fall = max(point.charge["fall"] for arc, point in points[middle])
         if pin in result.capacitance:
             rise = max(rise, result.capacitance[pin][0])
             fall = max(fall, result.capacitance[pin][1])
