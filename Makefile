@@ -32,7 +32,7 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice
 
 # netlist that signoff simulates, and so the one characterised
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
-	$(SIGNOFF) extract $(CONFIG) $* --out build/extract/$*
+	$(SIGNOFF) extract $(CONFIG) $* --out build/extract/$* --to build/extracted
 
 # Liberty, one file per corner of the sign-off configuration
 $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) \
@@ -40,8 +40,9 @@ $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) \
            $(CONFIG) signoff/poshcells.limits.toml
 	$(PYTHON) -m poshcells.characterize $(CONFIG) $(CELLS)
 
-# Verilog models, from the typical corner's Liberty
-build/verilog/%.v: build/lib/poshcells_$(TYPICAL).lib poshcells/verilog.py
+# Verilog models, from the committed typical Liberty, so that figures which
+# rebuilt lets differ by 1% cannot change a model's text
+build/verilog/%.v: lib/poshcells_$(TYPICAL).lib poshcells/verilog.py
 	@mkdir -p build/verilog
 	$(PYTHON) -m poshcells.verilog $< $* -o $@
 
@@ -49,7 +50,9 @@ build/verilog/%.v: build/lib/poshcells_$(TYPICAL).lib poshcells/verilog.py
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	@mkdir -p lib
+	rm -f lib/poshcells_*.lib
 	cp $(LIBS) lib/
+	$(MAKE) $(MODELS)
 	cp $(MODELS) cells/
 
 # one cell, as a fault's build

@@ -17,9 +17,12 @@ supplies are those of each corner of the sign-off configuration: the four
 locked corners and the two cold corners added by the design review (finding
 C1). ``python3 -m poshcells.characterize`` writes one Liberty file per corner
 to build/lib/, and ``python3 -m poshcells.verilog`` writes each cell's Verilog
-model from the typical corner's file. ``make`` runs both, and ``make views``
-copies the results to the committed lib/ and cells/ folders, which signoff's
-rebuilt check compares with build/.
+model to build/verilog/ from the committed Liberty file of the typical corner.
+``make`` runs both. ``make views`` replaces the committed lib/ with build/lib/
+and then writes the models again into cells/. signoff's rebuilt check compares
+the committed views with build/, Liberty figures within 1%, so a model taken
+from the committed Liberty file cannot change its text through such a
+difference.
 
 The characteriser needs only the schematic's ports and directions and the
 cell table in poshcells/cells/table.py, which gives each signal pin its supply
@@ -52,7 +55,17 @@ The tables have five input slews (0.02, 0.1, 0.35, 1.0 and 2.5 ns) and five
 loads (0.001, 0.008, 0.025, 0.07 and 0.2 pF). The characteriser refuses a
 point outside 0.01 to 2.5 ns or 0.5 fF to 0.2 pF. Each edge's window lasts
 the input ramp plus 3 ns plus 60 ns per pF of load, and the output must be
-within 2% of its rail at the end of the window or the run fails.
+within 2% of its rail at the end of the window or the run fails. A delay may
+be negative, as long as the output crosses after the input ramp starts.
+Outputs that are not under test carry 1 fF, and its C V\ :sup:`2` is taken
+off when such an output rises. The leakage runs use an absolute current
+tolerance of 1 fA, because the transient runs' 0.4 nA lies above every
+leakage current.
+
+An output's ``max_capacitance`` is the largest load at which no output slew
+of that corner passes 2.5 ns, the largest input slew of the tables, found by
+linear interpolation between table loads. It is 0.2 pF at every corner but
+slow_1p08V_3p00V_125C, where the rising slew reaches 2.5 ns at 0.149 pF.
 
 pos_lsup_xc_1 is marked ``is_level_shifter`` of type LH, with an input
 voltage range of 1.08 to 1.32 V and an output range of 3.0 to 3.6 V, the

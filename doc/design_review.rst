@@ -284,3 +284,92 @@ listed below.
      - The sweep reads the chosen sizes from the schematic.
      - tests/test_bench_sizes.py, deck against schematic and the
        generator's defaults.
+
+4. Review of the characterisation change
+========================================
+
+The characteriser changes the plan in three places. ``make`` builds the views
+into build/ only and ``make views`` writes the committed ones (the poshcells
+architecture, Section 3.5, has ``make`` write both), Liberty is written at six
+corners, and leakage includes the input's gate current. The change had its
+own review by a fresh reader who saw only the plan, the issue and the change.
+Its findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - F1, extraction folder
+     - The extraction rule passed ``--out build/extract/CELL``, so the
+       reader took build/extracted/CELL.spice as never written.
+     - high
+     - None needed. ``--out`` names the log folder and ``--to`` the netlist
+       folder, whose default is build/extracted. The rule now names
+       ``--to build/extracted`` as well.
+     - ``.ci/run`` on a clean clone, whose build stage characterises from
+       those netlists.
+   * - F2, leakage summed twice
+     - An OpenSTA that adds ``cell_leakage_power`` for the states that the
+       ``when`` groups leave out would count two groups per state and
+       report no leakage.
+     - medium
+     - None needed. OpenSTA 3.1.0 on this machine reports 18.57, 30.42 and
+       42.26 pW for A held low, toggling at duty 0.5 and held high, the
+       Liberty's own figures.
+     - A ``report_power`` run on one instance, not kept as a test.
+   * - F3, negative delays
+     - A cell whose input trips far from 50% of its swing, such as
+       pos_lsdn_1, can cross its output before the input's midpoint, and
+       the characteriser refused any delay under zero.
+     - medium
+     - Fixed. A delay is refused only where the output crosses before the
+       input ramp starts.
+     - tests/test_characterize.py, cases just inside and past that bound.
+   * - F4, legal inputs and stored state
+     - pos_lsup_ea_1 takes IN and IN_B together and pos_cfglat_hv stores
+       its state. The characteriser drives each input on its own and has no
+       sequential arcs.
+     - medium
+     - Open until those cells are built. Listed in signoff/pending.
+     - Not built yet (plan order steps 6, 8 and 9).
+   * - F5, output slew past the input range
+     - At slow_1p08V_3p00V_125C the rising slew of X at 0.2 pF is 3.34 ns,
+       beyond the 2.5 ns that any input of the library accepts.
+     - medium
+     - Fixed. ``max_capacitance`` is set per corner to the load at which the
+       slowest output slew reaches 2.5 ns, 0.149 pF at that corner.
+     - tests/test_liberty.py, load limit cases and the slow corner's file.
+   * - F6, leakage tolerance
+     - The leakage runs used the transient abstol of 0.4 nA against
+       currents of picoamperes.
+     - low
+     - Fixed. The leakage runs set abstol to 1 fA. The figures moved in the
+       fifth digit.
+     - tests/test_liberty_figures.py, leakage against a second simulation.
+   * - F7, committed views
+     - A corner dropped from the configuration left its Liberty file in
+       lib/, and a Verilog model rounded from a figure that rebuilt lets
+       differ by 1% could change its text on another machine.
+     - low
+     - Fixed. ``make views`` clears lib/ first, and signoff's rebuilt check
+       fails on a committed file with no built partner. The models are
+       written from the committed Liberty file. The departure from the
+       plan's Section 3.5 is this finding's record.
+     - signoff's rebuilt check in ``make test``.
+   * - F8, budget not measured on two cores
+     - The pending row of the characterisation budget was removed with only
+       an eight-core time on record.
+     - low
+     - Fixed. The two-core run is in the *CI budget* document.
+     - ``.ci/run`` under ``taskset -c 0,1``.
+   * - F9, loads on other outputs
+     - Outputs that are not under test carry 1 fF whose C V\ :sup:`2` stayed
+       in the internal energy of a two-output cell.
+     - low
+     - Fixed. It is taken off when such an output rises.
+     - tests/test_characterize.py, two-output case.

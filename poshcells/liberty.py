@@ -172,13 +172,38 @@ def cell_lines(result, area, ranges, delay, energy):
                   f"      related_power_pin : {cell.domains[output]};",
                   f"      related_ground_pin : {table.GROUND};",
                   f'      power_down_function : "!{cell.domains[output]} + {table.GROUND}";',
-                  f"      max_capacitance : {number(grid.loads[-1])};"]
+                  f"      max_capacitance : {number(max_load(result, output))};"]
         for (pin, out), picked in result.tables.items():
             if out == output:
                 lines += timing_lines(result, pin, picked, delay, energy, powered)
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def max_load(result, output):
+    """Greatest load, in pF, at which no output slew passes the largest input slew."""
+    grid = result.grid
+    limit = grid.slews[-1]
+    most = grid.loads[-1]
+    for (pin, out), picked in result.tables.items():
+        if out != output:
+            continue
+        for toward in ("rise", "fall"):
+            rows = grid_of(result, picked, lambda place: nanoseconds(place[toward][1].transition[toward]))
+            for slews in rows:
+                most = min(most, crossing(grid.loads, slews, limit, result.cell.name, output))
+    return most
+
+
+def crossing(loads, slews, limit, name, output):
+    if slews[0] > limit:
+        raise LibertyError(f"{name} {output} passes a {limit:g} ns slew at its least load")
+    for index in range(1, len(loads)):
+        if slews[index] > limit:
+            share = (limit - slews[index - 1]) / (slews[index] - slews[index - 1])
+            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    return loads[-1]
 
 
 def sense_of(picked):

@@ -174,11 +174,13 @@ def buffer(monkeypatch):
 
 
 LEAK = {"a": {"VDD": 1e-9, "VSS": 0.0}, "b": {"VDD": 2e-9, "VSS": 0.0}}
+# a 0.1 ns input ramp, so no delay may reach -0.05 ns
+SLEW = 0.06
 
 
 def test_read_arc_energy_by_hand(buffer, typical):
     arc = measure.Arc("A", "X", {}, "positive")
-    got = measure.read_arc(buffer, typical, arc, 0.01, arc_figures(), LEAK)
+    got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
     # rise: 100 fC at 1.2 V, less 1 nW for 5 ns and 10 fF at 1.2 V squared
     assert got.energy["rise"]["VDD"] == pytest.approx(120e-15 - 5e-18 - 14.4e-15)
     assert got.energy["fall"]["VDD"] == pytest.approx(60e-15 - 10e-18)
@@ -189,7 +191,7 @@ def test_read_arc_energy_by_hand(buffer, typical):
 
 def test_read_arc_negative_sense_swaps_edges(buffer, typical):
     arc = measure.Arc("A", "X", {}, "negative")
-    got = measure.read_arc(buffer, typical, arc, 0.01, arc_figures(v_a=0.0, v_b=1.2), LEAK)
+    got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(v_a=0.0, v_b=1.2), LEAK)
     assert got.delay == {"fall": 2e-10, "rise": 3e-10}
 
 
@@ -197,18 +199,31 @@ def test_read_arc_negative_sense_swaps_edges(buffer, typical):
 def test_read_arc_not_settled(buffer, typical, changes):
     arc = measure.Arc("A", "X", {}, "positive")
     with pytest.raises(measure.CharacterizeError, match="did not settle"):
-        measure.read_arc(buffer, typical, arc, 0.01, arc_figures(**changes), LEAK)
+        measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(**changes), LEAK)
 
 
 def test_read_arc_settled_at_limit(buffer, typical):
     arc = measure.Arc("A", "X", {}, "positive")
-    measure.read_arc(buffer, typical, arc, 0.01, arc_figures(v_a=1.2 * 0.981), LEAK)
+    measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(v_a=1.2 * 0.981), LEAK)
 
 
 def test_read_arc_negative_delay(buffer, typical):
     arc = measure.Arc("A", "X", {}, "positive")
-    with pytest.raises(measure.CharacterizeError, match="not positive"):
-        measure.read_arc(buffer, typical, arc, 0.01, arc_figures(d_b=-1e-12), LEAK)
+    got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(d_b=-4.99e-11), LEAK)
+    assert got.delay["fall"] == -4.99e-11
+    with pytest.raises(measure.CharacterizeError, match="before the input moves"):
+        measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(d_b=-5.01e-11), LEAK)
+
+
+def test_read_arc_other_output_load(buffer, typical):
+    both = cell.Cell("pos_case_1", ["A", "X", "Y", "VDD", "VSS"], ["A"], {"X": "A", "Y": "!A"},
+                     {"A": "VDD", "X": "VDD", "Y": "VDD"})
+    arc = measure.Arc("A", "X", {}, "positive")
+    alone = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
+    got = measure.read_arc(both, typical, arc, SLEW, 0.01, arc_figures(q_b_y=0.0), LEAK)
+    # Y rises while X falls, so its own 1 fF at 1.2 V comes off the fall
+    assert got.energy["rise"]["VDD"] == pytest.approx(alone.energy["rise"]["VDD"])
+    assert got.energy["fall"]["VDD"] == pytest.approx(alone.energy["fall"]["VDD"] - 1.44e-15)
 
 
 # ----------------------------------------------------------------------------

@@ -122,3 +122,36 @@ def test_verilog_missing_liberty(tmp_path):
         verilog.main([str(tmp_path / "none.lib"), "pos_case_1", "-o", str(tmp_path / "out.v")])
     assert "missing" in str(stop.value.code)
     assert not (tmp_path / "out.v").exists()
+
+
+# ----------------------------------------------------------------------------
+# Output load limit
+# ----------------------------------------------------------------------------
+
+LOADS = (0.001, 0.01, 0.1)
+
+
+def test_load_limit_within():
+    assert liberty.crossing(LOADS, (0.1, 1.0, 2.5), 2.5, "pos_case_1", "Y") == 0.1
+
+
+def test_load_limit_just_past():
+    got = liberty.crossing(LOADS, (0.1, 1.0, 2.5001), 2.5, "pos_case_1", "Y")
+    assert 0.0999 < got < 0.1
+
+
+def test_load_limit_between():
+    assert liberty.crossing(LOADS, (0.5, 2.0, 3.0), 2.5, "pos_case_1", "Y") == pytest.approx(0.055)
+
+
+def test_load_limit_at_least_load():
+    with pytest.raises(liberty.LibertyError, match="least load"):
+        liberty.crossing(LOADS, (2.6, 3.0, 4.0), 2.5, "pos_case_1", "Y")
+
+
+def test_slow_corner_load_limit():
+    library = liberty.parse((ROOT / "lib" / "poshcells_slow_1p08V_3p00V_125C.lib").read_text())
+    pin = library.one("cell", "pos_lsup_xc_1").one("pin", "X")
+    limit = float(pin.attributes["max_capacitance"])
+    rise = liberty.values(pin.one("timing").one("rise_transition"))
+    assert limit < 0.2 and max(row[-1] for row in rise) > 2.5

@@ -22,6 +22,7 @@ SETTLE_NS_PER_PF = 60.0
 SETTLED = 0.02
 UNLOADED_PF = 0.001
 TAIL_NS = 0.05
+LEAKAGE_ABSTOL = 1e-15
 
 
 class CharacterizeError(Exception):
@@ -102,7 +103,8 @@ def deck_top(cell, corner, netlist, title):
 
 
 def leakage_deck(cell, corner, netlist, state):
-    lines = [deck_top(cell, corner, netlist, "leakage")]
+    # leakage currents lie far under the transient abstol
+    lines = [deck_top(cell, corner, netlist, "leakage"), f".option abstol={LEAKAGE_ABSTOL}"]
     for pin in cell.inputs:
         lines.append(f"v_{node(pin)} {node(pin)} 0 {state[pin] * cell.volts(corner, pin):.6g}")
     sources = cell.supplies + cell.inputs
@@ -177,13 +179,16 @@ def read_leakage(cell, corner, figures):
     return drawn, total
 
 
-def read_arc(cell, corner, arc, load, figures, leakage):
+def read_arc(cell, corner, arc, slew, load, figures, leakage):
     """leakage maps each state after an edge ('a' high input, 'b' low) to supply watts."""
     out = cell.volts(corner, arc.output)
     swing = cell.volts(corner, arc.pin)
     pin = node(arc.pin)
     point = Point({}, {}, {}, {})
     rises = arc.sense == "positive"
+    ramp = timing(slew, load)[0] * 1e-9
+    states = {"a": (dict(arc.state, **{arc.pin: 0}), dict(arc.state, **{arc.pin: 1}))}
+    states["b"] = states["a"][::-1]
     for edge, out_rises in (("a", rises), ("b", not rises)):
         toward = "rise" if out_rises else "fall"
         level = figures[f"v_{edge}"]
@@ -203,11 +208,17 @@ def read_arc(cell, corner, arc, load, figures, leakage):
             drawn -= leakage[edge][port] * window
             if out_rises and port == cell.domains[arc.output]:
                 drawn -= load * 1e-12 * out * out
+            for other in cell.outputs:
+                before, after = (logic.evaluate(cell.tree(other), each) for each in states[edge])
+                if other != arc.output and after and not before and port == cell.domains[other]:
+                    drawn -= UNLOADED_PF * 1e-12 * cell.volts(corner, other) ** 2
             energy[port] = drawn
         point.energy[toward] = energy
+    # an output may cross before the input's midpoint, never before its ramp starts
     for toward, delay in point.delay.items():
-        if delay <= 0:
-            raise CharacterizeError(f"{cell.name} {arc.output} {toward} delay {delay:.3g} s is not positive")
+        if delay <= -ramp / 2:
+            raise CharacterizeError(
+                f"{cell.name} {arc.output} {toward} delay {delay:.3g} s starts before the input moves")
     return point
 
 
@@ -302,7 +313,7 @@ def characterize(cells, corner, netlists, folder, grid=None, workers=None):
         low = dict(arc.state, **{arc.pin: 0})
         leakage = {"a": leakages[(cell.name, tuple(sorted(high.items())))],
                    "b": leakages[(cell.name, tuple(sorted(low.items())))]}
-        point = read_arc(cell, corner, arc, load, figures, leakage)
+        point = read_arc(cell, corner, arc, slew, load, figures, leakage)
         key = (arc.pin, arc.output)
         results[cell.name].tables.setdefault(key, {}).setdefault((row, column), []).append((arc, point))
 
