@@ -78,7 +78,7 @@ VDDH. The Verilog models take the delay at the middle table point (0.35 ns,
 
 The table below gives pos_lsup_xc_1 at the middle table point of every
 corner. It was read from the Liberty files that ``make views`` wrote from the
-sources of commit 4ede499. Leakage is the sum over the supplies.
+sources of commit 32a3035. Leakage is the sum over the supplies.
 
 ==========================  ======  ======  ======  ======  =======  ========  ========  =======  =======
 Corner                      Rise    Fall    Rise    Fall    Pin A    Leakage   Leakage   Energy   Energy
