@@ -178,6 +178,14 @@ LEAK = {"a": {"VDD": 1e-9, "VSS": 0.0}, "b": {"VDD": 2e-9, "VSS": 0.0}}
 SLEW = 0.06
 
 
+def test_read_leakage_by_hand(buffer, typical):
+    figures = {"i_vdd": -20e-12, "i_vss": 30e-12, "i_a": -10e-12, "level_A": 1.2}
+    drawn, total = measure.read_leakage(buffer, typical, figures)
+    assert drawn["VDD"] == pytest.approx(24e-12)
+    assert total["VDD"] == pytest.approx(36e-12)
+    assert drawn["VSS"] == total["VSS"] == 0.0
+
+
 def test_read_arc_energy_by_hand(buffer, typical):
     arc = measure.Arc("A", "X", {}, "positive")
     got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
@@ -220,7 +228,7 @@ def test_read_arc_other_output_load(buffer, typical):
                      {"A": "VDD", "X": "VDD", "Y": "VDD"})
     arc = measure.Arc("A", "X", {}, "positive")
     alone = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
-    got = measure.read_arc(both, typical, arc, SLEW, 0.01, arc_figures(q_b_y=0.0), LEAK)
+    got = measure.read_arc(both, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
     # Y rises while X falls, so its own 1 fF at 1.2 V comes off the fall
     assert got.energy["rise"]["VDD"] == pytest.approx(alone.energy["rise"]["VDD"])
     assert got.energy["fall"]["VDD"] == pytest.approx(alone.energy["fall"]["VDD"] - 1.44e-15)

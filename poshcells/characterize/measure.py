@@ -175,7 +175,7 @@ def read_leakage(cell, corner, figures):
     drawn = {port: -figures[f"i_{node(port)}"] * cell.volts(corner, port) for port in cell.supplies}
     total = dict(drawn)
     for pin in cell.inputs:
-        total[cell.domains[pin]] -= figures[f"i_{node(pin)}"] * figures.get(f"level_{pin}", 0.0)
+        total[cell.domains[pin]] -= figures[f"i_{node(pin)}"] * figures[f"level_{pin}"]
     return drawn, total
 
 
