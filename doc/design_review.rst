@@ -154,7 +154,7 @@ change. Its findings and what was done are listed below.
        12, and the whole CI about 51 minutes against the plan's 45.
      - high
      - Fixed by measurement. The characteriser runs all six corners with
-       5 x 5 tables in 64 s on two cores, against the 12 minutes of the
+       5 x 5 tables in 61 s on two cores, against the 12 minutes of the
        budget, so every corner has its Liberty file.
      - The per-stage times of ``.ci/run`` (*CI budget*, Section 1).
    * - D2, corner lists merge
