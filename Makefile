@@ -10,9 +10,13 @@ SOURCES := $(filter-out $(VIEWERS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
 CONFIG  := signoff/poshcells.toml
 TYPICAL := typ_1p20V_3p30V_25C
-CORNERS  = $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
-LIBS     = $(CORNERS:%=build/lib/poshcells_%.lib)
+CORNERS := $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
+LIBS    := $(CORNERS:%=build/lib/poshcells_%.lib)
 MODELS  := $(CELLS:%=build/verilog/%.v)
+
+ifeq ($(strip $(CORNERS)),)
+$(error no corners read from $(CONFIG))
+endif
 
 all: setup $(CELLS:%=build/lef/%.lef) $(LIBS) $(MODELS)
 
