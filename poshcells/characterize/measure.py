@@ -201,6 +201,10 @@ def read_arc(cell, corner, arc, slew, load, figures, leakage):
         sign = -1.0 if edge == "a" else 1.0
         point.charge[input_edge] = sign * figures[f"q_{edge}_{pin}"] / swing
         window = figures[f"window_{edge}"]
+        before, after = states[edge]
+        others = [other for other in cell.outputs if other != arc.output
+                  and logic.evaluate(cell.tree(other), after)
+                  and not logic.evaluate(cell.tree(other), before)]
         energy = {}
         for port in cell.supplies:
             volts = cell.volts(corner, port)
@@ -208,9 +212,8 @@ def read_arc(cell, corner, arc, slew, load, figures, leakage):
             drawn -= leakage[edge][port] * window
             if out_rises and port == cell.domains[arc.output]:
                 drawn -= load * 1e-12 * out * out
-            for other in cell.outputs:
-                before, after = (logic.evaluate(cell.tree(other), each) for each in states[edge])
-                if other != arc.output and after and not before and port == cell.domains[other]:
+            for other in others:
+                if port == cell.domains[other]:
                     drawn -= UNLOADED_PF * 1e-12 * cell.volts(corner, other) ** 2
             energy[port] = drawn
         point.energy[toward] = energy
