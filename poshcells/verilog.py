@@ -10,6 +10,8 @@ from poshcells.characterize import logic
 
 GENERATOR = "python3 -m poshcells.verilog"
 RULE = "// " + "=" * 76
+# operators whose Verilog form is wrapped in one pair of parentheses
+BINARY = ("and", "or", "xor")
 
 
 class VerilogError(Exception):
@@ -56,7 +58,10 @@ def model(library, name, source):
         if unknown:
             raise VerilogError(f"{name} output {pin.name} reads {sorted(unknown)}, no inputs")
         lines.append("")
-        lines.append(f"    assign {pin.name} = {strip(logic.verilog(tree))};")
+        expression = logic.verilog(tree)
+        if tree[0] in BINARY:
+            expression = expression[1:-1]
+        lines.append(f"    assign {pin.name} = {expression};")
         for arc in pin.all("timing"):
             related = arc.attributes.get("related_pin")
             if related not in inputs:
@@ -68,10 +73,6 @@ def model(library, name, source):
         lines += ["", "    specify"] + delays + ["    endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
-
-
-def strip(text):
-    return text[1:-1] if text.startswith("(") and text.endswith(")") else text
 
 
 def main(argv=None):
