@@ -1,0 +1,110 @@
+xc_tran  pos_lsup_xc_1 transient bench after the level-shifter comparison metrics
+* ============================================================================
+* xc_tran.sp  pos_lsup_xc_1 delay, edges, power and static current
+* ============================================================================
+.csparam vdd_level = {vdd}
+.csparam vddh_level = {vddh}
+
+* ----------------------------------------------------------------------------
+* cell under test
+* ----------------------------------------------------------------------------
+Xdut   a  x  vdd  vddh  0  pos_lsup_xc_1
+Cload  x  0  10f
+
+* supplies
+Vvdd   vdd   0  {vdd}
+Vvddh  vddh  0  {vddh}
+
+* input, 10 ns period, 50 ps edges, rising edges at 1 ns + k * 10 ns
+Va  a  0  DC 0  PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
+
+.control
+set num_threads=1
+
+* five cycles, measured over cycles 2 to 5 (10 ns to 50 ns)
+tran 2p 51n 0 5p
+write xc_tran.raw v(a) v(x) v(vdd) v(vddh) i(vvdd) i(vvddh)
+
+let period = 10n
+let first = 1n
+let half = vdd_level / 2
+let xhalf = vddh_level / 2
+let low = 0.1 * vddh_level
+let high = 0.9 * vddh_level
+
+* delays and edges, one rising and one falling input edge per cycle
+let tplh_sum = 0
+let tphl_sum = 0
+let trise_sum = 0
+let tfall_sum = 0
+let voh_worst = vddh_level
+let vol_worst = 0
+let cycle = 2
+while cycle <= 5
+  let rise_at = first + (cycle - 1) * period
+  let fall_at = rise_at + period / 2
+  meas tran lh trig v(a) val=$&half td=$&rise_at rise=1 targ v(x) val=$&xhalf td=$&rise_at rise=1
+  meas tran hl trig v(a) val=$&half td=$&fall_at fall=1 targ v(x) val=$&xhalf td=$&fall_at fall=1
+  meas tran up trig v(x) val=$&low td=$&rise_at rise=1 targ v(x) val=$&high td=$&rise_at rise=1
+  meas tran down trig v(x) val=$&high td=$&fall_at fall=1 targ v(x) val=$&low td=$&fall_at fall=1
+  let settled_high = fall_at - 1n
+  let settled_low = rise_at - 1n
+  meas tran level_high avg v(x) from=$&settled_high to=$&fall_at
+  meas tran level_low avg v(x) from=$&settled_low to=$&rise_at
+  let tplh_sum = tplh_sum + lh
+  let tphl_sum = tphl_sum + hl
+  let trise_sum = trise_sum + up
+  let tfall_sum = tfall_sum + down
+  if level_high < voh_worst
+    let voh_worst = level_high
+  end
+  if level_low > vol_worst
+    let vol_worst = level_low
+  end
+  let cycle = cycle + 1
+end
+
+* power over four whole periods, both rails
+meas tran charge_vdd integ i(vvdd) from=10n to=50n
+meas tran charge_vddh integ i(vvddh) from=10n to=50n
+let pavg = -(vdd_level * charge_vdd + vddh_level * charge_vddh) / (4 * period)
+
+* figures of the transient
+let tplh_ps = tplh_sum / 4 * 1e12
+let tphl_ps = tphl_sum / 4 * 1e12
+let tp_ps = (tplh_ps + tphl_ps) / 2
+let trise_ps = trise_sum / 4 * 1e12
+let tfall_ps = tfall_sum / 4 * 1e12
+let tedge_ps = trise_ps
+if tfall_ps > trise_ps
+  let tedge_ps = tfall_ps
+end
+let voh_v = voh_worst
+let vol_v = vol_worst
+let swing_pct = (voh_v - vol_v) / vddh_level * 100
+let pavg_uw = pavg * 1e6
+let pdp_fj = pavg * tp_ps * 1e-12 * 1e15
+let ecycle_fj = pavg * period * 1e15
+
+* static, input held low then high; each op opens its own plot
+option abstol=1e-15
+op
+let istat = -(i(vvdd) + i(vvddh))
+alter va dc = $&vdd_level
+op
+let istat = -(i(vvdd) + i(vvddh))
+setplot tran1
+let istat_a0_na = op1.istat * 1e9
+let istat_a1_na = op2.istat * 1e9
+let istat_na = istat_a0_na
+if istat_a1_na > istat_a0_na
+  let istat_na = istat_a1_na
+end
+
+print tplh_ps tphl_ps tp_ps trise_ps tfall_ps tedge_ps
+print voh_v vol_v swing_pct
+print pavg_uw pdp_fj ecycle_fj
+print istat_a0_na istat_a1_na istat_na
+.endc
+
+.end
