@@ -26,17 +26,19 @@ def pdk_root():
     return root
 
 
-def header(corner):
-    """Model sections of a corner, as signoff's own decks load them."""
+def header(corner, options=OPTIONS):
+    """Model sections of a corner, as signoff's own decks load them; benches run without options."""
     models = pdk_root() / MODELS
-    return "\n".join([
+    lines = [
         f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
         f".lib {models}/cornerMOShv.lib mos_{corner.process}",
         f".lib {models}/cornerRES.lib res_{corner.res}",
         f".lib {models}/cornerCAP.lib cap_{corner.cap}",
         f".temp {corner.temp:g}",
-        f".option {OPTIONS}",
-    ])
+    ]
+    if options:
+        lines.append(f".option {options}")
+    return "\n".join(lines)
 
 
 def spiceinit():
