@@ -1,0 +1,148 @@
+..
+   ============================================================================
+   datasheet.rst  shifter bench figures beside the kit's LevelUp
+   ============================================================================
+
+=====================================
+Level-up shifter bench and comparison
+=====================================
+
+1. Bench
+========
+
+Every level-up shifter of the library is measured in one transient bench,
+after the comparison metrics of *Event-Aware Transient Level Shifter with a
+Detailed Study of the Cross-Coupled and Current-Mirror Level Shifters*
+(Section 2.4, Equations 2 to 5) and its measurement procedure (Section 3.2).
+Input A is a pulse from 0 V to VDD with a 10 ns period and 50 ps edges, the
+first rising edge starting at 1 ns. X drives 10 fF. Five cycles are run, and
+every figure is taken over cycles 2 to 5 (10 ns to 50 ns), with one rising and
+one falling edge in each cycle. The figures printed by the bench are listed
+below.
+
+=============  ====  ============================================================
+Figure         Unit  Definition
+=============  ====  ============================================================
+tplh, tphl     ps    A at VDD/2 to X at VDDH/2, mean of four edges
+tp             ps    Mean of tplh and tphl (Equation 2)
+trise, tfall   ps    X from 10 % to 90 % of VDDH and back, mean of four edges
+tedge          ps    Slower of trise and tfall
+voh, vol       V     X over the last 1 ns before each input edge, worst of four
+swing          %     (voh - vol) / VDDH
+pavg           uW    VDD and VDDH currents times their voltages, over four
+                     whole periods (Equation 3)
+pdp            fJ    pavg times tp (Equation 4)
+ecycle         fJ    pavg over the input frequency (Equation 5)
+istat_a0, a1   nA    VDD plus VDDH current in a DC operating point with A held
+                     at 0 V and at VDD; istat is the larger
+=============  ====  ============================================================
+
+The input source's own current is not counted in pavg or istat. The bench
+writes its waveforms, and a test recomputes tp and ecycle from them with numpy
+at the typical corner. Both must agree with the simulator's measurements
+within 1 %.
+
+The power-up bench holds VDD and A at 0 V and ramps VDDH from 0 V, once in
+1 us and once in 10 ns, then holds it for 1 us. It prints X as a share of
+VDDH and the VDDH current at the end of each hold. Two more copies take VDD
+up first, in 10 ns, with A held low and high, and then ramp VDDH in 1 us.
+
+2. pos_lsup_xc_1
+================
+
+2.1 Transient figures
+---------------------
+
+The figures of pos_lsup_xc_1 on its extracted netlist at every corner of the
+sign-off configuration are listed below. swing is 100 % at every corner.
+
+==========================  =====  =====  ====  =====  =====  ====  ====  ======  ========  ========
+Corner                      tplh   tphl   tp    trise  tfall  pavg  pdp   ecycle  istat_a0  istat_a1
+                            (ps)   (ps)   (ps)  (ps)   (ps)   (uW)  (fJ)  (fJ)    (nA)      (nA)
+==========================  =====  =====  ====  =====  =====  ====  ====  ======  ========  ========
+typ_1p20V_3p30V_25C         233    498    366   193    190    34.3  12.5  343     0.015     0.026
+slow_1p08V_3p00V_125C       489    889    689   350    296    30.1  20.7  301     0.109     0.251
+fast_1p32V_3p60V_m40C       137    320    228   123    138    39.8  9.1   398     0.023     0.015
+skew_1p08V_3p60V_125C       535    779    657   293    233    50.8  33.3  508     0.416     3.47
+skewcold_1p08V_3p60V_m40C   394    588    491   189    159    51.6  25.4  516     0.006     0.003
+slowcold_1p08V_3p00V_m40C   367    674    520   249    199    30.1  15.6  301     0.001     < 0.001
+==========================  =====  =====  ====  =====  =====  ====  ====  ======  ========  ========
+
+Every binding row of the specification for this cell is met at all six
+corners: tp at most 1500 ps (worst 689 ps, slow), tedge at most 600 ps (worst
+350 ps, slow), swing at least 95 %, istat at most 200 nA (worst 3.47 nA,
+skew) and ecycle at most 2000 fJ (worst 516 fJ, skewcold). The stretch goal of
+tp at most 300 ps at the typical corner is not met (366 ps). tphl is the
+longer delay at every corner, because N1 rises through the minimum-width
+pull-up MP1.
+
+2.2 Power-up with VDD off
+-------------------------
+
+The power-up figures are listed below. X settles at 0 V or part-way up,
+depending on which internal node wins the race while VDD is off, and where X
+stops part-way the output inverter conducts tens of microamps. The cell has
+no path that settles the floating node, so the VDDH current is reported, not
+bounded. The stretch goal of 100 nA is missed at three corners.
+
+==========================  ========  ========  ============  ============  =========  =========
+Corner                      X, 1 us   X, 10 ns  IVDDH, 1 us   IVDDH, 10 ns  X, VDD     X, VDD
+                            (%)       (%)       (nA)          (nA)          first, A   first, A
+                                                                            low (%)    high (%)
+==========================  ========  ========  ============  ============  =========  =========
+typ_1p20V_3p30V_25C         0.0       13.5      0.011         48 700        0.0        100
+slow_1p08V_3p00V_125C       0.0       0.0       0.070         0.074         0.0        100
+fast_1p32V_3p60V_m40C       0.0       0.0       0.011         0.011         0.0        100
+skew_1p08V_3p60V_125C       72.5      71.3      57 800        58 100        0.0        100
+skewcold_1p08V_3p60V_m40C   0.0       10.7      0.009         67 800        0.0        100
+slowcold_1p08V_3p00V_m40C   0.0       0.0       0.001         0.001         0.0        100
+==========================  ========  ========  ============  ============  =========  =========
+
+With VDD up first the output follows A at every corner.
+
+3. Beside the kit's sg13g2_LevelUp
+==================================
+
+The kit's sg13g2_LevelUp, taken from the kit's IO netlist
+(libs.ref/sg13g2_io/spice), was run in the same bench, with the same model
+sections, temperature and supplies, at the four corners of the specification.
+Its netlist has no layout parasitics, while pos_lsup_xc_1 runs on its
+extracted netlist. The kit's cell sits inside the IO pad ring and spans
+3.51 um by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2). pos_lsup_xc_1
+occupies 75.44 um2 as signoff measures it. The figures are listed below.
+
+=====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
+Corner                 Cell            tplh (ps)  tphl (ps)  tp (ps)  Rise (ps)  Fall (ps)  Pavg (uW)  PDP (fJ)  Ecycle (fJ)  Istat (nA)
+=====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
+typ_1p20V_3p30V_25C    pos_lsup_xc_1   233        498        366      193        190        34         13        343          0.0258
+typ_1p20V_3p30V_25C    sg13g2_LevelUp  538        628        583      186        205        80         47        797          0.171
+slow_1p08V_3p00V_125C  pos_lsup_xc_1   489        889        689      350        296        30         21        301          0.251
+slow_1p08V_3p00V_125C  sg13g2_LevelUp  1323       1249       1286     352        315        73         94        735          1.8
+fast_1p32V_3p60V_m40C  pos_lsup_xc_1   137        320        228      123        138        40         9         398          0.0228
+fast_1p32V_3p60V_m40C  sg13g2_LevelUp  278        412        345      110        154        94         32        939          0.268
+skew_1p08V_3p60V_125C  pos_lsup_xc_1   535        779        657      293        233        51         33        508          3.47
+skew_1p08V_3p60V_125C  sg13g2_LevelUp  1605       1833       1719     306        256        154        264       1537         22.7
+=====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
+
+At the typical corner pos_lsup_xc_1 has 63 % of the kit cell's tp and 43 % of
+its energy per cycle, and at the skew corner 38 % and 33 %. At the skew corner the kit cell's tp (1719 ps) lies above the 1500 ps that
+this library's specification sets for its own shifters.
+
+The xc figures of this table agree with those of Section 2.1 to the last digit
+shown, although the two were made by different drivers of the same bench.
+
+4. Reproduction
+===============
+
+Every figure above comes from a run of commit 4b25295 from the repository
+root, after ``make``, by the commands below.
+
+.. code-block:: sh
+
+   signoff sim signoff/poshcells.toml xc_tran xc_powerup --out build/datasheet
+   python3 benches/levelup_kit.py
+
+The first prints the figures of Section 2 for each corner. The second runs
+the bench of Section 1 on both cells under the corner model sections that
+signoff loads, with one ngspice thread per run and each run in its own folder
+under build/levelup/, and prints the table of Section 3.
