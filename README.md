@@ -16,9 +16,10 @@ The library holds the following cells so far.
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
 The documents under `doc/` describe the template (*Double-height template*), the sizing of pos_lsup_xc_1
-(*pos_lsup_xc_1 device sizing*), the parameter ranges of every PCell (*PCell parameter ranges*), the Liberty and
-Verilog views (*Characterisation and Liberty views*), the review of the plan (*Design review*) and the CI time per
-stage (*CI budget*).
+(*pos_lsup_xc_1 device sizing*) and its width-ratio study (*Width-ratio study of pos_lsup_xc_1*), the parameter
+ranges of every PCell (*PCell parameter ranges*), the Liberty and Verilog views (*Characterisation and Liberty
+views*), the shifter bench figures beside the kit's sg13g2_LevelUp (*Level-up shifter bench and comparison*), the
+review of the plan (*Design review*) and the CI time per stage (*CI budget*).
 
 ## Build and test
 
@@ -35,8 +36,9 @@ those netlists) and Verilog models written from the typical corner's Liberty to 
 copies these to the committed `lef/`, `lib/` and `cells/*.v`, and signoff's rebuilt check compares the two. `make
 cell CELL=NAME` rebuilds one cell.
 `make test` runs the size variants of pos_lsup_xc_1 through `signoff` drc and lvs, then pytest, then `signoff run
-signoff/poshcells.toml`. `make ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make
-studies` runs the sizing study; neither is part of the tests.
+signoff/poshcells.toml`, which also runs the transient and power-up benches under `benches/` at every corner on the
+extracted netlists. `make ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make
+studies` runs the width-ratio study and the bench on the kit's sg13g2_LevelUp; neither is part of the tests.
 
 ## Sign-off
 
