@@ -175,11 +175,12 @@ def shifter_figures(waves, bench=Bench()):
     for cycle in bench.cycles:
         for rising in (True, False):
             edge = bench.first_rise + (cycle - 1) * bench.period + (0 if rising else bench.period / 2)
-            cause = crossing(time, wave_in, low / 2, rising, edge)
-            effect = crossing(time, wave_out, high / 2, rising, edge)
+            limit = edge + bench.period / 2
+            cause = crossing(time, wave_in, low / 2, rising, edge, limit)
+            effect = crossing(time, wave_out, high / 2, rising, edge, limit)
             delays[rising].append(effect - cause)
-            first = crossing(time, wave_out, (0.1 if rising else 0.9) * high, rising, edge)
-            second = crossing(time, wave_out, (0.9 if rising else 0.1) * high, rising, edge)
+            first = crossing(time, wave_out, (0.1 if rising else 0.9) * high, rising, edge, limit)
+            second = crossing(time, wave_out, (0.9 if rising else 0.1) * high, rising, edge, limit)
             edges[rising].append(second - first)
 
     # both rails over whole periods
