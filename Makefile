@@ -79,9 +79,11 @@ test: all xc-ranges
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/poshcells.toml
 
-studies: setup
+# width-ratio study and the bench on the kit's LevelUp, outside CI
+studies: setup build/extracted/pos_lsup_xc_1.spice
 	$(PYTHON) benches/xc_ratio_eq1.py
-	$(PYTHON) benches/xc_ratio_sweep.py
+	SIGNOFF=$(SIGNOFF) KLAYOUT=$(KLAYOUT) $(PYTHON) benches/xc_ratio_sweep.py
+	$(PYTHON) benches/levelup_kit.py
 
 clean:
 	rm -rf build

@@ -1,74 +1,97 @@
 #!/usr/bin/env python3
 # ============================================================================
-# xc_ratio_sweep.py  pos_lsup_xc_1 width-ratio sweep and corner figures
+# xc_ratio_sweep.py  pos_lsup_xc_1 width-ratio sweep, schematic and extracted
 # ============================================================================
-import math
+import json
 import os
+import re
+import shutil
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
-import numpy as np
-
-from xc_ratio_eq1 import BENCHES, BUILD, CORNERS, ROOT, BenchError, prepare, read_table, run_deck, set_corner, set_line
+import xc_ratio_eq1 as eq1
+from xc_ratio_eq1 import BUILD, ROOT, BenchError
 
 # run as a script, only benches/ is on the path
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from poshcells.spice import SpiceError, read_subckt
+from poshcells.characterize import ngspice
+from poshcells.characterize.corners import CornerError, read_corners, read_toml
+from poshcells.waveform import WaveformError, read_raw, shifter_figures, switched_edges
 
-PERIOD = 10e-9
-FIRST_EDGE = 2e-9
-EDGES = 6
-LN = 0.45e-6
-WORKERS = min(4, os.cpu_count() or 1)
-
-# sweep corners and sizes
-SWEEP_CORNERS = ["ss", "sf", "ss_cold", "sf_cold"]
-SWEEP_OUTPUT = dict(wno=0.5e-6, wpo=1.0e-6, wn0=0.5e-6, wp0=0.84e-6)
-SWEEP_POINTS = (
-    [(1.0, 1, lp) for lp in (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.20, 1.50, 2.00)]
-    + [(2.0, 2, lp) for lp in (0.45, 0.55, 0.65, 0.80, 1.00, 1.50, 2.00)]
-)
-
-# chosen sizes
 CELL = "pos_lsup_xc_1"
-SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
-DEVICES = ["MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MN3", "MP3"]
-PAIRS = [("MN1", "MN2"), ("MP1", "MP2")]
-CHOSEN_CORNERS = ["tt", "ss", "ff", "sf", "ss_cold", "sf_cold"]
+CONFIG = ROOT / "signoff" / "poshcells.toml"
+BENCH = ROOT / "benches" / "xc_tran.sp"
+RAW = "xc_tran.raw"
+STUDY = BUILD / "variants"
+EDGES = 10
+WORKERS = min(4, os.cpu_count() or 1)
+PULL_DOWN_L = 0.45
 
-# device    bench size
-WIDTHS = dict(
-    MN1=        "wn",
-    MP1=        "wp",
-    MN3=        "wno",
-    MP3=        "wpo",
-    MN0=        "wn0",
-    MP0=        "wp0",
-)
+# signoff corner               short name, as in xc_ratio_eq1.py
+CORNERS = {
+    "typ_1p20V_3p30V_25C":       "tt",
+    "slow_1p08V_3p00V_125C":     "ss",
+    "fast_1p32V_3p60V_m40C":     "ff",
+    "skew_1p08V_3p60V_125C":     "sf",
+    "slowcold_1p08V_3p00V_m40C": "ss_cold",
+    "skewcold_1p08V_3p60V_m40C": "sf_cold",
+}
+SWEEP_CORNERS = ["slow_1p08V_3p00V_125C", "skew_1p08V_3p60V_125C",
+                 "slowcold_1p08V_3p00V_m40C", "skewcold_1p08V_3p60V_m40C"]
 
-# device    deck length, um
-DECK_LENGTHS = dict(
-    MN0=        0.13,
-    MP0=        0.13,
-    MN1=        0.45,
-    MN2=        0.45,
-    MN3=        0.45,
-    MP3=        0.45,
-)
-
-# limit             value
-LIMITS = dict(
-    tp=           1500e-12,
-    edge=          600e-12,
-    static=        200e-9,
-    energy=       2000e-15,
-)
+# figures the bench prints for the chosen sizes
+FIGURES = ("tplh_ps", "tphl_ps", "tp_ps", "trise_ps", "tfall_ps", "istat_a0_na", "istat_a1_na", "ecycle_fj")
 
 
-def ratio(sizes):
-    return (sizes["wn"] / LN) / (sizes["wp"] / sizes["lp"])
+@dataclass(frozen=True)
+class Point:
+    """One size variant, lengths in microns, pull-down width per finger."""
+    pull_down_w: float
+    fingers: int
+    pull_up_w: float
+    pull_up_l: float
+
+    @property
+    def name(self):
+        def tag(value):
+            return f"{value:g}".replace(".", "p")
+        return (f"{CELL}_w{tag(self.pull_down_w)}x{self.fingers}"
+                f"_p{tag(self.pull_up_w)}_l{tag(self.pull_up_l)}")
+
+    @property
+    def bench(self):
+        return "xc_tran" + self.name.removeprefix(CELL)
+
+    @property
+    def ratio(self):
+        return (self.pull_down_w * self.fingers / PULL_DOWN_L) / (self.pull_up_w / self.pull_up_l)
+
+    def values(self):
+        """PCell parameters as the generator takes them."""
+        return {"pull_down_w": f"{self.pull_down_w:g}u", "pull_down_fingers": str(self.fingers),
+                "pull_up_w": f"{self.pull_up_w:g}u", "pull_up_l": f"{self.pull_up_l:g}u"}
+
+
+# sweep points
+ONE_FINGER = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.20, 1.50, 2.00)
+TWO_FINGERS = (0.45, 0.55, 0.65, 0.80, 1.00, 1.50, 2.00)
+CHOSEN = Point(1.0, 3, 0.30, 0.45)
+POINTS = ([Point(1.0, 1, 0.30, length) for length in ONE_FINGER]
+          + [Point(1.0, 2, 0.30, length) for length in TWO_FINGERS]
+          + [CHOSEN])
+
+
+@dataclass
+class Run:
+    edges: int
+    tp_ps: float = None
+
+    @property
+    def switched(self):
+        return self.edges == EDGES
 
 
 class NoSwitchingRatio(BenchError):
@@ -76,192 +99,155 @@ class NoSwitchingRatio(BenchError):
 
 
 # ----------------------------------------------------------------------------
-# chosen sizes from the schematic
+# variants, benches and configuration
 # ----------------------------------------------------------------------------
-def settings(device):
-    return dict(device.params, ng=device.params.get("ng", 1), m=device.params.get("m", 1))
+def variant_deck(text, name):
+    """The bench deck with only its instance of the cell renamed."""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines)
+             if line[:1].lower() == "x" and line.split()[-1:] == [CELL]]
+    if len(found) != 1:
+        raise BenchError(f"{BENCH.name} instantiates {CELL} {len(found)} times, the study needs one instance")
+    index = found[0]
+    lines[index] = re.sub(rf"\b{CELL}(\s*)$", rf"{name}\1", lines[index])
+    return "".join(lines)
 
 
-def describe(device):
-    return " ".join(f"{key}={value:g}" for key, value in settings(device).items())
+def toml_value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise BenchError(f"cannot write {value!r} to the study configuration")
 
 
-def chosen_sizes(path=SCHEMATIC):
-    """Bench sizes in metres, read from the cell's schematic."""
+def config_text(points, corners, library, folder):
+    """Signoff configuration of the variants, corners as the project's."""
+    relative = folder.relative_to(ROOT).as_posix()
+    lines = ["# written by benches/xc_ratio_sweep.py", 'kind = "cells"', 'kit  = "ihp-sg13g2"',
+             'name = "xc_ratio"', "", "[library]",
+             f"cells     = {toml_value([point.name for point in points])}",
+             f'layout    = "{relative}/cells/{{cell}}.gds"',
+             f'schematic = "{relative}/cells/{{cell}}.spice"',
+             f'lef       = ["{relative}/cells/{{cell}}.lef", "lef/poshcells_site.lef"]']
+    lines += [f"{key:<9} = {toml_value(library[key])}" for key in ("joined", "bias") if key in library]
+    for corner in corners:
+        lines += ["", "[[corner]]", f"name    = {toml_value(corner.name)}",
+                  f"process = {toml_value(corner.process)}", f"vdd     = {toml_value(corner.vdd)}",
+                  f"temp    = {toml_value(corner.temp)}", f"res     = {toml_value(corner.res)}",
+                  f"cap     = {toml_value(corner.cap)}", f"params  = {toml_value(corner.params)}"]
+    for point in points:
+        lines += ["", "[[bench]]", f"name = {toml_value(point.bench)}",
+                  f'deck = "{relative}/benches/{point.bench}.sp"']
+    return "\n".join(lines) + "\n"
+
+
+def project():
     try:
-        subckt = read_subckt(path, CELL)
-    except SpiceError as error:
+        corners = read_corners(CONFIG, ROOT)
+        library = read_toml(CONFIG).get("library", {})
+    except CornerError as error:
         raise BenchError(str(error)) from None
-
-    devices = {}
-    for device in subckt.devices:
-        name = device.name.upper().removeprefix("X")
-        if name in devices:
-            raise BenchError(f"schematic {path} has {name} twice")
-        devices[name] = device
-    missing = [name for name in DEVICES if name not in devices]
+    missing = [name for name in CORNERS if name not in {corner.name for corner in corners}]
     if missing:
-        raise BenchError(f"schematic {path} has no {', '.join(missing)}, which the bench deck holds")
-    extra = [name for name in devices if name not in DEVICES]
-    if extra:
-        raise BenchError(f"schematic {path} has {', '.join(extra)}, which the bench deck lacks")
+        raise BenchError(f"{CONFIG.name} has no corner {', '.join(missing)}")
+    return corners, library
 
-    # one deck size per pair
-    for first, second in PAIRS:
-        if settings(devices[first]) != settings(devices[second]):
-            raise BenchError(f"schematic {path} sizes {first} ({describe(devices[first])}) and {second}"
-                             f" ({describe(devices[second])}) apart, the deck gives both one size")
 
-    # lengths, fingers and multipliers the deck writes out
-    for name, length in DECK_LENGTHS.items():
-        if not math.isclose(devices[name].length, length):
-            raise BenchError(f"schematic {path} gives {name} l={devices[name].length:g}u,"
-                             f" the deck has l={length:g}u")
-    for name in DEVICES:
-        for key in ("ng", "m"):
-            value = settings(devices[name])[key]
-            if value != 1 and not (key == "ng" and name in ("MN1", "MN2")):
-                raise BenchError(f"schematic {path} gives {name} {key}={value:g}, the deck has 1")
-    fingers = settings(devices["MN1"])["ng"]
-    if fingers < 1:
-        raise BenchError(f"schematic {path} gives MN1 ng={fingers}, not one finger or more")
+def generate(points, folder=STUDY):
+    """Layouts and schematics by the PCell generator, one bench per variant and the configuration."""
+    corners, library = project()
+    text = BENCH.read_text()
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "benches").mkdir(parents=True)
 
-    sizes = {key: devices[name].width * 1e-6 for name, key in WIDTHS.items()}
-    return dict(sizes, fingers=int(fingers), lp=devices["MP1"].length * 1e-6)
+    for point in points:
+        (folder / "benches" / f"{point.bench}.sp").write_text(variant_deck(text, point.name))
+    listing = folder / "variants.json"
+    listing.write_text(json.dumps({point.name: point.values() for point in points}, indent=1))
+    draw = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-r", str(ROOT / "benches" / "xc_ratio_cells.py"),
+            "-rd", f"out={folder / 'cells'}", "-rd", f"variants={listing}"]
+    if run_logged(draw, folder / "cells.log") != 0:
+        raise BenchError(f"the variants could not be drawn, see {folder / 'cells.log'}")
+
+    config = folder / "xc_ratio.toml"
+    config.write_text(config_text(points, corners, library, folder))
+    return config
 
 
 # ----------------------------------------------------------------------------
-# one transient and static run
+# signoff runs and their raw files
 # ----------------------------------------------------------------------------
-def in_microns(value):
-    return f"{value * 1e6:g}u"
+def run_logged(command, log):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    return result.returncode
 
 
-def deck_text(corner, sizes):
-    section, vdd, vddh, temp = CORNERS[corner]
-    text = set_corner((BENCHES / "xc_ratio_tran.sp").read_text(), corner)
-    text = set_line(text, r"^\.param\s+vdd\s*=.*$", f".param vdd = {vdd:.2f}  vddh = {vddh:.2f}")
-    return set_line(text, r"^\.param\s+wn\s*=.*$",
-                    f".param wn = {in_microns(sizes['wn'])}  fingers = {sizes['fingers']}"
-                    f"  wp = {in_microns(sizes['wp'])}  lp = {in_microns(sizes['lp'])}"
-                    f"  wno = {in_microns(sizes['wno'])}  wpo = {in_microns(sizes['wpo'])}"
-                    f"  wn0 = {in_microns(sizes['wn0'])}  wp0 = {in_microns(sizes['wp0'])}")
+def signoff(*arguments):
+    return [os.environ.get("SIGNOFF", "signoff"), *arguments, "-j", str(WORKERS)]
 
 
-def simulate(corner, sizes, name):
-    section, vdd, vddh, temp = CORNERS[corner]
-    folder = prepare(BUILD / name)
-    deck = folder / "xc_ratio_tran.sp"
-    deck.write_text(deck_text(corner, sizes))
-    run_deck(folder, deck)
-    return measure(*load_run(folder), vdd, vddh)
+def check_layouts(config):
+    """LVS of every variant, so that an extracted run simulates the circuit it names."""
+    out = BUILD / "lvs"
+    log = out.with_suffix(".log")
+    if run_logged(signoff("run", str(config), "--only", "lvs", "--out", str(out)), log) != 0:
+        raise BenchError(f"LVS of the variants failed, see {log}")
 
 
-def load_run(folder):
-    data = read_table(folder / "xc_ratio_tran.dat", 5)
-    low = read_point(folder / "xc_ratio_low.dat")
-    high = read_point(folder / "xc_ratio_high.dat")
-    return data, low, high
+def simulate(config, benches, corners, out, schematic):
+    """Every bench at every corner, leaving one folder per run under out."""
+    command = signoff("sim", str(config), *benches, "--corner", ",".join(corners), "--out", str(out))
+    if schematic:
+        command.append("--schematic")
+
+    # The exit status is not used. A run whose cell does not switch fails its measures, so signoff voids
+    # it and exits with 1, though its raw file is complete; read_run fails on a missing or cut one.
+    log = out.with_suffix(".log")
+    run_logged(command, log)
+    return log
 
 
-def read_point(path):
-    table = read_table(path, 4)
-    if len(table) != 1:
-        raise BenchError(f"{path} has {len(table)} rows, one row expected")
-
-    # the first value is the op plot's scale, not a written vector
-    return table[0, 1:]
+def run_folder(out, bench, corner):
+    return out / "spec" / bench / corner
 
 
-def crossings(time, wave, level, rising, start, stop):
-    above = wave >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    found = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
-    return found[(found >= start) & (found <= stop)]
+def read_run(folder, log=None):
+    """Switched edges and tp of one run; a run that cannot be read is an error."""
+    try:
+        waves = read_raw(folder / RAW)
+        switched = switched_edges(waves, EDGES)
+        tp = shifter_figures(waves)["tp_ps"] if all(switched) else None
+    except WaveformError as error:
+        where = f", see {log}" if log else ""
+        raise BenchError(f"run {folder} cannot be read: {error}{where}") from None
+    return Run(sum(switched), tp)
 
 
-def measure(data, low, high, vdd, vddh):
-    data = np.asarray(data, dtype=float)
-    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise BenchError("transient data needs 5 columns (time, A, X, I(VDD), I(VDDH))")
-    if low.shape != (3,) or high.shape != (3,):
-        raise BenchError("static data needs X, I(VDD) and I(VDDH)")
-    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise BenchError("transient or static data holds values that are not finite")
-
-    time, wave_a, wave_x = data[:, 0], data[:, 1], data[:, 2]
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("transient time does not rise steadily")
-
-    # a run cut short would integrate a partial cycle
-    end = FIRST_EDGE - 1e-9 + 3 * PERIOD
-    if time[0] > FIRST_EDGE or time[-1] < end:
-        raise BenchError(f"transient data spans {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns,"
-                         f" not {FIRST_EDGE * 1e9:.0f} ns to {end * 1e9:.0f} ns")
-
-    power = -(vdd * data[:, 3] + vddh * data[:, 4])
-    result = dict(switched=0, tplh=[], tphl=[], rise=[], fall=[])
-
-    # per edge
-    for edge in range(EDGES):
-        rising = edge % 2 == 0
-        start = FIRST_EDGE + edge * PERIOD / 2
-        stop = start + PERIOD / 2
-        input_mid = crossings(time, wave_a, 0.5 * vdd, rising, start, stop)
-        if len(input_mid) == 0:
-            raise BenchError(f"input A does not cross VDD/2 after input edge {edge + 1}")
-        lower = crossings(time, wave_x, 0.1 * vddh, rising, start, stop)
-        upper = crossings(time, wave_x, 0.9 * vddh, rising, start, stop)
-        if len(lower) == 0 or len(upper) == 0:
-            continue
-        result["switched"] += 1
-
-        # timing from cycles 2 and 3 only, cycle 1 is start-up
-        if edge < 2:
-            continue
-        output_mid = crossings(time, wave_x, 0.5 * vddh, rising, start, stop)
-        if len(output_mid) == 0:
-            raise BenchError(f"X crosses 10% and 90% but not VDDH/2 after input edge {edge + 1}")
-        output_mid = output_mid[0]
-        if rising:
-            result["tplh"].append(output_mid - input_mid[0])
-            result["rise"].append(upper[0] - lower[0])
-        else:
-            result["tphl"].append(output_mid - input_mid[0])
-            result["fall"].append(lower[0] - upper[0])
-
-    # energy per cycle after start-up
-    cycles = []
-    for cycle in (1, 2):
-        window = (time >= FIRST_EDGE - 1e-9 + cycle * PERIOD) & (time <= FIRST_EDGE - 1e-9 + (cycle + 1) * PERIOD)
-        cycles.append(np.trapezoid(power[window], time[window]))
-    result["energy"] = float(np.mean(cycles))
-
-    # static, input held
-    result["static_low"] = -(low[1] + low[2])
-    result["static_high"] = -(high[1] + high[2])
-    result["static_ok"] = low[0] < 0.1 * vddh and high[0] > 0.9 * vddh
-
-    if result["switched"] == EDGES:
-        result["tplh"] = float(np.mean(result["tplh"]))
-        result["tphl"] = float(np.mean(result["tphl"]))
-        result["tp"] = (result["tplh"] + result["tphl"]) / 2
-        result["rise"] = float(np.mean(result["rise"]))
-        result["fall"] = float(np.mean(result["fall"]))
-    return result
+def printed_figures(path, names=FIGURES):
+    """Values the bench printed once each as 'name = number' in its ngspice log."""
+    try:
+        return ngspice.figures(path.read_text(), names)
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read ({error.strerror})") from None
+    except ngspice.SpiceRunError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
-def within_limits(result):
-    return (result["tp"] < LIMITS["tp"]
-            and max(result["rise"], result["fall"]) < LIMITS["edge"]
-            and max(result["static_low"], result["static_high"]) < LIMITS["static"]
-            and result["energy"] < LIMITS["energy"])
+def collect(out, points, corners, log=None):
+    return {(point, corner): read_run(run_folder(out, point.bench, corner), log)
+            for point in points for corner in corners}
 
 
 # ----------------------------------------------------------------------------
-# ratio sweep
+# least switching ratio
 # ----------------------------------------------------------------------------
 def switching_boundary(points):
     """Least listed ratio at and above which every point switched, and largest failing ratio."""
@@ -275,78 +261,101 @@ def switching_boundary(points):
     return min(passing), largest
 
 
-def sweep_point(job):
-    corner, wn, fingers, lp = job
-    sizes = dict(SWEEP_OUTPUT, wn=wn * 1e-6, fingers=fingers, wp=0.30e-6, lp=lp * 1e-6)
-    return sizes, simulate(corner, sizes, f"sweep_{corner}_wn{wn:.1f}_lp{lp:.2f}")
+def boundary_text(points):
+    """Largest failing ratio, least switching ratio and the chosen ratio's margin over it, as printed."""
+    try:
+        least, largest = switching_boundary(points)
+    except NoSwitchingRatio:
+        return f"{max(value for value, _ in points):.2f}", "none", "-"
+    failing = f"{largest:.2f}" if largest is not None else "none"
+    return failing, f"{least:.2f}", f"{CHOSEN.ratio / least:.2f}"
 
 
+# ----------------------------------------------------------------------------
+# reports
+# ----------------------------------------------------------------------------
+def print_points(title, results, points, corners):
+    print(title)
+    print(f"{'WN/finger':>10}{'ng':>4}{'WP':>6}{'LP':>6}{'ratio':>8}"
+          + "".join(f"{CORNERS[corner]:>10}" for corner in corners))
+    for point in sorted(points, key=lambda each: (each.ratio, each.fingers)):
+        cells = []
+        for corner in corners:
+            run = results[point, corner]
+            cells.append(f"{run.tp_ps:10.0f}" if run.switched else f"{f'{run.edges}/{EDGES}':>10}")
+        print(f"{point.pull_down_w:>10.2f}{point.fingers:>4d}{point.pull_up_w:>6.2f}{point.pull_up_l:>6.2f}"
+              f"{point.ratio:>8.2f}" + "".join(cells))
+    print(f"tp in ps where all {EDGES} edges switched, else edges switched of {EDGES}")
+    print()
+
+
+def print_summary(results, predicted, points, corners):
+    print("largest failing ratio, least listed ratio at and above which every point switched,"
+          f" and the margin of {CHOSEN.ratio:.2f} over it")
+    print(f"{'':<9}{'':>7}{'schematic':^24}{'extracted':^24}")
+    print(f"{'corner':<9}{'eq1':>7}" + f"{'failing':>8}{'least':>8}{'margin':>8}" * 2)
+    for corner in corners:
+        line = f"{CORNERS[corner]:<9}{predicted[corner]:>7.2f}"
+        for kind in ("schematic", "extracted"):
+            texts = boundary_text([(point.ratio, results[kind][point, corner].switched) for point in points])
+            line += "".join(f"{text:>8}" for text in texts)
+        print(line)
+    print("eq1: least ratio by Equation 1, from xc_ratio_eq1.py")
+    print()
+
+
+def print_chosen(figures, corners):
+    print(f"chosen sizes, {CELL} on its schematic in {CONFIG.name}, ratio {CHOSEN.ratio:.2f}")
+    print(f"{'corner':<9}{'tplh_ps':>9}{'tphl_ps':>9}{'tp_ps':>7}{'rise_ps':>9}{'fall_ps':>9}"
+          f"{'Ilow_nA':>9}{'Ihigh_nA':>10}{'E_fJ':>7}")
+    for corner in corners:
+        row = figures[corner]
+        print(f"{CORNERS[corner]:<9}{row['tplh_ps']:>9.0f}{row['tphl_ps']:>9.0f}{row['tp_ps']:>7.0f}"
+              f"{row['trise_ps']:>9.0f}{row['tfall_ps']:>9.0f}{row['istat_a0_na']:>9.3f}"
+              f"{row['istat_a1_na']:>10.3f}{row['ecycle_fj']:>7.0f}")
+    print()
+
+
+# ----------------------------------------------------------------------------
+# study parts
+# ----------------------------------------------------------------------------
 def sweep():
-    print(f"ratio sweep, WP=0.30u, output inverter WNO={SWEEP_OUTPUT['wno'] * 1e6:.2f}u"
-          f" WPO={SWEEP_OUTPUT['wpo'] * 1e6:.2f}u, 10 fF load")
-    print(f"{'corner':<9}{'WN':>6}{'ng':>4}{'LP':>6}{'ratio':>8}{'edges':>7}{'tp_ps':>8}")
-    jobs = [(corner, *point) for corner in SWEEP_CORNERS for point in SWEEP_POINTS]
-    outcome = {corner: [] for corner in SWEEP_CORNERS}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for (corner, wn, fingers, lp), (sizes, result) in zip(jobs, pool.map(sweep_point, jobs)):
-            switched = result["switched"] == EDGES
-            tp = f"{result['tp'] * 1e12:8.0f}" if switched else f"{'-':>8}"
-            print(f"{corner:<9}{wn:>6.1f}{fingers:>4d}{lp:>6.2f}{ratio(sizes):>8.2f}"
-                  f"{result['switched']:>5d}/{EDGES}{tp}")
-            outcome[corner].append((ratio(sizes), switched))
-
-    # least ratio above which every listed point switched
-    print()
-    for corner, points in outcome.items():
-        try:
-            least, largest = switching_boundary(points)
-        except NoSwitchingRatio:
-            least, largest = None, max(value for value, switched in points)
-        largest = f"{largest:.2f}" if largest is not None else "none"
-        least = f"{least:.2f}" if least is not None else "none in the list"
-        print(f"{corner:<9}least switching ratio {least:>6}   largest failing ratio {largest:>6}")
-    print()
+    config = generate(POINTS)
+    check_layouts(config)
+    results = {}
+    for kind in ("schematic", "extracted"):
+        out = BUILD / f"sweep_{kind}"
+        log = simulate(config, [point.bench for point in POINTS], SWEEP_CORNERS, out, kind == "schematic")
+        results[kind] = collect(out, POINTS, SWEEP_CORNERS, log)
+        print_points(f"ratio sweep, {kind}, bench {BENCH.name}", results[kind], POINTS, SWEEP_CORNERS)
+    predicted = {corner: eq1.dc_corner(CORNERS[corner])["predicted"] for corner in SWEEP_CORNERS}
+    print_summary(results, predicted, POINTS, SWEEP_CORNERS)
 
 
-# ----------------------------------------------------------------------------
-# chosen sizes at every corner
-# ----------------------------------------------------------------------------
-def corners():
-    sizes = chosen_sizes()
-    print(f"chosen sizes WN={sizes['wn'] * 1e6:.2f}u ({sizes['fingers']} fingers) WP={sizes['wp'] * 1e6:.2f}u"
-          f" LP={sizes['lp'] * 1e6:.2f}u WNO={sizes['wno'] * 1e6:.2f}u WPO={sizes['wpo'] * 1e6:.2f}u,"
-          f" ratio {ratio(sizes):.2f}")
-    print(f"{'corner':<9}{'edges':>7}{'tplh_ps':>9}{'tphl_ps':>9}{'tp_ps':>7}{'rise_ps':>9}{'fall_ps':>9}"
-          f"{'Ilow_nA':>9}{'Ihigh_nA':>10}{'E_fJ':>7}{'limits':>8}")
-    failures = 0
-    for corner in CHOSEN_CORNERS:
-        result = simulate(corner, sizes, f"chosen_{corner}")
-        if result["switched"] != EDGES or not result["static_ok"]:
-            print(f"{corner:<9}{result['switched']:>5d}/{EDGES}  does not switch or hold")
-            failures += 1
-            continue
-        passed = within_limits(result)
-        failures += not passed
-        print(f"{corner:<9}{result['switched']:>5d}/{EDGES}{result['tplh'] * 1e12:>9.0f}{result['tphl'] * 1e12:>9.0f}"
-              f"{result['tp'] * 1e12:>7.0f}{result['rise'] * 1e12:>9.0f}{result['fall'] * 1e12:>9.0f}"
-              f"{result['static_low'] * 1e9:>9.3f}{result['static_high'] * 1e9:>10.3f}"
-              f"{result['energy'] * 1e15:>7.0f}{'met' if passed else 'missed':>8}")
-    return failures
+def chosen():
+    """Bench figures of the library cell on its schematic at every corner; each run must switch."""
+    out = BUILD / "chosen_schematic"
+    log = simulate(CONFIG, [BENCH.stem], list(CORNERS), out, schematic=True)
+    figures = {}
+    for corner in CORNERS:
+        folder = run_folder(out, BENCH.stem, corner)
+        if not read_run(folder, log).switched:
+            raise BenchError(f"{CELL} does not switch at {corner}, see {folder}")
+        figures[corner] = printed_figures(folder / "run.log")
+    print_chosen(figures, CORNERS)
 
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "all"
-    if mode not in ("all", "sweep", "corners"):
-        sys.exit("usage: xc_ratio_sweep.py [sweep | corners]")
-    failures = 0
+    if mode not in ("all", "sweep", "chosen"):
+        sys.exit("usage: xc_ratio_sweep.py [sweep | chosen]")
     try:
         if mode in ("all", "sweep"):
             sweep()
-        if mode in ("all", "corners"):
-            failures = corners()
+        if mode in ("all", "chosen"):
+            chosen()
     except BenchError as error:
         sys.exit(f"xc_ratio_sweep: {error}")
-    sys.exit(1 if failures else 0)
 
 
 if __name__ == "__main__":

@@ -110,18 +110,19 @@ below.
      - Not built yet. The mismatch rows come with the pu cells and their
        power-up bench (issue 5).
    * - C1, no corner combines low VDD with -40 C
-     - The finding held. In the transient sweep of the schematic the least
-       switching pull-down to pull-up ratio is larger at sf 1.08/3.60 V -40 C
-       (between 5.56 and 5.93) than at sf 125 C (between 4.44 and 4.81), and
-       larger at ss -40 C (4.81 to 5.19) than at ss 125 C (3.33 to 3.70).
+     - The finding held. In the first transient sweep of the schematic the
+       least switching pull-down to pull-up ratio is larger at sf 1.08/3.60 V
+       -40 C (between 5.56 and 5.93) than at sf 125 C (between 4.44 and
+       4.81), and larger at ss -40 C (4.81 to 5.19) than at ss 125 C (3.33
+       to 3.70).
      - high
      - pos_lsup_xc_1 is sized at a ratio of 10.0, a margin of 1.69 over the
        coldest case. The project's signoff configuration adds the corners
        skewcold_1p08V_3p60V_m40C (sf) and slowcold_1p08V_3p00V_m40C (ss) to
        the four locked ones, so every model and spec check also runs cold.
        The locked limits file is unchanged.
-     - ``python3 benches/xc_ratio_sweep.py`` (*pos_lsup_xc_1 device sizing*,
-       Section 4) and the two cold corners in ``signoff run``.
+     - ``make studies`` (*Width-ratio study of pos_lsup_xc_1*, Section 2)
+       and the two cold corners in ``signoff run``.
    * - C2, pu cells can power up low after a short power cycle
      - With A low, X is low when the supplies drop. If both are off only
        briefly, charge left on the internal nodes can steer the latch back to
@@ -185,9 +186,13 @@ change. Its findings and what was done are listed below.
        layout, and only the chosen point was run with the drawn sizes, on
        the schematic.
      - medium
-     - Open. The width-ratio study of issue 4 repeats the boundary with the
-       drawn sizes on the extracted netlist at the cold corners.
-     - Not built yet (issue 4).
+     - Fixed. The width-ratio study now sweeps variants drawn by the PCell
+       generator, with the drawn inverters, on their schematics and on their
+       extracted netlists at the slow, skew and both cold corners. The
+       boundary is unchanged but at ss -40 C, where the extracted netlist
+       switches one list step lower (4.81). The least margin of the chosen
+       ratio stays 1.69 (sf -40 C).
+     - ``make studies`` (*Width-ratio study of pos_lsup_xc_1*, Section 2.2).
    * - D6, no area headroom
      - signoff reads 75.44 um2 against 75.6 um2, so one more site fails the
        area row.
@@ -210,11 +215,13 @@ change. Its findings and what was done are listed below.
        owner's and still lists four.
      - None.
    * - D9, typical delay goal
-     - tp at the typical corner is 354 ps against the 300 ps stretch row.
+     - tp at the typical corner is 354 ps on the schematic, and 366 ps on
+       the extracted netlist in the bench xc_tran, against the 300 ps
+       stretch row.
      - low
      - None. The row is a stretch row and gates nothing. It is listed in
        signoff/pending as unmet.
-     - ``signoff run`` (stretch note), from issue 4.
+     - ``signoff run`` (stretch note of xc_tp_stretch).
 
 3. Review of the first landing
 ==============================

@@ -70,8 +70,8 @@ its upper end depends on pull_down_w and the message names both. The cell
 stays 19 sites wide up to pull_up_l = 0.475 um and grows by one site for each
 further 0.225 to 0.25 um. The ranges say which sizes are drawn correctly.
 Whether the latch switches depends on the ratio (W/L)N / (W/L)P, which must
-stay above the least switching ratio of *pos_lsup_xc_1 device sizing*,
-Section 4.2. The PCell does not check the ratio.
+stay above the least switching ratio of *Width-ratio study of
+pos_lsup_xc_1*, Section 2.2. The PCell does not check the ratio.
 
 2. Run of the range ends
 ========================

@@ -215,8 +215,9 @@ def switched_edges(waves, edges, bench=Bench()):
     time = vector(waves, "time")
     wave_out = vector(waves, bench.output)
     high = level(waves, bench.high_supply[0])
+    # ngspice may round the last time point just below the stop time
     last = bench.first_rise + (edges - 1) * bench.period / 2
-    if time[-1] < last + bench.period / 2:
+    if time[-1] < last + bench.period / 2 - 1e-6 * bench.period:
         raise WaveformError(f"run ends at {time[-1] * 1e9:.3f} ns, before the last edge's half period")
 
     result = []

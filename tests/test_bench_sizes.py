@@ -1,8 +1,8 @@
 # ============================================================================
-# test_bench_sizes.py  ratio bench deck against the cell schematic
+# test_bench_sizes.py  ratio-study variants against generator and bench
 # ============================================================================
-import re
 import sys
+import tomllib
 from dataclasses import fields
 from pathlib import Path
 
@@ -11,15 +11,19 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import xc_ratio_eq1 as eq1
 import xc_ratio_sweep as sweep
 from xc_ratio_eq1 import BenchError
 
+from poshcells import library, tech
+from poshcells.cells import xc
 from poshcells.cells.xc import Sizes
+from poshcells.characterize.corners import read_corners, read_toml
 from poshcells.spice import read_subckt
 
 CELL = "pos_lsup_xc_1"
-DECK = ROOT / "benches" / "xc_ratio_tran.sp"
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+KIT = tech.current()
 
 # generator field        schematic devices     parameter
 GENERATOR = [
@@ -33,83 +37,35 @@ GENERATOR = [
     ("out_pmos_w",        ["XMP3"],             "w"),
 ]
 
-# sizes apart from the cell's own, so a swapped mapping shows
-SMALL = """\
-.subckt pos_lsup_xc_1 A X VDD VDDH VSS
-*.PININFO A:I X:O VDD:B VDDH:B VSS:B
-XMN0 A_N A VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
-XMP0 A_N A VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1 m=1
-XMN1 N1 A VSS VSS sg13_hv_nmos w=2.00u l=0.45u ng=2 m=1
-XMN2 N2 A_N VSS VSS sg13_hv_nmos w=2.00u l=0.45u ng=2 m=1
-XMP1 N1 N2 VDDH VDDH sg13_hv_pmos w=0.35u l=0.60u ng=1 m=1
-XMP2 N2 N1 VDDH VDDH sg13_hv_pmos w=0.35u l=0.60u ng=1 m=1
-XMN3 X N1 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
-XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.20u l=0.45u ng=1 m=1
-.ends
-"""
-SMALL_SIZES = dict(wn=2.00e-6, fingers=2, wp=0.35e-6, lp=0.60e-6, wno=0.60e-6, wpo=1.20e-6, wn0=0.45e-6, wp0=0.70e-6)
-
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
-def deck_subckt(text, folder):
-    """The deck's cell with the values of its .param lines put in."""
-    values = {}
-    for line in text.splitlines():
-        if re.match(r"\.param\s", line, re.IGNORECASE):
-            values.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
-    text = re.sub(r"\{(\w+)\}", lambda match: values[match.group(1)], text)
-    path = folder / "deck.sp"
-    path.write_text(text)
-    return read_subckt(path, CELL)
-
-
-def connections(subckt):
-    return sorted((device.name.upper(), device.nets, device.model) for device in subckt.devices)
-
-
-def sizes(subckt):
-    return {f"{device.name.upper()} {key}": value
-            for device in subckt.devices for key, value in sweep.settings(device).items()}
+def settings(device):
+    return dict(device.params, ng=device.params.get("ng", 1), m=device.params.get("m", 1))
 
 
 def schematic_value(device, parameter):
     if parameter == "finger w":
-        return device.width / sweep.settings(device)["ng"]
-    return sweep.settings(device)[parameter]
+        return device.width / settings(device)["ng"]
+    return settings(device)[parameter]
 
 
-def small_schematic(folder, edits=()):
-    lines = SMALL.splitlines(keepends=True)
-    for name, old, new in edits:
-        index = next(number for number, line in enumerate(lines) if line.split()[:1] == [name])
-        if old is None:
-            lines[index] = ""
-            continue
-        assert old in lines[index]
-        lines[index] = lines[index].replace(old, new)
-    path = folder / f"{CELL}.spice"
-    path.write_text("".join(lines))
-    return path
+def variant_devices(point, folder):
+    """Devices of the schematic that the generator writes for a sweep point."""
+    path = folder / f"{point.name}.spice"
+    path.write_text(xc.schematic(KIT, point.name, library.xc_sizes(point.values(), KIT.grid)))
+    return {device.name.upper(): device for device in read_subckt(path, point.name).devices}
+
+
+def aspect(device):
+    return device.width / device.length
 
 
 # ----------------------------------------------------------------------------
-# Deck, schematic and generator agree
+# Schematic and generator agree
 # ----------------------------------------------------------------------------
-
-def test_deck_has_schematic_devices(tmp_path):
-    deck = deck_subckt(DECK.read_text(), tmp_path)
-    schematic = read_subckt(SCHEMATIC, CELL)
-    assert deck.ports == schematic.ports
-    assert connections(deck) == connections(schematic)
-
-
-def test_chosen_sizes_give_schematic_sizes(tmp_path):
-    deck = deck_subckt(sweep.deck_text("tt", sweep.chosen_sizes()), tmp_path)
-    assert sizes(deck) == pytest.approx(sizes(read_subckt(SCHEMATIC, CELL)), rel=1e-9)
-
 
 def test_every_generator_size_compared():
     assert sorted(row[0] for row in GENERATOR) == sorted(field.name for field in fields(Sizes))
@@ -124,56 +80,103 @@ def test_schematic_sizes_are_generator_defaults(field, names, parameter):
 
 
 # ----------------------------------------------------------------------------
-# Reading the chosen sizes
+# Sweep points
 # ----------------------------------------------------------------------------
 
-def test_chosen_sizes_by_hand(tmp_path):
-    chosen = sweep.chosen_sizes(small_schematic(tmp_path))
-    assert chosen == pytest.approx(SMALL_SIZES, rel=1e-9)
-    assert isinstance(chosen["fingers"], int)
+@pytest.mark.parametrize("point", sweep.POINTS, ids=lambda point: point.name)
+def test_point_inside_pcell_ranges(point):
+    sizes = library.xc_sizes(point.values(), KIT.grid)
+    xc.check_sizes(KIT, sizes)
+    assert (sizes.pull_down_w, sizes.pull_down_fingers, sizes.pull_up_w, sizes.pull_up_l) == pytest.approx(
+        (point.pull_down_w, point.fingers, point.pull_up_w, point.pull_up_l), rel=1e-9)
 
 
-def test_chosen_sizes_read_metres(tmp_path):
-    edits = [("XMP3", "w=1.20u", "w=1.2e-6"), ("XMN0", "l=0.13u", "l=130e-9")]
-    assert sweep.chosen_sizes(small_schematic(tmp_path, edits)) == pytest.approx(SMALL_SIZES, rel=1e-9)
+@pytest.mark.parametrize("point", sweep.POINTS, ids=lambda point: point.name)
+def test_point_ratio_is_the_variant_schematic(point, tmp_path):
+    devices = variant_devices(point, tmp_path)
+    assert aspect(devices["XMN1"]) / aspect(devices["XMP1"]) == pytest.approx(point.ratio, rel=1e-9)
 
 
-@pytest.mark.parametrize("edits, message", [
-    ([("XMP3", None, None)],                                       "no MP3"),
-    ([("XMN0", None, None), ("XMN2", None, None)],                 "no MN0, MN2"),
-    ([("XMN2", "w=2.00u", "w=1.50u")],                             "sizes MN1 .* and MN2"),
-    ([("XMN1", "w=2.00u", "w=1.50u")],                             "sizes MN1 .* and MN2"),
-    ([("XMN1", "ng=2", "ng=1")],                                   "sizes MN1 .* and MN2"),
-    ([("XMN2", "m=1", "m=2")],                                     "sizes MN1 .* and MN2"),
-    ([("XMP2", "l=0.60u", "l=0.45u")],                             "sizes MP1 .* and MP2"),
-    ([("XMP1", "w=0.35u", "w=0.30u")],                             "sizes MP1 .* and MP2"),
-    ([("XMN1", "l=0.45u", "l=0.50u"), ("XMN2", "l=0.45u", "l=0.50u")], "MN1 l=0.5u"),
-    ([("XMN3", "l=0.45u", "l=0.50u")],                             "MN3 l=0.5u"),
-    ([("XMP3", "l=0.45u", "l=0.50u")],                             "MP3 l=0.5u"),
-    ([("XMN0", "l=0.13u", "l=0.15u")],                             "MN0 l=0.15u"),
-    ([("XMN3", "m=1", "m=2")],                                     "MN3 m=2"),
-    ([("XMP1", "ng=1", "ng=2"), ("XMP2", "ng=1", "ng=2")],         "MP1 ng=2"),
-    ([("XMN1", "ng=2", "ng=2.5"), ("XMN2", "ng=2", "ng=2.5")],     "whole number"),
-    ([("XMP3", "m=1\n", "m=1\nXMN4 X N2 VSS VSS sg13_hv_nmos w=0.50u l=0.45u\n")], "MN4, which the bench deck lacks"),
-    ([("XMP3", "XMP3", "XMN0")],                                   "MN0 twice"),
+def test_ratio_by_hand():
+    # (3.00 / 0.45) / (0.30 / 0.45) = 10.0 and (1.0 / 0.45) / (0.30 / 0.90) = 6.67
+    assert sweep.CHOSEN.ratio == pytest.approx(10.0, rel=1e-9)
+    assert sweep.Point(1.0, 1, 0.30, 0.90).ratio == pytest.approx(6.667, rel=1e-3)
+
+
+def test_pull_down_length_is_the_hv_gate():
+    assert sweep.PULL_DOWN_L == KIT.rule("Gat_a3")
+
+
+def test_chosen_point_is_the_cell(tmp_path):
+    assert sweep.CHOSEN in sweep.POINTS
+    assert library.xc_sizes(sweep.CHOSEN.values(), KIT.grid) == Sizes()
+    cell = {device.name.upper(): device for device in read_subckt(SCHEMATIC, CELL).devices}
+    chosen = variant_devices(sweep.CHOSEN, tmp_path)
+    assert aspect(cell["XMN1"]) / aspect(cell["XMP1"]) == pytest.approx(aspect(chosen["XMN1"]) / aspect(chosen["XMP1"]))
+
+
+def test_point_names_differ():
+    assert len({point.name for point in sweep.POINTS}) == len(sweep.POINTS)
+    assert len({point.bench for point in sweep.POINTS}) == len(sweep.POINTS)
+    assert all(point.name.isidentifier() and point.bench.isidentifier() for point in sweep.POINTS)
+
+
+# ----------------------------------------------------------------------------
+# Bench copies
+# ----------------------------------------------------------------------------
+
+def test_variant_deck_renames_only_the_instance():
+    text = sweep.BENCH.read_text()
+    copy = sweep.variant_deck(text, "pos_lsup_xc_1_w1x1_p0p3_l0p6")
+    assert len(copy.splitlines()) == len(text.splitlines())
+    changed = [(old, new) for old, new in zip(text.splitlines(), copy.splitlines()) if old != new]
+    assert changed == [("Xdut   a  x  vdd  vddh  0  pos_lsup_xc_1", "Xdut   a  x  vdd  vddh  0  pos_lsup_xc_1_w1x1_p0p3_l0p6")]
+
+
+@pytest.mark.parametrize("edit, count", [
+    (lambda text: text.replace("0  pos_lsup_xc_1\n", "0  sg13g2_LevelUp\n"),                          0),
+    (lambda text: text.replace("Cload", "Xtwo   a  y  vdd  vddh  0  pos_lsup_xc_1\nCload"),               2),
 ])
-def test_chosen_sizes_refuse_mismatch(tmp_path, edits, message):
-    with pytest.raises(BenchError, match=message):
-        sweep.chosen_sizes(small_schematic(tmp_path, edits))
+def test_variant_deck_needs_one_instance(edit, count):
+    with pytest.raises(BenchError, match=f"{count} times"):
+        sweep.variant_deck(edit(sweep.BENCH.read_text()), "pos_lsup_xc_1_w1x1_p0p3_l0p6")
 
 
-@pytest.mark.parametrize("edits, message", [
-    ([("XMN1", "N1 A VSS VSS", "N1 A VSS")],                       "four nets"),
-    ([("XMN1", "w=2.00u", "w=2.00q")],                             "not a number"),
-    ([("XMN1", "w=2.00u ", "")],                                   "gives no w"),
-    ([("XMN3", "XMN3", "MN3")],                                    "cannot read"),
-    ([(".ends", ".ends", "*.ends")],                               "does not end"),
-])
-def test_chosen_sizes_refuse_garbled_schematic(tmp_path, edits, message):
-    with pytest.raises(BenchError, match=message):
-        sweep.chosen_sizes(small_schematic(tmp_path, edits))
+# ----------------------------------------------------------------------------
+# Study configuration and corners
+# ----------------------------------------------------------------------------
+
+def test_config_copies_the_project():
+    corners, project_library = sweep.project()
+    points = sweep.POINTS[:2]
+    config = tomllib.loads(sweep.config_text(points, corners, project_library, sweep.STUDY))
+    assert config["kind"] == "cells"
+    assert config["library"]["cells"] == [point.name for point in points]
+    assert config["library"]["joined"] == read_toml(sweep.CONFIG)["library"]["joined"]
+    assert config["library"]["bias"] == read_toml(sweep.CONFIG)["library"]["bias"]
+    assert [entry["deck"] for entry in config["bench"]] == [
+        f"build/ratio/variants/benches/{point.bench}.sp" for point in points]
+
+    # every corner of the project, every key but the Liberty files
+    expected = [dict(name=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp, res=corner.res,
+                     cap=corner.cap, params=corner.params) for corner in read_corners(sweep.CONFIG, ROOT)]
+    assert config["corner"] == expected
 
 
-def test_chosen_sizes_missing_schematic(tmp_path):
-    with pytest.raises(BenchError, match="missing"):
-        sweep.chosen_sizes(tmp_path / f"{CELL}.spice")
+def test_study_corners_are_project_corners():
+    names = [corner.name for corner in read_corners(sweep.CONFIG, ROOT)]
+    assert sorted(sweep.CORNERS) == sorted(names)
+    assert set(sweep.SWEEP_CORNERS) <= set(names)
+
+
+@pytest.mark.parametrize("name", [name for name, short in sweep.CORNERS.items() if short in eq1.CORNERS])
+def test_equation_one_corner_is_the_project_corner(name):
+    corner = next(each for each in read_corners(sweep.CONFIG, ROOT) if each.name == name)
+    section, vdd, vddh, temp = eq1.CORNERS[sweep.CORNERS[name]]
+    assert (section, vdd, vddh, temp) == (f"mos_{corner.process}", corner.vdd, corner.params["vddh"], corner.temp)
+
+
+def test_every_equation_one_corner_named():
+    assert set(eq1.DC_CORNERS) == set(eq1.CORNERS)
+    assert set(eq1.CORNERS) <= set(sweep.CORNERS.values())
+    assert {sweep.CORNERS[name] for name in sweep.SWEEP_CORNERS} <= set(eq1.CORNERS)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_ratio_study.py  ratio study measurement on synthetic data
+# test_ratio_study.py  ratio study judgement on synthetic data
 # ============================================================================
 import sys
 from pathlib import Path
@@ -20,11 +20,12 @@ THERMAL = 0.02585
 SLOPE_FACTOR = 1.5
 
 # transient corner   value
-VDD =                1.20
-VDDH =               3.30
-TIME_STEP =          5e-12
-STOP =               32e-9
-
+VDD =                1.08
+VDDH =               3.60
+RAMP =               200e-12
+STOP =               51e-9
+PERIOD =             10e-9
+FIRST_RISE =         1e-9
 
 # ----------------------------------------------------------------------------
 # Synthetic device curves
@@ -54,56 +55,77 @@ def dc_table(gate, current_n, current_p):
     return np.column_stack([gate, gate, -current_n, current_p])
 
 
+
 # ----------------------------------------------------------------------------
-# Synthetic transient
+# Synthetic bench runs
 # ----------------------------------------------------------------------------
 
-def triangle(time, begin, base, peak):
-    return np.interp(time, [begin, begin + base / 2, begin + base], [0.0, peak, 0.0])
+def waves(delays, step=25e-12, stop=STOP):
+    """The vectors xc_tran.sp writes, X ramping over 200 ps from each input edge plus its delay.
 
-
-def transient(delays, rise=200e-12, fall=160e-12, levels=None, leakage=1e-9):
-    """A, X and both supply currents for the six edges of the deck.
-
-    Each X edge is a straight ramp centred on the A midpoint plus its delay
-    and draws a triangle of VDDH current over the ramp (20 fC rising, 10 fC
-    falling). Each A edge draws 2 fC from VDD. A 200 fC start-up pulse at
-    1.5 ns lies in cycle 1, outside both energy windows.
+    A None delay leaves X where it is. Delays, edges and ramps sit on the time grid,
+    so every crossing is exact: tplh = delay + 75 ps, and the 90 % crossing lies
+    delay + 180 ps after the input edge.
     """
-    levels = levels or [0.0, VDDH, 0.0, VDDH, 0.0, VDDH, 0.0]
-    time = np.arange(round(STOP / TIME_STEP) + 1) * TIME_STEP
+    time = np.arange(round(stop / step) + 1) * step
     input_time, input_level = [0.0], [0.0]
-    output_time, output_level = [0.0], [levels[0]]
-    current_vdd = np.zeros_like(time)
-    current_vddh = leakage + triangle(time, 1.4e-9, 200e-12, 2e-3)
-
+    output_time, output_level = [0.0], [0.0]
+    level = 0.0
     for edge, delay in enumerate(delays):
-        start = sweep.FIRST_EDGE + edge * sweep.PERIOD / 2
+        start = FIRST_RISE + edge * PERIOD / 2
         rising = edge % 2 == 0
         input_time += [start, start + 50e-12]
         input_level += [0.0, VDD] if rising else [VDD, 0.0]
-        current_vdd += triangle(time, start, 100e-12, 40e-6)
-
-        middle = start + 25e-12 + delay
-        ramp = (rise if rising else fall) / 0.8
-        output_time += [middle - ramp / 2, middle + ramp / 2]
-        output_level += [levels[edge], levels[edge + 1]]
-        current_vddh += triangle(time, middle - ramp / 2, ramp, 160e-6 if rising else 100e-6)
-
-    # supplies deliver, so ngspice reports negative source currents
-    wave_a = np.interp(time, input_time, input_level)
-    wave_x = np.interp(time, output_time, output_level)
-    return np.column_stack([time, wave_a, wave_x, -current_vdd, -current_vddh])
-
-
-STARTUP = [800e-12, 1000e-12]
-LOW = np.array([0.0, -20e-9, -30e-9])
-HIGH = np.array([VDDH, -5e-9, -100e-9])
+        if delay is None:
+            continue
+        target = VDDH if rising else 0.0
+        output_time += [start + delay, start + delay + RAMP]
+        output_level += [level, target]
+        level = target
+    return {
+        "time":    time,
+        "v(a)":    np.interp(time, input_time, input_level),
+        "v(x)":    np.interp(time, output_time, output_level),
+        "v(vdd)":  np.full_like(time, VDD),
+        "v(vddh)": np.full_like(time, VDDH),
+        "i(vvdd)": np.full_like(time, -1e-9),
+        "i(vvddh)": np.full_like(time, -2e-9),
+    }
 
 
-def measured(delays, **options):
-    return sweep.measure(transient(delays, **options), LOW, HIGH, VDD, VDDH)
+def write_raw(path, vectors):
+    """An ngspice binary raw file of one real plot."""
+    names = list(vectors)
+    header = ["Title: synthetic xc_tran", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(("\n".join(header) + "\n").encode() + data)
 
+
+SWITCHING = [300e-12, 500e-12] * 5
+
+LOG = """\
+No. of Data Rows : 1
+lh                  =  3.75000e-10 targ=  1.40000e-09 trig=  1.02500e-09
+tplh_ps = 3.7500000000e+02
+tphl_ps = 5.7500000000e+02
+tp_ps = 4.7500000000e+02
+trise_ps = 1.6000000000e+02
+tfall_ps = 1.6000000000e+02
+tedge_ps = 1.6000000000e+02
+istat_a0_na = 1.0900000000e-01
+istat_a1_na = 2.5100000000e-01
+istat_na = 2.5100000000e-01
+ecycle_fj = 3.0100000000e+02
+"""
+
+
+def write_run(folder, delays=SWITCHING, log=LOG):
+    write_raw(folder / sweep.RAW, waves(delays))
+    (folder / "run.log").write_text(log)
 
 # ----------------------------------------------------------------------------
 # Threshold and gain extraction
@@ -234,251 +256,154 @@ def test_extract_rejects_wrong_columns():
 
 # ----------------------------------------------------------------------------
 # Data files
+
+# ----------------------------------------------------------------------------
+# DC data file
 # ----------------------------------------------------------------------------
 
-def write_run(folder, tran=None, low=None, high=None):
-    if tran is None:
-        table = transient(STARTUP + [300e-12, 500e-12] * 2)
-        tran = "\n".join(" ".join(f"{value:.8e}" for value in row) for row in table)
-
-    # op output leads with one value that is not a written vector
-    texts = {
-        "xc_ratio_tran.dat": tran,
-        "xc_ratio_low.dat":  low if low is not None else " 1.2e+00  1.0e-09 -2.0e-08 -3.0e-08\n",
-        "xc_ratio_high.dat": high if high is not None else " 5.5e-08  3.3e+00 -5.0e-09 -1.0e-07\n",
-    }
-    for name, text in texts.items():
-        (folder / name).write_text(text)
+def test_read_table_by_hand(tmp_path):
+    path = tmp_path / "xc_ratio_dc.dat"
+    path.write_text(" 0.0 0.0 -1e-12 1e-12\n 5e-3 5e-3 -2e-12 2e-12\n")
+    assert eq1.read_table(path, 4) == pytest.approx(np.array([[0.0, 0.0, -1e-12, 1e-12],
+                                                               [5e-3, 5e-3, -2e-12, 2e-12]]))
 
 
-def test_load_run_reads_deck_output(tmp_path):
-    write_run(tmp_path)
-    data, low, high = sweep.load_run(tmp_path)
-    assert data.shape == (6401, 5)
-    assert low == pytest.approx([1.0e-09, -2.0e-08, -3.0e-08], rel=1e-9, abs=0)
-    assert high == pytest.approx([3.3, -5.0e-09, -1.0e-07], rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("files, message", [
-    (dict(tran="0 0 0 0\n1e-9 0 0 0\n"),            "columns"),
-    (dict(tran="0 0 0 0 0 0\n1e-9 0 0 0 0 0\n"),    "columns"),
-    (dict(tran="0 0 0 0 0\n1e-9 0 zero 0 0\n"),     "numeric"),
-    (dict(tran="0 0 0 0 0\n1e-9 0 0 0\n"),          "numeric"),
-    (dict(tran=""),                                 "no data"),
-    (dict(tran="0 0 nan 0 0\n1e-9 0 0 0 0\n"),      "finite"),
-    (dict(low="1.0e-09 -2.0e-08 -3.0e-08\n"),       "columns"),
-    (dict(high="1 2 3 4\n1 2 3 4\n"),               "one row"),
-    (dict(high="Error: no such vector\n"),          "numeric"),
+@pytest.mark.parametrize("text, message", [
+    ("0 0 0\n1e-3 0 0\n",                   "columns"),
+    ("0 0 0 0 0\n1e-3 0 0 0 0\n",           "columns"),
+    ("0 0 0 0\n1e-3 0 zero 0\n",            "numeric"),
+    ("0 0 0 0\n1e-3 0 0\n",                 "numeric"),
+    ("",                                    "no data"),
+    ("0 0 nan 0\n1e-3 0 0 0\n",             "finite"),
+    ("Error: no such vector\n",             "numeric"),
 ])
-def test_load_run_rejects_garbled_file(tmp_path, files, message):
-    write_run(tmp_path, **files)
+def test_read_table_rejects_garbled_file(tmp_path, text, message):
+    path = tmp_path / "xc_ratio_dc.dat"
+    path.write_text(text)
     with pytest.raises(BenchError, match=message):
-        sweep.load_run(tmp_path)
+        eq1.read_table(path, 4)
 
 
-@pytest.mark.parametrize("name", ["xc_ratio_tran.dat", "xc_ratio_low.dat", "xc_ratio_high.dat"])
-def test_load_run_missing_file(tmp_path, name):
-    write_run(tmp_path)
-    (tmp_path / name).unlink()
+def test_read_table_missing_file(tmp_path):
     with pytest.raises(BenchError, match="cannot be read"):
-        sweep.load_run(tmp_path)
+        eq1.read_table(tmp_path / "xc_ratio_dc.dat", 4)
 
 
 # ----------------------------------------------------------------------------
-# Crossings
+# One run
 # ----------------------------------------------------------------------------
 
-# ramp up over 1 ns to 2 ns and down over 4 ns to 5 ns, sampled off the corners
-RAMP_TIME = (np.arange(30) * 0.2 + 0.05) * 1e-9
-RAMP = np.interp(RAMP_TIME, [0.0, 1e-9, 2e-9, 4e-9, 5e-9, 6e-9], [0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+def test_read_run_by_hand(tmp_path):
+    write_run(tmp_path)
+    run = sweep.read_run(tmp_path)
+    assert run.edges == sweep.EDGES
+    assert run.switched
+
+    # tplh = 300 + 75 ps and tphl = 500 + 75 ps
+    assert run.tp_ps == pytest.approx(475, abs=0.01)
 
 
-def test_crossings_interpolate_midpoint():
-    # 1.45 ns at 0.45 and 1.65 ns at 0.65, so 0.5 falls a quarter of the way
-    assert RAMP[7] == pytest.approx(0.45) and RAMP[8] == pytest.approx(0.65)
-    assert sweep.crossings(RAMP_TIME, RAMP, 0.5, True, 0.0, 6e-9) == pytest.approx([1.5e-9], abs=1e-15)
-    assert sweep.crossings(RAMP_TIME, RAMP, 0.5, False, 0.0, 6e-9) == pytest.approx([4.5e-9], abs=1e-15)
-    assert sweep.crossings(RAMP_TIME, RAMP, 0.1, True, 0.0, 6e-9) == pytest.approx([1.1e-9], abs=1e-15)
-
-
-def test_crossings_tell_edges_apart():
-    assert len(sweep.crossings(RAMP_TIME, RAMP, 0.5, True, 3e-9, 6e-9)) == 0
-    assert len(sweep.crossings(RAMP_TIME, RAMP, 0.5, False, 0.0, 3e-9)) == 0
-
-
-@pytest.mark.parametrize("start, stop, count", [
-    (1.499e-9, 1.501e-9, 1),
-    (1.501e-9, 6e-9,     0),
-    (0.0,      1.499e-9, 0),
-    (2e-9,     4e-9,     0),
+@pytest.mark.parametrize("edge, crossing, edges", [
+    (4, 4.995e-9, 10),
+    (4, 5.005e-9, 9),
+    (5, 4.995e-9, 10),
+    (5, 5.005e-9, 9),
 ])
-def test_crossings_window(start, stop, count):
-    assert len(sweep.crossings(RAMP_TIME, RAMP, 0.5, True, start, stop)) == count
+def test_read_run_half_period_limit(tmp_path, edge, crossing, edges):
+    # the second crossing (90 % rising, 10 % falling) 5 ps inside or past half a period
+    delays = list(SWITCHING)
+    delays[edge] = crossing - 0.9 * RAMP
+    write_raw(tmp_path / sweep.RAW, waves(delays, step=5e-12))
+    run = sweep.read_run(tmp_path)
+    assert run.edges == edges
+    assert run.switched == (edges == sweep.EDGES)
+    assert (run.tp_ps is None) == (edges != sweep.EDGES)
 
 
-def test_crossings_never_reached():
-    assert len(sweep.crossings(RAMP_TIME, RAMP, 1.5, True, 0.0, 6e-9)) == 0
-    assert len(sweep.crossings(RAMP_TIME, RAMP, -0.5, False, 0.0, 6e-9)) == 0
-
-
-
-# ----------------------------------------------------------------------------
-# Transient figures
-# ----------------------------------------------------------------------------
-
-def test_measure_by_hand():
-    result = measured(STARTUP + [300e-12, 500e-12] * 2)
-    assert result["switched"] == 6
-    assert result["tplh"] * 1e12 == pytest.approx(300, rel=0.01)
-    assert result["tphl"] * 1e12 == pytest.approx(500, rel=0.01)
-    assert result["tp"] * 1e12 == pytest.approx(400, rel=0.01)
-    assert result["rise"] * 1e12 == pytest.approx(200, rel=0.01)
-    assert result["fall"] * 1e12 == pytest.approx(160, rel=0.01)
-
-    # 1.2 V x 2 x 2 fC + 3.3 V x (20 fC + 10 fC + 1 nA x 10 ns) per cycle
-    assert result["energy"] * 1e15 == pytest.approx(103.833, rel=0.01)
-
-
-def test_measure_swapped_delays_and_edges():
-    result = measured(STARTUP + [500e-12, 300e-12] * 2, rise=160e-12, fall=200e-12)
-    assert result["tplh"] * 1e12 == pytest.approx(500, rel=0.01)
-    assert result["tphl"] * 1e12 == pytest.approx(300, rel=0.01)
-    assert result["rise"] * 1e12 == pytest.approx(160, rel=0.01)
-    assert result["fall"] * 1e12 == pytest.approx(200, rel=0.01)
-
-
-def test_measure_energy_tracks_supplies():
-    # 1.2 V x 4 fC + 3.3 V x (30 fC + 1 uA x 10 ns)
-    result = measured(STARTUP + [300e-12, 500e-12] * 2, leakage=1e-6)
-    assert result["energy"] * 1e15 == pytest.approx(136.8, rel=0.01)
-
-
-def test_measure_energy_averages_two_cycles():
-    # 30 fC more at 25 ns adds 3.3 V x 30 fC = 99 fJ to cycle 3 only, so the mean rises by 49.5 fJ
-    data = transient(STARTUP + [300e-12, 500e-12] * 2)
-    data[:, 4] -= triangle(data[:, 0], 25e-9, 200e-12, 300e-6)
-    result = sweep.measure(data, LOW, HIGH, VDD, VDDH)
-    assert result["energy"] * 1e15 == pytest.approx(153.333, rel=0.01)
-
-
-@pytest.mark.parametrize("edge, level, switched", [
-    (4, 0.85 * VDDH, 4),
-    (5, 0.15 * VDDH, 5),
-    (0, 0.85 * VDDH, 4),
-])
-def test_measure_short_swing_not_switched(edge, level, switched):
-    # a rising edge short of 90 % also leaves the falling edge after it short of 90 %
-    levels = [0.0, VDDH, 0.0, VDDH, 0.0, VDDH, 0.0]
-    levels[edge + 1] = level
-    result = measured(STARTUP + [300e-12, 500e-12] * 2, levels=levels)
-    assert result["switched"] == switched
-    assert "tp" not in result
-
-
-def test_measure_static_by_hand():
-    result = measured(STARTUP + [300e-12, 500e-12] * 2)
-    assert result["static_low"] * 1e9 == pytest.approx(50, rel=1e-6)
-    assert result["static_high"] * 1e9 == pytest.approx(105, rel=1e-6)
-    assert result["static_ok"]
-
-
-@pytest.mark.parametrize("output_low, output_high, held", [
-    (0.1 * VDDH - 1e-3, 0.9 * VDDH + 1e-3, True),
-    (0.1 * VDDH + 1e-3, 0.9 * VDDH + 1e-3, False),
-    (0.1 * VDDH - 1e-3, 0.9 * VDDH - 1e-3, False),
-    (VDDH,              0.0,               False),
-])
-def test_measure_static_rail(output_low, output_high, held):
-    low, high = LOW.copy(), HIGH.copy()
-    low[0], high[0] = output_low, output_high
-    result = sweep.measure(transient(STARTUP + [300e-12, 500e-12] * 2), low, high, VDD, VDDH)
-    assert result["static_ok"] == held
+def test_read_run_latch_that_never_flips_back(tmp_path):
+    write_raw(tmp_path / sweep.RAW, waves([300e-12] + [None] * 9))
+    run = sweep.read_run(tmp_path)
+    assert run.edges == 1
+    assert not run.switched
+    assert run.tp_ps is None
 
 
 @pytest.mark.parametrize("case, message", [
-    ("columns",      "columns"),
-    ("nan",          "finite"),
-    ("unsorted",     "time"),
-    ("no input",     "input"),
-    ("held input",   "edge 2"),
-    ("static",       "static"),
+    ("missing",   "No such file"),
+    ("cut",       "data bytes"),
+    ("header",    "header ends"),
+    ("short",     "run ends at 50.000 ns"),
+    ("no output", r"no vector v\(x\)"),
+    ("nan",       "not finite"),
 ])
-def test_measure_rejects_bad_data(case, message):
-    data, low = transient(STARTUP + [300e-12, 500e-12] * 2), LOW
-    if case == "columns":
-        data = data[:, :4]
-    elif case == "nan":
-        data[3000, 2] = np.nan
-    elif case == "unsorted":
-        data[[3000, 3001]] = data[[3001, 3000]]
-    elif case == "no input":
-        data[:, 1] = 0.0
-    elif case == "held input":
-        data[(data[:, 0] >= 7e-9) & (data[:, 0] < 12.1e-9), 1] = VDD
-    elif case == "static":
-        low = LOW[:2]
+def test_read_run_unreadable_is_an_error(tmp_path, case, message):
+    path = tmp_path / sweep.RAW
+    vectors = waves(SWITCHING, stop=50e-9 if case == "short" else STOP)
+    if case == "no output":
+        vectors["v(y)"] = vectors.pop("v(x)")
+    if case == "nan":
+        vectors["v(x)"][1000] = np.nan
+    if case != "missing":
+        write_raw(path, vectors)
+    if case == "cut":
+        path.write_bytes(path.read_bytes()[:-800])
+    if case == "header":
+        path.write_bytes(path.read_bytes().split(b"Binary:")[0])
+    with pytest.raises(BenchError, match=f"cannot be read: .*{message}.*see run.log"):
+        sweep.read_run(tmp_path, log="run.log")
+
+
+# ----------------------------------------------------------------------------
+# signoff commands
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("schematic", [True, False])
+def test_simulate_command(tmp_path, monkeypatch, schematic):
+    monkeypatch.setenv("SIGNOFF", "echo")
+    log = sweep.simulate("study.toml", ["xc_tran_a", "xc_tran_b"], sweep.SWEEP_CORNERS[:2], tmp_path / "out", schematic)
+    command = log.read_text().splitlines()[0].split()
+    assert command[:5] == ["echo", "sim", "study.toml", "xc_tran_a", "xc_tran_b"]
+    assert command[command.index("--corner") + 1] == ",".join(sweep.SWEEP_CORNERS[:2])
+    assert command[command.index("-j") + 1] == str(sweep.WORKERS)
+    assert command[command.index("--out") + 1] == str(tmp_path / "out")
+    assert ("--schematic" in command) == schematic
+    assert 1 <= sweep.WORKERS <= 4
+
+
+def test_check_layouts_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "BUILD", tmp_path)
+    monkeypatch.setenv("SIGNOFF", "false")
+    with pytest.raises(BenchError, match="LVS of the variants failed"):
+        sweep.check_layouts("study.toml")
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def test_printed_figures_by_hand(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    assert sweep.printed_figures(tmp_path / "run.log") == pytest.approx(dict(
+        tplh_ps=375, tphl_ps=575, tp_ps=475, trise_ps=160, tfall_ps=160,
+        istat_a0_na=0.109, istat_a1_na=0.251, ecycle_fj=301))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tp_ps = ",                 "tp = ",                     "printed no tp_ps"),
+    ("ecycle_fj = 3.01",         "ecycle_fj = 3.01e+02\necycle_fj = 3.01", "ecycle_fj twice"),
+    ("istat_a0_na = 1.09",       "istat_a0_na = one",         "unparsed"),
+    ("trise_ps = 1.6000000000e+02", "trise_ps = nan",         "unparsed"),
+])
+def test_printed_figures_refuse_garbled_log(tmp_path, old, new, message):
+    assert old in LOG
+    (tmp_path / "run.log").write_text(LOG.replace(old, new))
     with pytest.raises(BenchError, match=message):
-        sweep.measure(data, low, HIGH, VDD, VDDH)
+        sweep.printed_figures(tmp_path / "run.log")
 
 
-@pytest.mark.parametrize("first, last, accepted", [
-    (2.000e-9, 31.005e-9, True),
-    (2.005e-9, 32.000e-9, False),
-    (0.000e-9, 30.995e-9, False),
-    (0.000e-9, 25.000e-9, False),
-])
-def test_measure_needs_both_energy_windows(first, last, accepted):
-    # the energy windows run from 11 ns to 31 ns
-    data = transient(STARTUP + [300e-12, 500e-12] * 2)
-    data = data[(data[:, 0] >= first - 1e-15) & (data[:, 0] <= last + 1e-15)]
-    if accepted:
-        assert sweep.measure(data, LOW, HIGH, VDD, VDDH)["switched"] == 6
-    else:
-        with pytest.raises(BenchError, match="spans"):
-            sweep.measure(data, LOW, HIGH, VDD, VDDH)
-
-
-def test_ratio_by_hand():
-    # (3.00 / 0.45) / (0.30 / 0.45) = 10.0 and (1.0 / 0.45) / (0.30 / 0.90) = 6.67
-    assert sweep.ratio(dict(wn=3.0e-6, wp=0.30e-6, lp=0.45e-6)) == pytest.approx(10.0, rel=1e-9)
-    assert sweep.ratio(dict(wn=1.0e-6, wp=0.30e-6, lp=0.90e-6)) == pytest.approx(6.667, rel=1e-3)
-
-
-# ----------------------------------------------------------------------------
-# Limits
-# ----------------------------------------------------------------------------
-
-MET = dict(tp=1499e-12, rise=599e-12, fall=599e-12, static_low=199e-9, static_high=199e-9, energy=1999e-15)
-
-
-@pytest.mark.parametrize("changes", [
-    dict(tp=1501e-12),
-    dict(rise=601e-12),
-    dict(fall=601e-12),
-    dict(rise=601e-12, fall=100e-12),
-    dict(rise=100e-12, fall=601e-12),
-    dict(static_low=201e-9),
-    dict(static_high=201e-9),
-    dict(static_low=201e-9, static_high=1e-9),
-    dict(static_low=1e-9, static_high=201e-9),
-    dict(energy=2001e-15),
-    dict(tp=sweep.LIMITS["tp"]),
-    dict(energy=sweep.LIMITS["energy"]),
-    dict(tp=float("nan")),
-])
-def test_limit_missed(changes):
-    assert not sweep.within_limits(dict(MET, **changes))
-
-
-@pytest.mark.parametrize("changes", [
-    dict(),
-    dict(rise=100e-12),
-    dict(fall=100e-12),
-    dict(static_low=1e-9),
-    dict(static_high=1e-9),
-])
-def test_limit_met(changes):
-    assert sweep.within_limits(dict(MET, **changes))
+def test_printed_figures_missing_log(tmp_path):
+    with pytest.raises(BenchError, match="cannot be read"):
+        sweep.printed_figures(tmp_path / "run.log")
 
 
 # ----------------------------------------------------------------------------
@@ -513,20 +438,85 @@ def test_switching_boundary_empty():
         sweep.switching_boundary([])
 
 
-def test_sweep_summary_lines(monkeypatch, capsys):
-    outcomes = {0.45: False, 0.50: False, 0.55: True}
-    monkeypatch.setattr(sweep, "SWEEP_CORNERS", ["ss", "sf"])
-    monkeypatch.setattr(sweep, "SWEEP_POINTS", [(1.0, 1, lp) for lp in outcomes])
+@pytest.mark.parametrize("points, texts", [
+    ([(3.33, False), (3.70, True), (10.0, True)],    ("3.33", "3.70", "2.70")),
+    ([(4.00, True), (3.70, True)],                   ("none", "3.70", "2.70")),
+    ([(3.33, False), (3.70, False)],                 ("3.70", "none", "-")),
+    ([(3.33, True), (3.70, False)],                  ("3.70", "none", "-")),
+])
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_boundary_text(points, texts, order):
+    points = sorted(points, reverse=order == "descending")
+    assert sweep.boundary_text(points) == texts
 
-    # ss switches from LP = 0.55 um, sf never
-    def sweep_point(job):
-        corner, wn, fingers, lp = job
-        sizes = dict(wn=wn * 1e-6, fingers=fingers, wp=0.30e-6, lp=lp * 1e-6)
-        switched = outcomes[lp] and corner == "ss"
-        return sizes, dict(switched=sweep.EDGES if switched else 2, tp=900e-12)
 
-    monkeypatch.setattr(sweep, "sweep_point", sweep_point)
+# ----------------------------------------------------------------------------
+# Study parts on synthetic runs
+# ----------------------------------------------------------------------------
+
+LOW = sweep.Point(1.0, 1, 0.30, 0.40)
+MIDDLE = sweep.Point(1.0, 1, 0.30, 0.50)
+HIGH = sweep.Point(1.0, 1, 0.30, 0.60)
+SLOW, SKEW = sweep.SWEEP_CORNERS[:2]
+
+
+def fake_simulate(least, skipped=()):
+    """Runs that switch from the least ratio of their netlist and corner up."""
+    points = {point.bench: point for point in sweep.POINTS} | {sweep.BENCH.stem: sweep.CHOSEN}
+
+    def simulate(config, benches, corners, out, schematic):
+        kind = "schematic" if schematic else "extracted"
+        for bench in benches:
+            for corner in corners:
+                if (points[bench], corner, kind) in skipped:
+                    continue
+                switched = points[bench].ratio >= least[kind, corner]
+                write_run(sweep.run_folder(out, bench, corner), SWITCHING if switched else [300e-12] + [None] * 9)
+        return out.with_suffix(".log")
+    return simulate
+
+
+@pytest.fixture
+def study(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "BUILD", tmp_path)
+    monkeypatch.setattr(sweep, "POINTS", [LOW, MIDDLE, HIGH, sweep.CHOSEN])
+    monkeypatch.setattr(sweep, "SWEEP_CORNERS", [SLOW, SKEW])
+    monkeypatch.setattr(sweep.eq1, "dc_corner", lambda corner: dict(predicted={"ss": 6.21, "sf": 9.09}[corner]))
+    monkeypatch.setattr(sweep, "generate", lambda points: "config")
+    monkeypatch.setattr(sweep, "check_layouts", lambda config: None)
+    return monkeypatch
+
+
+def test_sweep_summary(study, capsys):
+    # ratios 2.96, 3.70, 4.44 and 10.0
+    least = {("schematic", SLOW): 3.5, ("extracted", SLOW): 4.0, ("schematic", SKEW): 11.0, ("extracted", SKEW): 3.0}
+    study.setattr(sweep, "simulate", fake_simulate(least))
     sweep.sweep()
     lines = capsys.readouterr().out.splitlines()
-    assert "ss       least switching ratio   4.07   largest failing ratio   3.70" in lines
-    assert "sf       least switching ratio none in the list   largest failing ratio   4.07" in lines
+    assert "ss          6.21    2.96    3.70    2.70    3.70    4.44    2.25" in lines
+    assert "sf          9.09   10.00    none       -    2.96    3.70    2.70" in lines
+    assert "      1.00   1  0.30  0.50    3.70       475      1/10" in lines
+
+
+def test_sweep_missing_run_is_an_error(study):
+    least = {(kind, corner): 3.5 for kind in ("schematic", "extracted") for corner in (SLOW, SKEW)}
+    study.setattr(sweep, "simulate", fake_simulate(least, skipped=[(MIDDLE, SKEW, "extracted")]))
+    with pytest.raises(BenchError, match=f"{MIDDLE.bench}/{SKEW} cannot be read"):
+        sweep.sweep()
+
+
+def test_chosen_figures(study, capsys):
+    least = {(kind, corner): 5.0 for kind in ("schematic", "extracted") for corner in sweep.CORNERS}
+    study.setattr(sweep, "simulate", fake_simulate(least))
+    sweep.chosen()
+    lines = capsys.readouterr().out.splitlines()
+    assert "ss_cold        375      575    475      160      160    0.109     0.251    301" in lines
+    assert len(lines) == 2 + len(sweep.CORNERS) + 1
+
+
+def test_chosen_must_switch(study):
+    least = {(kind, corner): 5.0 for kind in ("schematic", "extracted") for corner in sweep.CORNERS}
+    least["schematic", "fast_1p32V_3p60V_m40C"] = 11.0
+    study.setattr(sweep, "simulate", fake_simulate(least))
+    with pytest.raises(BenchError, match="does not switch at fast_1p32V_3p60V_m40C"):
+        sweep.chosen()
