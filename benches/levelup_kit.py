@@ -18,6 +18,15 @@ LIMITS = ROOT / "signoff" / "poshcells.limits.toml"
 BENCH = ROOT / "benches" / "xc_tran.sp"
 BUILD = ROOT / "build" / "levelup"
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+KIT_LAYOUT = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+KIT_CELL = "sg13g2_LevelUp"
+
+# layer     GDS number
+DEVICE_LAYERS = {
+    "Activ":    (1, 0),
+    "GatPoly":  (5, 0),
+    "Metal1":   (8, 0),
+}
 INSTANCE = re.compile(r"^Xdut\s+a\s+x\s+vdd\s+vddh\s+0\s+pos_lsup_xc_1[ \t]*$", re.MULTILINE | re.IGNORECASE)
 FIGURES = ["tplh_ps", "tphl_ps", "tp_ps", "trise_ps", "tfall_ps", "voh_v", "vol_v", "swing_pct",
            "pavg_uw", "pdp_fj", "ecycle_fj", "istat_a0_na", "istat_a1_na", "istat_na"]
@@ -73,6 +82,29 @@ def deck(corner, cell, bench):
     ])
 
 
+def kit_area():
+    """Width and height in um of the kit cell's Activ, GatPoly and Metal1, which sit inside the IO pad."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    path = ngspice.pdk_root() / KIT_LAYOUT
+    if not path.is_file():
+        raise BenchError(f"no kit layout {path}")
+    layout.read(str(path))
+    cell = layout.cell(KIT_CELL)
+    if cell is None:
+        raise BenchError(f"{path} holds no {KIT_CELL}")
+    box = db.Box()
+    for name, (number, datatype) in DEVICE_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            raise BenchError(f"{path} has no {name} layer")
+        box += cell.bbox_per_layer(index)
+    if box.empty():
+        raise BenchError(f"{KIT_CELL} has no shapes on {', '.join(DEVICE_LAYERS)}")
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
 def run(job):
     corner, cell, bench = job
     folder = BUILD / corner.name / cell
@@ -101,9 +133,12 @@ def main():
         jobs = [(corner, cell, bench) for corner in chosen for cell in CELLS]
         with ThreadPoolExecutor(WORKERS) as pool:
             found = list(pool.map(run, jobs))
+        width, height = kit_area()
     except (BenchError, corners.CornerError, ngspice.SpiceRunError) as error:
         sys.exit(f"levelup_kit: {error}")
     print(table({(corner.name, cell): figures for (corner, cell, _), figures in zip(jobs, found)}))
+    print(f"{KIT_CELL}: Activ, GatPoly and Metal1 span {width:.2f} um x {height:.2f} um"
+          f" ({width * height:.1f} um2)")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,10 @@ Vvddh_high vddh_high  0  PWL(0 0 0.1u 0 1.1u {vddh})
 .control
 set num_threads=1
 
-* each ramp then held 1 us
-tran 1n 2u 0 2n
+* each ramp then held 1 us; steps of 0.1 ns or less resolve the 10 ns ramp,
+* because with 2 ns steps the race between N1 and N2 ended otherwise at three
+* corners, and 0.05 ns and 0.02 ns gave the same result as 0.1 ns
+tran 0.1n 2u 0 0.1n
 meas tran x_slow find v(x_slow) at=2u
 meas tran x_fast find v(x_fast) at=1.01u
 meas tran i_slow find i(vvddh_slow) at=2u

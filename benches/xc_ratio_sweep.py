@@ -204,6 +204,8 @@ def check_layouts(config):
 
 def simulate(config, benches, corners, out, schematic):
     """Every bench at every corner, leaving one folder per run under out."""
+    # a raw file left by an earlier study must not stand in for a run that did not happen
+    shutil.rmtree(out, ignore_errors=True)
     command = signoff("sim", str(config), *benches, "--corner", ",".join(corners), "--out", str(out))
     if schematic:
         command.append("--schematic")

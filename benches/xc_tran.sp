@@ -24,21 +24,44 @@ set num_threads=1
 * five cycles, measured over cycles 2 to 5 (10 ns to 50 ns)
 tran 2p 51n 0 5p
 write xc_tran.raw v(a) v(x) v(vdd) v(vddh) i(vvdd) i(vvddh)
+set tran_plot = $curplot
 
 let period = 10n
 let first = 1n
 let half = vdd_level / 2
 let xhalf = vddh_level / 2
-let low = 0.1 * vddh_level
-let high = 0.9 * vddh_level
 
-* delays and edges, one rising and one falling input edge per cycle
+* A failed meas leaves its vector as the last cycle set it, so each is unlet
+* after use; a later failure then stops the sums with an error.
+
+* output levels over the last 1 ns before each input edge, worst of four
+let voh_v = vddh_level
+let vol_v = 0
+let cycle = 2
+while cycle <= 5
+  let rise_at = first + (cycle - 1) * period
+  let fall_at = rise_at + period / 2
+  let settled_low = rise_at - 1n
+  let settled_high = fall_at - 1n
+  meas tran level_low avg v(x) from=$&settled_low to=$&rise_at
+  meas tran level_high avg v(x) from=$&settled_high to=$&fall_at
+  if level_low > vol_v
+    let vol_v = level_low
+  end
+  if level_high < voh_v
+    let voh_v = level_high
+  end
+  unlet level_low level_high
+  let cycle = cycle + 1
+end
+let low = vol_v + 0.1 * (voh_v - vol_v)
+let high = vol_v + 0.9 * (voh_v - vol_v)
+
+* delays and 10-90% edges of the swing, one rising and one falling input edge per cycle
 let tplh_sum = 0
 let tphl_sum = 0
 let trise_sum = 0
 let tfall_sum = 0
-let voh_worst = vddh_level
-let vol_worst = 0
 let cycle = 2
 while cycle <= 5
   let rise_at = first + (cycle - 1) * period
@@ -47,20 +70,11 @@ while cycle <= 5
   meas tran hl trig v(a) val=$&half td=$&fall_at fall=1 targ v(x) val=$&xhalf td=$&fall_at fall=1
   meas tran up trig v(x) val=$&low td=$&rise_at rise=1 targ v(x) val=$&high td=$&rise_at rise=1
   meas tran down trig v(x) val=$&high td=$&fall_at fall=1 targ v(x) val=$&low td=$&fall_at fall=1
-  let settled_high = fall_at - 1n
-  let settled_low = rise_at - 1n
-  meas tran level_high avg v(x) from=$&settled_high to=$&fall_at
-  meas tran level_low avg v(x) from=$&settled_low to=$&rise_at
   let tplh_sum = tplh_sum + lh
   let tphl_sum = tphl_sum + hl
   let trise_sum = trise_sum + up
   let tfall_sum = tfall_sum + down
-  if level_high < voh_worst
-    let voh_worst = level_high
-  end
-  if level_low > vol_worst
-    let vol_worst = level_low
-  end
+  unlet lh hl up down
   let cycle = cycle + 1
 end
 
@@ -79,23 +93,24 @@ let tedge_ps = trise_ps
 if tfall_ps > trise_ps
   let tedge_ps = tfall_ps
 end
-let voh_v = voh_worst
-let vol_v = vol_worst
 let swing_pct = (voh_v - vol_v) / vddh_level * 100
 let pavg_uw = pavg * 1e6
 let pdp_fj = pavg * tp_ps * 1e-12 * 1e15
 let ecycle_fj = pavg * period * 1e15
 
-* static, input held low then high; each op opens its own plot
+* static, input held low then high; each op opens its own plot, so the
+* currents come back to the transient plot as text
 option abstol=1e-15
 op
-let istat = -(i(vvdd) + i(vvddh))
+let istat = -(i(vvdd) + i(vvddh)) * 1e9
+set istat_low = "$&istat"
 alter va dc = $&vdd_level
 op
-let istat = -(i(vvdd) + i(vvddh))
-setplot tran1
-let istat_a0_na = op1.istat * 1e9
-let istat_a1_na = op2.istat * 1e9
+let istat = -(i(vvdd) + i(vvddh)) * 1e9
+set istat_high = "$&istat"
+setplot $tran_plot
+let istat_a0_na = $istat_low
+let istat_a1_na = $istat_high
 let istat_na = istat_a0_na
 if istat_a1_na > istat_a0_na
   let istat_na = istat_a1_na

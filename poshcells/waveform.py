@@ -156,7 +156,7 @@ def vector(waves, name):
 # bench figures
 # ----------------------------------------------------------------------------
 def shifter_figures(waves, bench=Bench()):
-    """tp (Equation 2 of the comparison metrics), edges and energy per cycle (Equation 5)."""
+    """tp (Equation 2 of the comparison metrics), 10-90% edges of the swing and energy per cycle (Equation 5)."""
     time = vector(waves, "time")
     if np.any(np.diff(time) <= 0):
         raise WaveformError("time does not rise steadily")
@@ -171,6 +171,15 @@ def shifter_figures(waves, bench=Bench()):
     delays = {True: [], False: []}
     edges = {True: [], False: []}
 
+    # output levels over the last 1 ns before each input edge, worst of the cycles
+    settled = {True: [], False: []}
+    for cycle in bench.cycles:
+        for rising in (True, False):
+            edge = bench.first_rise + (cycle - 1) * bench.period + (0 if rising else bench.period / 2)
+            settled[rising].append(_integral(time, wave_out, edge - 1e-9, edge) / 1e-9)
+    output_low, output_high = max(settled[True]), min(settled[False])
+    tenth, ninth = (output_low + fraction * (output_high - output_low) for fraction in (0.1, 0.9))
+
     # one rising and one falling input edge per cycle
     for cycle in bench.cycles:
         for rising in (True, False):
@@ -179,8 +188,8 @@ def shifter_figures(waves, bench=Bench()):
             cause = crossing(time, wave_in, low / 2, rising, edge, limit)
             effect = crossing(time, wave_out, high / 2, rising, edge, limit)
             delays[rising].append(effect - cause)
-            first = crossing(time, wave_out, (0.1 if rising else 0.9) * high, rising, edge, limit)
-            second = crossing(time, wave_out, (0.9 if rising else 0.1) * high, rising, edge, limit)
+            first = crossing(time, wave_out, tenth if rising else ninth, rising, edge, limit)
+            second = crossing(time, wave_out, ninth if rising else tenth, rising, edge, limit)
             edges[rising].append(second - first)
 
     # both rails over whole periods
@@ -198,6 +207,8 @@ def shifter_figures(waves, bench=Bench()):
         "tp_ps": (tplh + tphl) / 2 * 1e12,
         "trise_ps": float(np.mean(edges[True])) * 1e12,
         "tfall_ps": float(np.mean(edges[False])) * 1e12,
+        "voh_v": output_high,
+        "vol_v": output_low,
         "ecycle_fj": energy * 1e15,
     }
 

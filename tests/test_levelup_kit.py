@@ -27,6 +27,16 @@ def test_kit_cell_takes_its_own_port_order(typical):
     assert "sg13g2_io.spi" in deck
 
 
+def test_kit_port_order_from_its_netlist():
+    # the kit's own port names, each tied to the bench net of its role
+    roles = {"vdd": "vdd", "iovdd": "vddh", "vss": "0", "i": "a", "o": "x"}
+    lines = kit.netlist("sg13g2_LevelUp").read_text().splitlines()
+    found = [line.split() for line in lines if line.lower().startswith(".subckt sg13g2_levelup ")]
+    assert len(found) == 1
+    nets = [roles[port.lower()] for port in found[0][2:]]
+    assert kit.CELLS["sg13g2_LevelUp"][1] == " ".join(["Xdut", *nets, "sg13g2_LevelUp"])
+
+
 def test_deck_keeps_the_bench_and_the_corner(typical):
     deck = kit.deck(typical, "sg13g2_LevelUp", BENCH)
     lines = deck.splitlines()
@@ -63,3 +73,14 @@ def test_table_rows_follow_the_runs():
     assert [row[1] for row in rows] == ["sg13g2_LevelUp", "pos_lsup_xc_1"]
     assert [row[4] for row in rows] == ["583", "366"]
     assert all(line == line.rstrip() for line in text.splitlines())
+
+
+def test_kit_area_from_its_layout():
+    width, height = kit.kit_area()
+    assert (width, height) == pytest.approx((3.51, 18.80))
+
+
+def test_kit_area_missing_cell(monkeypatch):
+    monkeypatch.setattr(kit, "KIT_CELL", "sg13g2_none")
+    with pytest.raises(kit.BenchError, match="holds no sg13g2_none"):
+        kit.kit_area()

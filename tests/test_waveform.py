@@ -20,12 +20,13 @@ KINDS = {"t": "time", "v": "voltage", "i": "current"}
 # Synthetic shifter
 # ----------------------------------------------------------------------------
 
-def toggle(centres, level, ramp):
-    """Breakpoints of a wave that starts low and turns at each centre."""
-    points, now = [(0.0, 0.0)], 0.0
+def toggle(centres, level, ramp, fall=None, low=0.0):
+    """Breakpoints of a wave that starts low and turns at each centre; fall is the falling ramp."""
+    points, now = [(0.0, low)], low
     for centre in centres:
-        after = level - now
-        points += [(centre - ramp / 2, now), (centre + ramp / 2, after)]
+        after = level if now == low else low
+        width = ramp if after == level or fall is None else fall
+        points += [(centre - width / 2, now), (centre + width / 2, after)]
         now = after
     return points
 
@@ -159,6 +160,34 @@ def test_energy_by_hand(tmp_path):
     got = figures(tmp_path, shifter())
     # 20 uA at 1.2 V and 100 uA at 3.3 V over one 10 ns period
     assert got["ecycle_fj"] == pytest.approx((VDD * 20e-6 + VDDH * 100e-6) * PERIOD * 1e15)
+
+
+def test_energy_window_by_hand(tmp_path):
+    # 1 mA pulses of 1 ns on VDDH: the one in cycle 1 is start-up, the one in cycle 5 counts a quarter
+    pulse = [(0.0, 0.0)]
+    for start in (4e-9, 44e-9):
+        pulse += [(start, 0.0), (start + 1e-12, -1e-3), (start + 1e-9, -1e-3), (start + 1e-9 + 1e-12, 0.0)]
+    got = figures(tmp_path, shifter(**{"i(vvdd)": [(0.0, 0.0)], "i(vvddh)": pulse}))
+    assert got["ecycle_fj"] == pytest.approx(VDDH * 1e-3 * 1e-9 / 4 * 1e15)
+
+
+def test_rise_and_fall_ramps_told_apart(tmp_path):
+    edges = np.arange(FIRST_RISE, END, PERIOD / 2) + SLEW / 2
+    delays = np.where(np.arange(len(edges)) % 2 == 0, 200e-12, 500e-12)
+    got = figures(tmp_path, shifter(**{"v(x)": toggle(edges + delays, VDDH, 100e-12, fall=300e-12)}))
+    assert got["trise_ps"] == pytest.approx(80)
+    assert got["tfall_ps"] == pytest.approx(240)
+
+
+def test_edges_follow_the_output_swing(tmp_path):
+    # X swings from 0.3 V to 3.0 V, so its 10-90% points lie at 0.57 V and 2.73 V, and its
+    # mid-point at VDDH/2
+    edges = np.arange(FIRST_RISE, END, PERIOD / 2) + SLEW / 2
+    delays = np.where(np.arange(len(edges)) % 2 == 0, 200e-12, 500e-12)
+    got = figures(tmp_path, shifter(**{"v(x)": toggle(edges + delays, 3.0, 100e-12, low=0.3)}))
+    assert (got["vol_v"], got["voh_v"]) == pytest.approx((0.3, 3.0))
+    assert got["trise_ps"] == pytest.approx(80)
+    assert got["tplh_ps"] == pytest.approx(200)
 
 
 def test_output_below_half_vddh(tmp_path):
