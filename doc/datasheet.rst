@@ -25,9 +25,11 @@ Figure         Unit  Definition
 =============  ====  ============================================================
 tplh, tphl     ps    A at VDD/2 to X at VDDH/2, mean of four edges
 tp             ps    Mean of tplh and tphl (Equation 2)
-trise, tfall   ps    X from 10 % to 90 % of VDDH and back, mean of four edges
+voh, vol       V     Mean of X over the last 1 ns before each input edge,
+                     worst of four
+trise, tfall   ps    X from 10 % to 90 % of its swing (voh - vol) and back,
+                     mean of four edges
 tedge          ps    Slower of trise and tfall
-voh, vol       V     X over the last 1 ns before each input edge, worst of four
 swing          %     (voh - vol) / VDDH
 pavg           uW    VDD and VDDH currents times their voltages, over four
                      whole periods (Equation 3)
@@ -46,6 +48,9 @@ The power-up bench holds VDD and A at 0 V and ramps VDDH from 0 V, once in
 1 us and once in 10 ns, then holds it for 1 us. It prints X as a share of
 VDDH and the VDDH current at the end of each hold. Two more copies take VDD
 up first, in 10 ns, with A held low and high, and then ramp VDDH in 1 us.
+The time step is held to 0.1 ns. With 2 ns steps the race between the two
+internal nodes during the 10 ns ramp ended otherwise at three corners, while
+0.05 ns and 0.02 ns steps gave the same results as 0.1 ns.
 
 2. pos_lsup_xc_1
 ================
@@ -83,19 +88,26 @@ The power-up figures are listed below. X settles at 0 V or part-way up,
 depending on which internal node wins the race while VDD is off, and where X
 stops part-way the output inverter conducts tens of microamps. The cell has
 no path that settles the floating node, so the VDDH current is reported, not
-bounded. The stretch goal of 100 nA is missed at three corners.
+bounded. The stretch goal of 100 nA is missed at two corners, by 14.2 uA at
+slow (10 ns ramp) and 57.8 uA at skew (1 us ramp). The plan expected X to
+settle low with about 86 uA at the typical corner, from a probe of the kit's
+core devices. The bench does not reproduce that. At the typical corner X
+settles at 0 V after both ramps with 13 pA. In a probe of the same run, N1
+ended at VDDH and N2 at 1.13 V (1 us ramp) and 1.48 V (10 ns ramp), low
+enough to keep MP1 on, so the output inverter sees VDDH on its input and
+draws no current.
 
 ==========================  ========  ========  ============  ============  =========  =========
 Corner                      X, 1 us   X, 10 ns  IVDDH, 1 us   IVDDH, 10 ns  X, VDD     X, VDD
                             (%)       (%)       (nA)          (nA)          first, A   first, A
                                                                             low (%)    high (%)
 ==========================  ========  ========  ============  ============  =========  =========
-typ_1p20V_3p30V_25C         0.0       13.5      0.011         48 700        0.0        100
-slow_1p08V_3p00V_125C       0.0       0.0       0.070         0.074         0.0        100
+typ_1p20V_3p30V_25C         0.0       0.0       0.011         0.013         0.0        100
+slow_1p08V_3p00V_125C       0.0       4.1       0.070         14 200        0.0        100
 fast_1p32V_3p60V_m40C       0.0       0.0       0.011         0.011         0.0        100
-skew_1p08V_3p60V_125C       72.5      71.3      57 800        58 100        0.0        100
-skewcold_1p08V_3p60V_m40C   0.0       10.7      0.009         67 800        0.0        100
-slowcold_1p08V_3p00V_m40C   0.0       0.0       0.001         0.001         0.0        100
+skew_1p08V_3p60V_125C       72.4      16.8      57 800        52 400        0.0        100
+skewcold_1p08V_3p60V_m40C   0.0       0.0       0.009         0.010         0.0        100
+slowcold_1p08V_3p00V_m40C   0.0       0.0       0.001         0.002         0.0        100
 ==========================  ========  ========  ============  ============  =========  =========
 
 With VDD up first the output follows A at every corner.
@@ -107,9 +119,10 @@ The kit's sg13g2_LevelUp, taken from the kit's IO netlist
 (libs.ref/sg13g2_io/spice), was run in the same bench, with the same model
 sections, temperature and supplies, at the four corners of the specification.
 Its netlist has no layout parasitics, while pos_lsup_xc_1 runs on its
-extracted netlist. The kit's cell sits inside the IO pad ring and spans
-3.51 um by 18.80 um of Activ, GatPoly and Metal1 (66.0 um2). pos_lsup_xc_1
-occupies 75.44 um2 as signoff measures it. The figures are listed below.
+extracted netlist. The kit's cell sits inside the IO pad ring. Its Activ,
+GatPoly and Metal1 shapes in the kit's IO layout span 3.51 um by 18.80 um
+(66.0 um2). pos_lsup_xc_1 occupies 75.44 um2 as signoff measures it. The
+figures are listed below.
 
 =====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
 Corner                 Cell            tplh (ps)  tphl (ps)  tp (ps)  Rise (ps)  Fall (ps)  Pavg (uW)  PDP (fJ)  Ecycle (fJ)  Istat (nA)
@@ -134,7 +147,7 @@ shown, although the two were made by different drivers of the same bench.
 4. Reproduction
 ===============
 
-Every figure above comes from a run of commit 4b25295 from the repository
+Every figure above comes from a run of commit 47cf2b3 from the repository
 root, after ``make``, by the commands below.
 
 .. code-block:: sh
@@ -145,4 +158,6 @@ root, after ``make``, by the commands below.
 The first prints the figures of Section 2 for each corner. The second runs
 the bench of Section 1 on both cells under the corner model sections that
 signoff loads, with one ngspice thread per run and each run in its own folder
-under build/levelup/, and prints the table of Section 3.
+under build/levelup/. It prints the table of Section 3 and the kit cell's
+extent, read from the kit's IO layout with KLayout. ``make studies`` runs the
+second command too.

@@ -380,3 +380,96 @@ Its findings and what was done are listed below.
      - low
      - Fixed. It is taken off when such an output rises.
      - tests/test_characterize.py, two-output case.
+
+5. Review of the shifter bench change
+=====================================
+
+The bench change keeps to the plan but for one addition. The power-up bench
+of pos_lsup_xc_1 also runs VDD up first with A held low and high, because
+signoff requires every bench to use the corner's VDD. It had its own review
+by a fresh reader who saw only the plan, the issue and the change. Its
+findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - G1, failed measure reused
+     - A ``meas`` that fails inside the bench's cycle loop leaves its vector
+       as the previous cycle set it, so a cell that stops switching after
+       40 ns printed the healthy delays.
+     - medium
+     - Fixed. Each vector is unlet after use, so a later failure stops the
+       sums with an error, which voids the run.
+     - tests/test_bench_deck.py, a stand-in cell that stops at 40 ns.
+   * - G2, stale study runs
+     - The study read raw files from folders that an earlier study had
+       filled, so a run that never happened could count.
+     - medium
+     - Fixed. Each sweep's folder is removed before its ``signoff sim``.
+     - None kept. The next ``make studies`` writes every folder afresh.
+   * - G3, energy window
+     - With constant supply currents a window of the wrong cycles gives the
+       same energy per cycle.
+     - low
+     - Fixed. A charge pulse in cycle 1 must be left out and one in cycle 5
+       must count a quarter.
+     - tests/test_waveform.py, energy window case.
+   * - G4, rise and fall keys
+     - Equal rise and fall ramps in the synthetic waves hid a swap of
+       ``trise_ps`` and ``tfall_ps``.
+     - low
+     - Fixed. The case gives the two edges different ramps.
+     - tests/test_waveform.py, ramps case.
+   * - G5, kit port order
+     - The test checked the instance line against its own copy, not the
+       kit's netlist.
+     - low
+     - Fixed. The test reads the ``.subckt`` line of the kit's IO netlist.
+     - tests/test_levelup_kit.py.
+   * - G6, edges of the swing
+     - The bench took 10 and 90 % of VDDH, where the plan and the reference
+       take them of the output swing.
+     - low
+     - Fixed in the deck and in the numpy figures. The swing is from the
+       worst voh and vol of cycles 2 to 5.
+     - tests/test_waveform.py, a 0.3 V to 3.0 V output.
+   * - G7, power-up race and time step
+     - The 10 ns ramp ended otherwise at three corners with 2 ns steps, and
+       the plan's 86 uA at the typical corner was not reproduced.
+     - low
+     - Fixed. The bench steps at 0.1 ns or less, which 0.05 ns and 0.02 ns
+       steps confirmed. The datasheet states the departure from the plan's
+       probe.
+     - ``signoff run``, row xc_vddoff_stretch (stretch).
+   * - G8, Equation 1 device length
+     - Vtp and K'p are taken at L = 0.45 um, while the sweep sets the ratio
+       through pull-up lengths of 0.40 um to 2.00 um.
+     - low
+     - None in the method. The study states the limitation.
+     - *Width-ratio study of pos_lsup_xc_1*, Section 1.2.
+   * - G9, kit cell area and commits
+     - No command gave the kit cell's area, and the two documents named
+       different commits.
+     - low
+     - Fixed. The kit bench prints the extent it reads from the kit's IO
+       layout, and both documents name the run of one commit.
+     - tests/test_levelup_kit.py, area case.
+   * - G10, CI time
+     - The bench runs in ``signoff run`` and the cross-check's ``signoff
+       sim`` had no measured time.
+     - low
+     - Fixed. The CI budget records the run.
+     - *CI budget*, Section 1.
+   * - G11, op plot names
+     - The static currents were read from plots named op1 and op2, which
+       an earlier analysis in the same session would shift.
+     - low
+     - Fixed. Each current is kept as text straight after its ``op``, and
+       the transient plot is named as it was made.
+     - tests/test_bench_deck.py, held current of the stand-in cell.

@@ -37,7 +37,10 @@ square root of the drain current over 21 points centred on its steepest point.
 K' is 2 L/W times the square of that slope. The mobility ratio is taken as
 K'p/K'n, which assumes equal gate capacitance per area for the two HV devices.
 Because the fit point lies where mobility degradation and velocity saturation
-already act, K' is an effective value for that bias.
+already act, K' is an effective value for that bias. Both devices are taken
+at L = 0.45 um, while the sweep of Section 2 sets the ratio through pull-up
+lengths of 0.40 um to 2.00 um, so the prediction compares with the swept
+cells only as far as Vtp and K'p do not change with length.
 
 The extracted values and the least ratio from Equation 1 are listed below. The
 last column is a check outside the square law. It is the PMOS drain current
@@ -193,11 +196,10 @@ ratio.
 5. Reproduction
 ===============
 
-The figures above were produced at commit a05a51f, with the working tree
-holding the change that adds this document and the study scripts, from the
-repository root with ``PDK_ROOT`` pointing at the kit installation, by the
-two commands below. ``make studies`` runs both, and then the bench on the
-kit's sg13g2_LevelUp.
+The figures above were produced by ``make studies`` at commit 47cf2b3, from
+the repository root with ``PDK_ROOT`` pointing at the kit installation. It
+runs the two commands below, and then the bench on the kit's
+sg13g2_LevelUp.
 
 .. code-block:: sh
 

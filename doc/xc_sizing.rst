@@ -151,9 +151,10 @@ limit.
 6. Reproduction
 ===============
 
-The figures of Section 4 were produced from the repository root with
-``PDK_ROOT`` pointing at the kit installation by the following command, which
-``make studies`` runs as part of the width-ratio study.
+The figures of Section 4 were produced by ``make studies`` at commit
+47cf2b3, from the repository root with ``PDK_ROOT`` pointing at the kit
+installation. The command below is the part of the width-ratio study that
+makes them.
 
 .. code-block:: sh
 
