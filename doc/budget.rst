@@ -11,27 +11,31 @@ CI budget
 ===============
 
 The CI script prints the time of each stage. The figures below come from one
-run of ``bash .ci/run`` with an empty HOME in a fresh clone of commit d6e6b48,
+run of ``bash .ci/run`` with an empty HOME in a fresh clone of commit a3c943c,
 held to two cores with ``taskset -c 0,1`` on the development machine, where
 the Python packages were already installed. The budgets are those of the
-poshcells architecture, Section 7, for two cores. Items that are not built
-yet have no figure.
+poshcells architecture, Section 7, for two cores. The build stage holds two
+budget items, and the test stage holds pytest and ``signoff run``, so each
+stage is set against the sum of its items. Items that are not built yet have
+no figure.
 
 =========================================  ==========  ==============
-Item                                       Budget      Measured
+Stage and its items                        Budget      Measured
 =========================================  ==========  ==============
 Installs (Debian tools checked)            3 min       0 s
-Cell GDS, LEF and extraction (``make``)    2 min       16 s
-Characterisation, all cells                12 min      61 s
+``make``: cell GDS, LEF and extraction,    14 min      68 s
+characterisation of all cells
 Test block flow                            8 min       not built yet
-pytest without flows                       2 min       18 s
-xc range variants and ``signoff run``      18 min      48 s
-Total                                      45 min      143 s
+pytest without flows                       2 min       22 s
+xc range variants and ``signoff run``      18 min      86 s
+Total                                      45 min      176 s
 =========================================  ==========  ==============
 
-The build stage (``make``, 77 s) holds the layout, LEF, extraction,
-characterisation and Verilog steps. Characterisation covers the three cells
-at all six sign-off corners, the four locked ones and the two cold ones, with
-5 x 5 tables, 9 to 11 s per corner. The test stage (``make test``, 66 s)
-holds pytest, the drc and lvs run of the 21 size variants of pos_lsup_xc_1
-and the whole ``signoff run``.
+Characterisation covers the three cells at all six sign-off corners, the four
+locked ones and the two cold ones, with 5 x 5 tables. In ``signoff run``
+the spec check, which runs the transient and power-up benches of
+pos_lsup_xc_1 at the six corners on the extracted netlists, took 63 s and ran
+beside the arcs check (52 s). pytest includes one ``signoff sim`` run of the
+transient bench at the typical corner for the numpy cross-check. The earlier
+run of commit d6e6b48, before the benches, took 143 s in all, with
+characterisation alone at 61 s.
