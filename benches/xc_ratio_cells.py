@@ -7,11 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from poshcells import lef, library, tech  # noqa: E402
-from poshcells.build import build, fail  # noqa: E402
-from poshcells.cells import table, xc  # noqa: E402
-
-CELL = "pos_lsup_xc_1"
+from poshcells import tech  # noqa: E402
+from poshcells.build import fail  # noqa: E402
+from poshcells.ranges import draw_xc_variant  # noqa: E402
 
 
 def main(out, variants):
@@ -23,15 +21,8 @@ def main(out, variants):
     except (OSError, ValueError) as error:
         fail(f"cannot read the variant list {variants}: {error}")
 
-    # layout, schematic and LEF of each variant
     for name, values in listing.items():
-        build(CELL, folder / f"{name}.gds", values, top_name=name)
-        sizes = library.xc_sizes(values, kit.grid)
-        (folder / f"{name}.spice").write_text(xc.schematic(kit, name, sizes))
-
-        # a size variant keeps the cell's pin domains
-        table.DOMAINS[name] = table.DOMAINS[CELL]
-        lef.write_lef(folder / f"{name}.gds", folder / f"{name}.spice", folder / f"{name}.lef")
+        draw_xc_variant(kit, folder, name, values)
 
 
 if __name__ == "__main__":

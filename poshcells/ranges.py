@@ -94,6 +94,17 @@ def config(path, kind, names, extra=""):
     path.write_text(CONFIG.format(kind=kind, name=path.stem, cells=cells, folder=folder, extra=extra))
 
 
+def draw_xc_variant(kit, folder, name, values):
+    """Layout, schematic and LEF of one size variant of pos_lsup_xc_1."""
+    build(CELL, folder / f"{name}.gds", values, top_name=name)
+    sizes = library.xc_sizes(values, kit.grid)
+    (folder / f"{name}.spice").write_text(xc.schematic(kit, name, sizes))
+
+    # a size variant keeps the cell's pin domains
+    table.DOMAINS[name] = table.DOMAINS[CELL]
+    lef.write_lef(folder / f"{name}.gds", folder / f"{name}.spice", folder / f"{name}.lef")
+
+
 def main(out):
     kit = tech.current()
     folder = Path(out)
@@ -103,13 +114,7 @@ def main(out):
     names = []
     for variant, values in VARIANTS.items():
         name = f"{CELL}_{variant}"
-        build(CELL, folder / f"{name}.gds", values, top_name=name)
-        sizes = library.xc_sizes(values, kit.grid)
-        (folder / f"{name}.spice").write_text(xc.schematic(kit, name, sizes))
-
-        # a size variant keeps the cell's pin domains
-        table.DOMAINS[name] = table.DOMAINS[CELL]
-        lef.write_lef(folder / f"{name}.gds", folder / f"{name}.spice", folder / f"{name}.lef")
+        draw_xc_variant(kit, folder, name, values)
         names.append(name)
     config(folder / "xc_ranges.toml", "cells", names, XC_LIBRARY.format(folder=folder.as_posix()))
 
