@@ -1,7 +1,6 @@
 # ============================================================================
 # waveform.py  ngspice raw files and shifter bench figures
 # ============================================================================
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
