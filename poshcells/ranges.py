@@ -41,7 +41,22 @@ VARIANTS = {
     "least_all":            {"pull_down_w": "0.3u", "pull_down_fingers": "1", "pull_up_l": "0.4u"},
     "puw_most_pul_most":    {"pull_up_w": "0.37u", "pull_up_l": "2u"},
     "puw_most_fingers_1":   {"pull_up_w": "0.37u", "pull_down_fingers": "1", "pull_up_l": "0.4u"},
+
+    # failing values of the second repair
+    "pdw_1p005_puw_0p335":  {"pull_down_w": "1.005u", "pull_up_w": "0.335u"},
+    "pdw_0p87_fingers_1":   {"pull_down_w": "0.87u", "pull_down_fingers": "1"},
 }
+
+# swept parameter   fixed parameters          sweep held with them
+SWEEPS = [
+    ("pull_down_w",     {}),
+    ("pull_up_w",       {"pull_down_w": 0.30}),
+    ("pull_up_w",       {"pull_down_w": 0.70}),
+    ("pull_up_w",       {"pull_down_w": 1.00}),
+    ("pull_down_w",     {"pull_down_fingers": 1}),
+    ("pull_down_w",     {"pull_down_fingers": 2}),
+    ("pull_up_l",       {}),
+]
 
 
 # primitive          PCell             parameters
@@ -69,6 +84,15 @@ PRIMITIVES = {
     "pair_odd":         ("pos_cross_pair", {"device": "sg13_lv_pmos", "w": "0.305u", "l": "0.305u", "rise": "1.05u"}),
     "pin_least":        ("pos_pin",        {"x": "0u", "y": "0u", "points": "2"}),
     "pin_most":         ("pos_pin",        {"x": "99.84u", "y": "99.96u", "points": "16"}),
+
+    # contact arrays with odd slack, failing values of the second repair
+    "hv_pmos_odd_cuts": ("pos_mos",        {"device": "sg13_hv_pmos", "w": "6.135u", "l": "1.915u", "fingers": "1",
+                                            "gate": "none"}),
+    "diffusion_odd_cuts": ("pos_diffusion", {"polarity": "n", "oxide": "lv", "w": "7.765u", "l": "0.695u"}),
+    "pair_odd_cuts_1":  ("pos_cross_pair", {"device": "sg13_hv_nmos", "w": "4.815u", "l": "8.335u",
+                                            "rise": "10.155u"}),
+    "pair_odd_cuts_2":  ("pos_cross_pair", {"device": "sg13_hv_nmos", "w": "9.735u", "l": "3.47u",
+                                            "rise": "17.335u"}),
 }
 
 CONFIG = """# written by poshcells/ranges.py
@@ -86,6 +110,33 @@ lef       = ["{folder}/{{cell}}.lef", "lef/poshcells_site.lef"]
 joined    = ["VSS", "VDDH"]
 bias      = {{VDDH = "vddh"}}
 """
+
+
+def text(name, value):
+    if name == "pull_down_fingers":
+        return str(value)
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def tag(name, value):
+    short = {"pull_down_w": "pdw", "pull_up_w": "puw", "pull_down_fingers": "fingers", "pull_up_l": "pul"}[name]
+    return f"{short}_{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def sweep_variants(kit):
+    """Every 5 nm step of each swept range, the rest at default."""
+    variants = {}
+    for name, fixed in SWEEPS:
+        sizes = xc.Sizes(**fixed)
+        least, most = xc.size_ranges(kit, sizes)[name]
+        steps = round((most - least) / kit.grid)
+        for step in range(steps + 1):
+            value = kit.snap(least + step * kit.grid)
+            values = {key: text(key, each) for key, each in fixed.items()}
+            values[name] = text(name, value)
+            label = "_".join([tag(key, each) for key, each in fixed.items()] + [tag(name, value)])
+            variants[f"sweep_{label}"] = values
+    return variants
 
 
 def config(path, kind, names, extra=""):
@@ -112,7 +163,7 @@ def main(out):
 
     # pos_lsup_xc_1 variants with schematic and LEF
     names = []
-    for variant, values in VARIANTS.items():
+    for variant, values in {**VARIANTS, **sweep_variants(kit)}.items():
         name = f"{CELL}_{variant}"
         draw_xc_variant(kit, folder, name, values)
         names.append(name)

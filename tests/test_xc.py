@@ -34,7 +34,8 @@ def test_variant_schematic_takes_its_sizes(tmp_path):
     assert found["XMP1"] == found["XMP2"] == (0.35, 0.8, 1)
 
 
-@pytest.mark.parametrize("pull_down_w, pull_up_most", [(0.3, 0.39), (0.95, 0.39), (1.0, 0.37), (1.035, 0.3)])
+@pytest.mark.parametrize("pull_down_w, pull_up_most", [(0.3, 0.39), (0.95, 0.39), (0.99, 0.39), (0.995, 0.38),
+                                                         (1.0, 0.37), (1.035, 0.3)])
 def test_pull_up_room_follows_pull_down(pull_down_w, pull_up_most):
     ranges = xc.size_ranges(KIT, xc.Sizes(pull_down_w=pull_down_w))
     assert ranges["pull_up_w"] == pytest.approx((0.3, pull_up_most))

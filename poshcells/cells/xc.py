@@ -189,7 +189,8 @@ def draw_xc(canvas, sizes=None):
     out_x1 = snap(out_drain_x + half + rule("Cnt_c"))
     out_y0 = snap(row_top - sizes.out_pmos_w)
     canvas.box("activ", out_x0, out_y0, out_x1, row_top)
-    canvas.contacts(out_drain_x - half, top_row + rule("Cnt_c"), out_drain_x + half, row_top - rule("Cnt_c"))
+    out_cuts = canvas.contacts(out_drain_x - half, top_row + rule("Cnt_c"), out_drain_x + half,
+                               row_top - rule("Cnt_c"))
 
     # ------------------------------------------------------------------
     # Pull-downs and output NMOS
@@ -208,6 +209,12 @@ def draw_xc(canvas, sizes=None):
     # gate bars: A from the connector under MN1, A_N over MN2's bottom
     bar_low = band_low + sizes.pull_down_w + poly_space
     canvas.box("poly", connector[0], bar_low, mn1.gates[-1][1], bar_low + bar)
+
+    # A gap under Gat.b between the A pad and this bar is filled, because
+    # the two would otherwise leave a poly notch beside the connector.
+    pad_top = pad_y + half + poly_enclose
+    if pad_top < bar_low < pad_top + rule("Gat_b") - 1e-9:
+        canvas.box("poly", pin_x - half - poly_enclose, pad_top, pin_x + half + poly_enclose, bar_low)
     mn2_bar_high = band_high - sizes.pull_down_w - poly_space
     canvas.box("poly", mn2.gates[0][0], mn2_bar_high - bar, mn2.gates[-1][1], mn2_bar_high)
 
@@ -252,7 +259,7 @@ def draw_xc(canvas, sizes=None):
 
     # X: output drains joined, strap widened to the pin track
     side, end = access_half(rule)
-    output_low = snap(top_cont_y - half - m1_end)
+    output_low = min(cut.bottom for cut in out_cuts) - m1_end
     output_high = mn3.straps[1][3]
     track_x = round(out_drain_x / template.M2_PITCH) * template.M2_PITCH
     canvas.box("m1", min(out_drain_x, track_x) - side, output_low, max(out_drain_x, track_x) + side, output_high)
