@@ -5,7 +5,9 @@ xc_powerup  pos_lsup_xc_1 power-up of VDDH with VDD off
 * Copies run side by side, each on its own supplies, so that one deck covers
 * every sequence. The first two have VDD and A at 0 V throughout; the last two
 * have VDD up before VDDH ramps, with A held low and high.
+.param tstep = 0.1n
 .csparam vddh_level = {vddh}
+.csparam step_size = {tstep}
 
 * ----------------------------------------------------------------------------
 * cells under test
@@ -34,10 +36,10 @@ Vvddh_high vddh_high  0  PWL(0 0 0.1u 0 1.1u {vddh})
 .control
 set num_threads=1
 
-* each ramp then held 1 us; steps of 0.1 ns or less resolve the 10 ns ramp,
-* because with 2 ns steps the race between N1 and N2 ended otherwise at three
-* corners, and 0.05 ns and 0.02 ns gave the same result as 0.1 ns
-tran 0.1n 2u 0 0.1n
+* each ramp then held 1 us; the step is held to tstep, 0.1 ns unless the
+* run sets it, because the race between N1 and N2 during the 10 ns ramp can
+* end otherwise with longer steps
+tran $&step_size 2u 0 $&step_size
 meas tran x_slow find v(x_slow) at=2u
 meas tran x_fast find v(x_fast) at=1.01u
 meas tran i_slow find i(vvddh_slow) at=2u

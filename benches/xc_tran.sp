@@ -31,8 +31,12 @@ let first = 1n
 let half = vdd_level / 2
 let xhalf = vddh_level / 2
 
-* A failed meas leaves its vector as the last cycle set it, so each is unlet
-* after use; a later failure then stops the sums with an error.
+* Each measure is preset to -1, which none can give, and tested after it
+* runs, because a failed meas leaves its vector as it was and the run goes
+* on. After any miss no transient figure is printed, so a stuck output gives
+* none rather than delays of 0.
+let unset = -1
+let missed = 0
 
 * output levels over the last 1 ns before each input edge, worst of four
 let voh_v = vddh_level
@@ -43,15 +47,22 @@ while cycle <= 5
   let fall_at = rise_at + period / 2
   let settled_low = rise_at - 1n
   let settled_high = fall_at - 1n
+  let level_low = unset
+  let level_high = unset
   meas tran level_low avg v(x) from=$&settled_low to=$&rise_at
   meas tran level_high avg v(x) from=$&settled_high to=$&fall_at
+  if level_low = unset
+    let missed = missed + 1
+  end
+  if level_high = unset
+    let missed = missed + 1
+  end
   if level_low > vol_v
     let vol_v = level_low
   end
   if level_high < voh_v
     let voh_v = level_high
   end
-  unlet level_low level_high
   let cycle = cycle + 1
 end
 let low = vol_v + 0.1 * (voh_v - vol_v)
@@ -66,21 +77,44 @@ let cycle = 2
 while cycle <= 5
   let rise_at = first + (cycle - 1) * period
   let fall_at = rise_at + period / 2
+  let lh = unset
+  let hl = unset
+  let up = unset
+  let down = unset
   meas tran lh trig v(a) val=$&half td=$&rise_at rise=1 targ v(x) val=$&xhalf td=$&rise_at rise=1
   meas tran hl trig v(a) val=$&half td=$&fall_at fall=1 targ v(x) val=$&xhalf td=$&fall_at fall=1
   meas tran up trig v(x) val=$&low td=$&rise_at rise=1 targ v(x) val=$&high td=$&rise_at rise=1
   meas tran down trig v(x) val=$&high td=$&fall_at fall=1 targ v(x) val=$&low td=$&fall_at fall=1
+  if lh = unset
+    let missed = missed + 1
+  end
+  if hl = unset
+    let missed = missed + 1
+  end
+  if up = unset
+    let missed = missed + 1
+  end
+  if down = unset
+    let missed = missed + 1
+  end
   let tplh_sum = tplh_sum + lh
   let tphl_sum = tphl_sum + hl
   let trise_sum = trise_sum + up
   let tfall_sum = tfall_sum + down
-  unlet lh hl up down
   let cycle = cycle + 1
 end
 
 * power over four whole periods, both rails
+let charge_vdd = unset
+let charge_vddh = unset
 meas tran charge_vdd integ i(vvdd) from=10n to=50n
 meas tran charge_vddh integ i(vvddh) from=10n to=50n
+if charge_vdd = unset
+  let missed = missed + 1
+end
+if charge_vddh = unset
+  let missed = missed + 1
+end
 let pavg = -(vdd_level * charge_vdd + vddh_level * charge_vddh) / (4 * period)
 
 * figures of the transient
@@ -116,9 +150,14 @@ if istat_a1_na > istat_a0_na
   let istat_na = istat_a1_na
 end
 
-print tplh_ps tphl_ps tp_ps trise_ps tfall_ps tedge_ps
-print voh_v vol_v swing_pct
-print pavg_uw pdp_fj ecycle_fj
+* no transient figure at all once a measure found nothing
+if missed = 0
+  print tplh_ps tphl_ps tp_ps trise_ps tfall_ps tedge_ps
+  print voh_v vol_v swing_pct
+  print pavg_uw pdp_fj ecycle_fj
+else
+  echo "xc_tran: $&missed measures found nothing, so no transient figure is printed"
+end
 print istat_a0_na istat_a1_na istat_na
 .endc
 

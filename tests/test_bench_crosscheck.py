@@ -13,7 +13,7 @@ from poshcells.waveform import read_raw, shifter_figures
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = ROOT / "signoff" / "poshcells.toml"
 TYPICAL = "typ_1p20V_3p30V_25C"
-NAMES   = ["tplh_ps", "tphl_ps", "tp_ps", "trise_ps", "tfall_ps", "ecycle_fj"]
+NAMES   = ["tplh_ps", "tphl_ps", "tp_ps", "trise_ps", "tfall_ps", "voh_v", "vol_v", "ecycle_fj"]
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +40,14 @@ def both(tmp_path_factory):
     return printed, computed
 
 
-@pytest.mark.parametrize("name", ["tp_ps", "ecycle_fj"])
+@pytest.mark.parametrize("name", ["tplh_ps", "tphl_ps", "tp_ps", "trise_ps", "tfall_ps", "ecycle_fj"])
 def test_meas_and_numpy_agree(both, name):
     printed, computed = both
     assert computed[name] == pytest.approx(printed[name], rel=0.01)
+
+
+# vol sits near 0 V, so the levels are held to 1 mV rather than a share
+@pytest.mark.parametrize("name", ["voh_v", "vol_v"])
+def test_meas_and_numpy_levels_agree(both, name):
+    printed, computed = both
+    assert computed[name] == pytest.approx(printed[name], abs=1e-3)

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_waveform.py  raw-file reader and shifter figures on synthetic waves
 # ============================================================================
+import re
 from time import asctime
 
 import numpy as np
@@ -29,6 +30,23 @@ def toggle(centres, level, ramp, fall=None, low=0.0):
         points += [(centre - width / 2, now), (centre + width / 2, after)]
         now = after
     return points
+
+
+def steps(turns, start=0.0):
+    """Breakpoints of a wave that starts at start and ramps to each level about its centre; turns are
+    (centre, level, ramp)."""
+    points, now = [(0.0, start)], start
+    for centre, after, ramp in turns:
+        points += [(centre - ramp / 2, now), (centre + ramp / 2, after)]
+        now = after
+    return points
+
+
+def output_centres(tplh=200e-12, tphl=500e-12):
+    """Centres of the output ramps, one per input edge up to END."""
+    edges = np.arange(FIRST_RISE, END, PERIOD / 2)
+    delays = np.where(np.arange(len(edges)) % 2 == 0, tplh, tphl)
+    return edges, edges + SLEW / 2 + delays
 
 
 def shifter(tplh=200e-12, tphl=500e-12, end=END, inverted=False, **changes):
@@ -212,6 +230,57 @@ def test_supply_not_constant(tmp_path):
     dip = [(0.0, VDDH), (30e-9, VDDH), (30.1e-9, VDDH - 0.05), (30.2e-9, VDDH)]
     with pytest.raises(WaveformError, match="v\\(vddh\\) is not constant"):
         figures(tmp_path, shifter(**{"v(vddh)": dip}))
+
+
+# A supply may move by a millionth of its level, taken as at least 1 V.
+@pytest.mark.parametrize("name, level", [("v(vdd)", VDD), ("v(vddh)", VDDH)])
+@pytest.mark.parametrize("share, constant", [(0.9e-6, True), (1.1e-6, False)], ids=["inside", "past"])
+def test_supply_constancy_limit(tmp_path, name, level, share, constant):
+    dip = [(0.0, level), (30e-9, level), (30.1e-9, level - share * level), (30.2e-9, level)]
+    waves = shifter(**{name: dip})
+    if constant:
+        assert figures(tmp_path, waves)["tplh_ps"] == pytest.approx(200)
+    else:
+        with pytest.raises(WaveformError, match=re.escape(f"{name} is not constant")):
+            figures(tmp_path, waves)
+
+
+# ----------------------------------------------------------------------------
+# Output levels
+# ----------------------------------------------------------------------------
+
+# X high at 3.2 V and low at 0.1 V but for one cycle each, 2.9 V and 0.4 V;
+# the worse high level falls in cycle 2 and the worse low one in cycle 5, or
+# the other way round.
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+@pytest.mark.parametrize("high_cycle, low_cycle", [(2, 5), (5, 2)], ids=["high_first", "low_first"])
+def test_worst_levels_by_hand(tmp_path, form, high_cycle, low_cycle):
+    edges, centres = output_centres()
+    levels = []
+    for number in range(len(edges)):
+        # edge 2k - 2 starts the high half of cycle k, edge 2k - 1 the low half before cycle k + 1
+        cycle = number // 2 + 1
+        if number % 2 == 0:
+            levels.append(2.9 if cycle == high_cycle else 3.2)
+        else:
+            levels.append(0.4 if cycle + 1 == low_cycle else 0.1)
+    output = steps([(centre, level, RAMP) for centre, level in zip(centres, levels)], start=0.1)
+    got = figures(tmp_path, shifter(**{"v(x)": output}), form)
+    assert (got["voh_v"], got["vol_v"]) == pytest.approx((2.9, 0.4))
+    # the 10-90% points of the worst swing, 0.65 V and 2.65 V, on each cycle's own ramp
+    spans = [(2.9 if cycle == high_cycle else 3.2) - (0.4 if cycle == low_cycle else 0.1) for cycle in range(2, 6)]
+    assert got["trise_ps"] == pytest.approx(np.mean([2.0 / span * RAMP * 1e12 for span in spans]))
+
+
+def test_levels_from_the_last_ns_only(tmp_path):
+    # X sits 0.3 V off each rail until 1 ns before every input edge, then steps onto it in 1 ps
+    edges, centres = output_centres()
+    turns = []
+    for number, (edge, centre) in enumerate(zip(edges, centres)):
+        near, far = (3.0, VDDH) if number % 2 == 0 else (0.3, 0.0)
+        turns += [(centre, near, RAMP), (edge + PERIOD / 2 - 1e-9 - 0.5e-12, far, 1e-12)]
+    got = figures(tmp_path, shifter(**{"v(x)": steps(turns)}))
+    assert (got["voh_v"], got["vol_v"]) == pytest.approx((VDDH, 0.0), abs=1e-9)
 
 
 # ----------------------------------------------------------------------------
