@@ -5,7 +5,7 @@ PYTHON  ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CELLS   := pos_lsup_xc_1 pos_tap_dh pos_fill_dh
-VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/verilog.py
+VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/logic.py poshcells/verilog.py
 SOURCES := $(filter-out $(VIEWERS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
 CONFIG  := signoff/poshcells.toml
@@ -40,13 +40,13 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 # Liberty, one file per corner of the sign-off configuration
 $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) \
-           $(wildcard poshcells/characterize/*.py) poshcells/liberty.py \
+           $(wildcard poshcells/characterize/*.py) poshcells/liberty.py poshcells/logic.py \
            $(CONFIG) signoff/poshcells.limits.toml
 	$(PYTHON) -m poshcells.characterize $(CONFIG) $(CELLS)
 
 # Verilog models, from the committed typical Liberty, so that figures which
 # rebuilt lets differ by 1% cannot change a model's text
-build/verilog/%.v: lib/poshcells_$(TYPICAL).lib poshcells/verilog.py
+build/verilog/%.v: lib/poshcells_$(TYPICAL).lib poshcells/verilog.py poshcells/liberty.py poshcells/logic.py
 	@mkdir -p build/verilog
 	$(PYTHON) -m poshcells.verilog $< $* -o $@
 

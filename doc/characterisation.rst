@@ -46,6 +46,7 @@ Pin capacitance     Charge drawn from the input source over an edge's window, ov
 Leakage             Power from every supply with the inputs held, plus the input sources'
                     power, which is booked to the input's own supply; one group for each
                     input state and supply
+Cell leakage        Mean over the input states of the leakage summed over the supplies
 Internal energy     Energy from each supply over the edge's window, less that supply's
                     leakage over the window, less the load's C V\ :sup:`2` drawn from the
                     output's supply on a rising output
@@ -72,6 +73,14 @@ voltage range of 1.08 to 1.32 V and an output range of 3.0 to 3.6 V, the
 spread of VDD and VDDH over the corners. Pin A is related to VDD and pin X to
 VDDH. The Verilog models take the delay at the middle table point (0.35 ns,
 0.025 pF) of the typical corner for their ``specify`` blocks.
+
+An output's ``power_down_function`` names its own supply and the supply of
+every input that its function reads, so X of pos_lsup_xc_1 has
+``"!VDD + !VDDH + VSS"``. X must count as powered down with VDD off, because
+when VDD and A are taken to 0 V with VDDH held, the cross-coupled pair keeps X
+at its last level instead of the 0 that its function gives. In every cell with
+two power pins, the VDD pg_pin carries ``std_cell_main_rail : true``, because
+VDD is the rail that the cells share with the kit's rows above and below.
 
 2. Results
 ==========
@@ -100,6 +109,11 @@ of gate on A by the hand calculation of the tests. With A high, about a
 quarter of the typical leakage (10.3 of 42.3 pW) is gate current drawn
 through pin A.
 
+pos_tap_dh and pos_fill_dh show 0 pW of leakage in every state at every
+corner of the same Liberty files. Their extracted netlists hold no device,
+only the wiring capacitors between VDD, VDDH and VSS, so the figure holds no
+junction leakage, such as that of the VDD NWell band to the substrate.
+
 Six corners of the three cells took 22 s on eight cores. The run on two
 cores is given in the *CI budget* document.
 
@@ -109,9 +123,28 @@ cores is given in the *CI budget* document.
 ``signoff run`` reads each Liberty file with OpenSTA and Yosys and
 re-simulates one grid point of every delay and slew table, the pin
 capacitance, the leakage states and the rise plus fall energy of each arc.
-The project's own tests cover what that leaves out. tests/test_liberty_figures.py
-repeats the leakage of both states, the rise and fall energy apart and the
-pin capacitance with its own decks at the typical corner, and sets the pin
-capacitance beside a hand calculation from gate area and oxide thickness.
-tests/test_characterize.py and tests/test_liberty.py test the characteriser,
-the Liberty reader and the Verilog writer on cut and garbled inputs.
+The project's own tests cover what that leaves out.
+
+tests/test_liberty_figures.py repeats with its own decks at the typical
+corner the leakage of each state and of each supply, ``cell_leakage_power``,
+the rise and fall energy of each supply and the pin capacitance. It checks
+both the committed Liberty file and one written by a characteriser run on a
+3 by 3 grid whose middle point is the point compared. It also takes VDD and A
+to 0 V after A was high, and checks that X stays high and that its
+``power_down_function`` is then true. The pin capacitance is also set beside
+a hand calculation from gate area and oxide thickness.
+
+tests/test_liberty.py writes a Liberty file from hand figures that differ by
+edge, supply, state and table point. It checks every table, the rise and fall
+capacitance, the leakage of each state and supply, ``cell_leakage_power``,
+``max_capacitance`` limited by either edge, the ``power_down_function`` and
+the main rail. It takes the ``max_capacitance`` of each committed file again
+from that file's own slew tables. OpenSTA reads the written file, and the test
+fails when ``sta`` is not on PATH, as the project's other tests do for their
+tools. Note that OpenSTA 3.1.0 reads an unreadable ``std_cell_main_rail`` or
+``power_down_function`` without a message, so only the tests check those
+attributes.
+
+tests/test_characterize.py tests the characteriser's figures on hand values
+and its refusal of cut and garbled inputs, and tests/test_liberty.py does the
+same for the Liberty reader and the Verilog writer.

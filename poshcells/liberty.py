@@ -4,8 +4,8 @@
 import re
 from dataclasses import dataclass, field
 
+from poshcells import logic
 from poshcells.cells import table
-from poshcells.characterize import logic
 
 TEMPLATE = "delay_{rows}x{columns}"
 ENERGY = "energy_{rows}x{columns}"
@@ -13,6 +13,8 @@ DIGITS = 6
 SENSES = {"positive": "positive_unate", "negative": "negative_unate", "non": "non_unate"}
 FILLERS = {"pos_fill_dh": "is_filler_cell"}
 TAPS = ("pos_tap_dh",)
+# corner value of the supply that the standard-cell rows carry
+MAIN_RAIL = "vdd"
 
 
 class LibertyError(Exception):
@@ -146,7 +148,10 @@ def cell_lines(result, area, ranges, delay, energy):
     for port in cell.supplies:
         kind = "primary_ground" if table.SUPPLIES[port] is None else "primary_power"
         lines += [f"    pg_pin ({port}) {{", f"      pg_type : {kind};",
-                  f"      voltage_name : {port};", "    }"]
+                  f"      voltage_name : {port};"]
+        if len(powered) > 1 and table.SUPPLIES[port] == MAIN_RAIL:
+            lines.append("      std_cell_main_rail : true;")
+        lines.append("    }")
     for state, watts in result.leakage:
         for port in powered:
             lines.append("    leakage_power () {")
@@ -171,7 +176,7 @@ def cell_lines(result, area, ranges, delay, energy):
                   f'      function : "{cell.functions[output]}";',
                   f"      related_power_pin : {cell.domains[output]};",
                   f"      related_ground_pin : {table.GROUND};",
-                  f'      power_down_function : "!{cell.domains[output]} + {table.GROUND}";',
+                  f'      power_down_function : "{power_down(cell, output)}";',
                   f"      max_capacitance : {number(max_load(result, output))};"]
         for (pin, out), picked in result.tables.items():
             if out == output:
@@ -179,6 +184,15 @@ def cell_lines(result, area, ranges, delay, energy):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def power_down(cell, output):
+    """An output is invalid while its own supply or the supply of any input it reads is off."""
+    rails = {cell.domains[output]} | {cell.domains[pin] for pin in logic.pins(cell.tree(output))}
+    unknown = rails - set(table.SUPPLIES)
+    if unknown:
+        raise LibertyError(f"{cell.name} {output} depends on {sorted(unknown)}, no supplies")
+    return " + ".join([f"!{port}" for port in table.SUPPLIES if port in rails] + [table.GROUND])
 
 
 def max_load(result, output):

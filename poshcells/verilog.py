@@ -5,8 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from poshcells import liberty
-from poshcells.characterize import logic
+from poshcells import liberty, logic
 
 GENERATOR = "python3 -m poshcells.verilog"
 RULE = "// " + "=" * 76

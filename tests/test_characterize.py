@@ -5,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from poshcells import liberty
+from poshcells import liberty, logic
 from poshcells.cells import table
 from poshcells.characterize import __main__ as cli
-from poshcells.characterize import cell, corners, logic, measure, ngspice
+from poshcells.characterize import cell, corners, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,6 +20,11 @@ PRINTED = """Circuit: * arc A to X
 d_a                 =  2.369714e-10 targ=  1.268221e-09 trig=  1.031250e-09
 t_a                 =  1.924969e-10 targ=  1.376867e-09 trig=  1.184370e-09
 """
+
+
+def near(value):
+    """pytest.approx's default abs of 1e-12 passes any femto or pico figure, so it is set to 0."""
+    return pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.fixture
@@ -161,7 +166,7 @@ def test_pin_capacitance_largest_state(charges):
 
 def arc_figures(**changes):
     figures = {"d_a": 2e-10, "t_a": 1e-10, "q_a_a": -12e-15, "v_a": 1.2, "q_a_vdd": -100e-15,
-               "q_a_vss": 0.0, "d_b": 3e-10, "t_b": 1.5e-10, "q_b_a": 12e-15, "v_b": 0.0,
+               "q_a_vss": 0.0, "d_b": 3e-10, "t_b": 1.5e-10, "q_b_a": 6e-15, "v_b": 0.0,
                "q_b_vdd": -50e-15, "q_b_vss": 0.0, "window_a": 5e-9, "window_b": 5e-9}
     figures.update(changes)
     return figures
@@ -181,8 +186,24 @@ SLEW = 0.06
 def test_read_leakage_by_hand(buffer, typical):
     figures = {"i_vdd": -20e-12, "i_vss": 30e-12, "i_a": -10e-12, "level_A": 1.2}
     drawn, total = measure.read_leakage(buffer, typical, figures)
-    assert drawn["VDD"] == pytest.approx(24e-12)
-    assert total["VDD"] == pytest.approx(36e-12)
+    assert drawn["VDD"] == near(24e-12)
+    assert total["VDD"] == near(36e-12)
+    assert drawn["VSS"] == total["VSS"] == 0.0
+
+
+# VDD and VDDH currents of unequal size, each the larger in turn
+@pytest.mark.parametrize("low, high", [(-20e-12, -2e-12), (-2e-12, -20e-12)],
+                         ids=["vdd_larger", "vddh_larger"])
+def test_read_leakage_per_supply(typical, low, high):
+    shifter = cell.Cell("pos_lsup_xc_1", ["A", "X", "VDD", "VDDH", "VSS"], ["A"], {"X": "A"},
+                        {"A": "VDD", "X": "VDDH"})
+    figures = {"i_vdd": low, "i_vddh": high, "i_vss": -(low + high), "i_a": -5e-12, "level_A": 1.2}
+    drawn, total = measure.read_leakage(shifter, typical, figures)
+    assert drawn["VDD"] == near(-low * 1.2)
+    assert drawn["VDDH"] == near(-high * 3.3)
+    # A's 6 pW of gate current goes to VDD, the supply of its driver
+    assert total["VDD"] == near(-low * 1.2 + 6e-12)
+    assert total["VDDH"] == near(-high * 3.3)
     assert drawn["VSS"] == total["VSS"] == 0.0
 
 
@@ -190,17 +211,27 @@ def test_read_arc_energy_by_hand(buffer, typical):
     arc = measure.Arc("A", "X", {}, "positive")
     got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
     # rise: 100 fC at 1.2 V, less 1 nW for 5 ns and 10 fF at 1.2 V squared
-    assert got.energy["rise"]["VDD"] == pytest.approx(120e-15 - 5e-18 - 14.4e-15)
-    assert got.energy["fall"]["VDD"] == pytest.approx(60e-15 - 10e-18)
-    assert got.charge["rise"] == pytest.approx(10e-15)
-    assert got.charge["fall"] == pytest.approx(10e-15)
+    assert got.energy["rise"]["VDD"] == near(120e-15 - 5e-18 - 14.4e-15)
+    assert got.energy["fall"]["VDD"] == near(60e-15 - 10e-18)
+    assert got.charge["rise"] == near(10e-15)
+    assert got.charge["fall"] == near(5e-15)
     assert got.delay == {"rise": 2e-10, "fall": 3e-10}
+    assert got.transition == {"rise": 1e-10, "fall": 1.5e-10}
+
+
+@pytest.mark.parametrize("rise, fall", [(12e-15, 6e-15), (6e-15, 12e-15)], ids=["rise_larger", "fall_larger"])
+def test_read_arc_charge_by_edge(buffer, typical, rise, fall):
+    arc = measure.Arc("A", "X", {}, "positive")
+    got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(q_a_a=-rise, q_b_a=fall), LEAK)
+    assert got.charge["rise"] == near(rise / 1.2)
+    assert got.charge["fall"] == near(fall / 1.2)
 
 
 def test_read_arc_negative_sense_swaps_edges(buffer, typical):
     arc = measure.Arc("A", "X", {}, "negative")
     got = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(v_a=0.0, v_b=1.2), LEAK)
     assert got.delay == {"fall": 2e-10, "rise": 3e-10}
+    assert got.transition == {"fall": 1e-10, "rise": 1.5e-10}
 
 
 @pytest.mark.parametrize("changes", [{"v_a": 1.2 * 0.979}, {"v_b": 1.2 * 0.021}])
@@ -230,8 +261,8 @@ def test_read_arc_other_output_load(buffer, typical):
     alone = measure.read_arc(buffer, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
     got = measure.read_arc(both, typical, arc, SLEW, 0.01, arc_figures(), LEAK)
     # Y rises while X falls, so its own 1 fF at 1.2 V comes off the fall
-    assert got.energy["rise"]["VDD"] == pytest.approx(alone.energy["rise"]["VDD"])
-    assert got.energy["fall"]["VDD"] == pytest.approx(alone.energy["fall"]["VDD"] - 1.44e-15)
+    assert got.energy["rise"]["VDD"] == near(alone.energy["rise"]["VDD"])
+    assert got.energy["fall"]["VDD"] == near(alone.energy["fall"]["VDD"] - 1.44e-15)
 
 
 # ----------------------------------------------------------------------------

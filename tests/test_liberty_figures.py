@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from poshcells import liberty, spice
-from poshcells.characterize import corners, ngspice
+from poshcells import liberty, logic, spice
+from poshcells.cells import table
+from poshcells.characterize import corners, measure, ngspice
+from poshcells.characterize.cell import read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pos_lsup_xc_1"
@@ -26,6 +28,15 @@ RISE_AT   = 1.0
 FALL_AT   = 11.0
 STOP_AT   = 21.0
 STEP      = 0.005
+
+# grid of the characteriser's own run, whose middle point is the one above
+FRESH_SLEWS = (0.02, SLEW, 2.5)
+FRESH_LOADS = (0.001, LOAD, 0.2)
+
+# power-down run: A and VDD fall at DOWN_AT, and X is read at HOLD_TO
+DOWN_AT   = 10.0
+HOLD_TO   = 40.0
+LOAD_DOWN = 0.025
 
 # tolerances
 LEAKAGE     = 0.02
@@ -49,14 +60,32 @@ OXIDE = {
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def cell():
-    assert LIBERTY.is_file(), f"{LIBERTY} is missing; run make views"
-    return liberty.parse(LIBERTY.read_text()).one("cell", CELL)
-
-
-@pytest.fixture(scope="module")
 def corner():
     return corners.corner(CONFIG, CORNER, root=ROOT)
+
+
+def fresh_liberty(corner, folder):
+    """Liberty text of the characteriser run now on the extracted netlist, on a small grid."""
+    shifter = read_cell(CELL, SCHEMATIC)
+    grid = measure.Grid(slews=FRESH_SLEWS, loads=FRESH_LOADS)
+    assert (grid.slews[grid.middle[0]], grid.loads[grid.middle[1]]) == (SLEW, LOAD)
+    [result] = measure.characterize([shifter], corner, {CELL: extracted()}, folder, grid, workers=2)
+    ranges = liberty.Ranges()
+    for port in shifter.supplies:
+        ranges.add(port, shifter.volts(corner, port))
+    return liberty.write([result], corner, {CELL: 1.0}, ranges, "test")
+
+
+# The committed Liberty shows what the views hold, and a fresh run shows what
+# the characteriser's code gives now.
+@pytest.fixture(scope="module", params=["committed", "fresh"])
+def cell(request, corner, tmp_path_factory):
+    if request.param == "committed":
+        assert LIBERTY.is_file(), f"{LIBERTY} is missing; run make views"
+        text = LIBERTY.read_text()
+    else:
+        text = fresh_liberty(corner, tmp_path_factory.mktemp("fresh"))
+    return liberty.parse(text).one("cell", CELL)
 
 
 def at_point(group):
@@ -71,13 +100,15 @@ def extracted():
     return NETLIST
 
 
-def deck(corner, source, lines):
+def deck(corner, source, lines, vdd=None):
+    """vdd: VDD's source value, by default the corner's level."""
+    vdd = vdd or f"{corner.vdd:g}"
     return "\n".join([
         f"* {CELL} second simulation at {corner.name}",
         ngspice.header(corner),
         f'.include "{extracted()}"',
         f"xdut a x vdd vddh 0 {CELL}",
-        f"v_vdd vdd 0 {corner.vdd:g}",
+        f"v_vdd vdd 0 {vdd}",
         f"v_vddh vddh 0 {corner.supply('vddh'):g}",
         source,
         *lines,
@@ -205,6 +236,37 @@ def test_leakage(cell, leakage, when):
         f'when "{when}": Liberty {listed:.5g} pW, simulated {simulated:.5g} pW'
 
 
+# A's own source is fed from A's domain, so its power is booked there
+@pytest.mark.parametrize("when", ["!A", "A"])
+@pytest.mark.parametrize("supply", ["VDD", "VDDH"])
+def test_leakage_by_supply(cell, leakage, when, supply):
+    groups = [group for group in cell.all("leakage_power")
+              if group.attributes.get("when") == when and group.attributes["related_pg_pin"] == supply]
+    assert len(groups) == 1, f'{len(groups)} leakage_power groups for "{when}" and {supply}'
+    listed = float(groups[0].attributes["value"])
+    simulated = leakage[when][supply]
+    if table.DOMAINS[CELL]["A"] == supply:
+        simulated += leakage[when]["A"]
+    simulated *= 1e12
+    assert listed == pytest.approx(simulated, rel=LEAKAGE), \
+        f'when "{when}", {supply}: Liberty {listed:.5g} pW, simulated {simulated:.5g} pW'
+
+
+@pytest.mark.parametrize("when", ["!A", "A"])
+def test_leakage_supplies_differ(leakage, when):
+    vdd = (leakage[when]["VDD"] + leakage[when]["A"]) * 1e12
+    vddh = leakage[when]["VDDH"] * 1e12
+    assert abs(vdd - vddh) > LEAKAGE * max(vdd, vddh), \
+        f'when "{when}": VDD {vdd:.5g} pW and VDDH {vddh:.5g} pW are too close to catch a swap'
+
+
+def test_cell_leakage(cell, leakage):
+    listed = float(cell.attributes["cell_leakage_power"])
+    simulated = sum(sum(watts.values()) for watts in leakage.values()) / len(leakage) * 1e12
+    assert listed == pytest.approx(simulated, rel=LEAKAGE), \
+        f"cell_leakage_power: Liberty {listed:.5g} pW, mean of the simulated states {simulated:.5g} pW"
+
+
 def test_leakage_states_differ(leakage):
     low, high = (sum(leakage[when].values()) * 1e12 for when in ("!A", "A"))
     assert abs(high - low) > LEAKAGE * max(low, high), \
@@ -272,3 +334,38 @@ def test_pin_capacitance_by_hand(cell):
     listed = float(cell.one("pin", "A").attributes["capacitance"])
     assert hand / HAND < listed < hand * HAND, \
         f"Liberty {listed:.5g} pF, by hand {hand:.5g} pF (gates {gates * 1e12:.5g}, wires {wires * 1e12:.5g})"
+
+
+# ----------------------------------------------------------------------------
+# Power down
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def powered_down(corner, tmp_path_factory):
+    """X after A and VDD fall together from high, with VDDH held."""
+    vdd = corner.vdd
+    ramp = f"{DOWN_AT}n {vdd:g} {DOWN_AT + 1}n 0"
+    source = f"v_a a 0 pwl(0 0 {RISE_AT}n 0 {RISE_AT + RAMP:.6g}n {vdd:g} {ramp})"
+    lines = [f"c_x x 0 {LOAD_DOWN}p",
+             f".tran {STEP * 4}n {HOLD_TO}n",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata down.txt v(x) v(a) v(vdd)",
+             ".endc"]
+    text = deck(corner, source, lines, vdd=f"pwl(0 {vdd:g} {ramp})")
+    columns = simulate(tmp_path_factory.mktemp("down"), text, ["down.txt"])["down.txt"]
+    return {name: np.interp([DOWN_AT * 1e-9 - 1e-9, HOLD_TO * 1e-9], columns["time"], columns[name])
+            for name in ("v(x)", "v(a)", "v(vdd)")}
+
+
+def test_power_down_with_input_supply(cell, corner, powered_down):
+    high = corner.supply("vddh")
+    before, after = powered_down["v(x)"]
+    assert before > 0.99 * high and powered_down["v(vdd)"][1] < 0.01 and powered_down["v(a)"][1] < 0.01
+    # X holds its old level, not the A = 0 of its function, so VDD off must count as powered down
+    assert after > 0.9 * high, f"X fell to {after:.4g} V with VDD off"
+    pin = cell.one("pin", "X")
+    assert not logic.evaluate(logic.parse(pin.attributes["function"]), {"A": 0})
+    down = logic.parse(pin.attributes["power_down_function"])
+    assert logic.evaluate(down, {"VDD": 0, "VDDH": 1, "VSS": 0}), \
+        f'power_down_function "{pin.attributes["power_down_function"]}" is false with VDD off'
+    assert not logic.evaluate(down, {"VDD": 1, "VDDH": 1, "VSS": 0})

@@ -4,9 +4,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from poshcells import spice
+from poshcells import logic, spice
 from poshcells.cells import table
-from poshcells.characterize import logic
 
 
 class CellError(Exception):

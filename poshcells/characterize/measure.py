@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from poshcells.characterize import logic, ngspice
+from poshcells import logic
+from poshcells.characterize import ngspice
 from poshcells.characterize.cell import CellError, netlist_ports
 
 # input slews (ns, 20-80%) and output loads (pF) of every table
