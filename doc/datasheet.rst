@@ -40,17 +40,22 @@ istat_a0, a1   nA    VDD plus VDDH current in a DC operating point with A held
 =============  ====  ============================================================
 
 The input source's own current is not counted in pavg or istat. The bench
-writes its waveforms, and a test recomputes tp and ecycle from them with numpy
-at the typical corner. Both must agree with the simulator's measurements
-within 1 %.
+writes its waveforms, and a test recomputes tplh, tphl, tp, trise, tfall,
+voh, vol and ecycle from them with numpy at the typical corner. The times and
+ecycle must agree with the simulator's measurements within 1 %, and voh and
+vol within 1 mV.
+
+A measure that finds no crossing, as on an output that does not switch,
+leaves every transient figure unprinted. signoff then reports each row of
+the bench as not measured.
 
 The power-up bench holds VDD and A at 0 V and ramps VDDH from 0 V, once in
 1 us and once in 10 ns, then holds it for 1 us. It prints X as a share of
 VDDH and the VDDH current at the end of each hold. Two more copies take VDD
 up first, in 10 ns, with A held low and high, and then ramp VDDH in 1 us.
-The time step is held to 0.1 ns. With 2 ns steps the race between the two
-internal nodes during the 10 ns ramp ended otherwise at three corners, while
-0.05 ns and 0.02 ns steps gave the same results as 0.1 ns.
+The time step is held to 0.1 ns by the deck parameter tstep, because the
+race between the two internal nodes during the 10 ns ramp can end otherwise
+with longer steps (Section 2.3).
 
 2. pos_lsup_xc_1
 ================
@@ -88,14 +93,12 @@ The power-up figures are listed below. X settles at 0 V or part-way up,
 depending on which internal node wins the race while VDD is off, and where X
 stops part-way the output inverter conducts tens of microamps. The cell has
 no path that settles the floating node, so the VDDH current is reported, not
-bounded. The stretch goal of 100 nA is missed at two corners, by 14.2 uA at
-slow (10 ns ramp) and 57.8 uA at skew (1 us ramp). The plan expected X to
-settle low with about 86 uA at the typical corner, from a probe of the kit's
-core devices. The bench does not reproduce that. At the typical corner X
-settles at 0 V after both ramps with 13 pA. In a probe of the same run, N1
-ended at VDDH and N2 at 1.13 V (1 us ramp) and 1.48 V (10 ns ramp), low
-enough to keep MP1 on, so the output inverter sees VDDH on its input and
-draws no current.
+bounded. The stretch goal of 100 nA is missed at two corners, with 14.2 uA at
+slow (10 ns ramp) and 57.8 uA at skew (1 us ramp). At the typical corner X
+settles at 0 V after both ramps with 13 pA, so N1, the output inverter's
+input, ends high enough to hold its pull-up off. The poshcells architecture
+(Section 2) expects about 86 uA there, and this bench does not reproduce
+that figure.
 
 ==========================  ========  ========  ============  ============  =========  =========
 Corner                      X, 1 us   X, 10 ns  IVDDH, 1 us   IVDDH, 10 ns  X, VDD     X, VDD
@@ -111,6 +114,29 @@ slowcold_1p08V_3p00V_m40C   0.0       0.0       0.001         0.002         0.0 
 ==========================  ========  ========  ============  ============  =========  =========
 
 With VDD up first the output follows A at every corner.
+
+2.3 Time step of the power-up bench
+-----------------------------------
+
+The power-up bench was run at four time steps, and X after the 10 ns ramp is
+listed below as a share of VDDH.
+
+==========================  ======  ======  =======  =======
+Corner                      2 ns    0.1 ns  0.05 ns  0.02 ns
+                            (%)     (%)     (%)      (%)
+==========================  ======  ======  =======  =======
+typ_1p20V_3p30V_25C         13.5    0.0     0.0      0.0
+slow_1p08V_3p00V_125C       0.0     4.12    4.12     4.16
+fast_1p32V_3p60V_m40C       0.0     0.0     0.0      0.0
+skew_1p08V_3p60V_125C       71.3    16.84   16.81    16.85
+skewcold_1p08V_3p60V_m40C   10.7    0.0     0.0      0.0
+slowcold_1p08V_3p00V_m40C   0.0     0.0     0.0      0.0
+==========================  ======  ======  =======  =======
+
+With 2 ns steps the race ends otherwise at four corners. At 0.05 ns and
+0.02 ns every X of the bench lies within 0.04 % of VDDH of its value at
+0.1 ns, and every VDDH current within 0.7 %. After the 1 us ramp and with VDD
+up first, X is the same at all four steps within 0.06 % of VDDH.
 
 3. Beside the kit's sg13g2_LevelUp
 ==================================
@@ -147,8 +173,8 @@ shown, although the two were made by different drivers of the same bench.
 4. Reproduction
 ===============
 
-Every figure above comes from a run of commit 47cf2b3 from the repository
-root, after ``make``, by the commands below.
+Every figure above but those of Section 2.3 comes from a run of commit
+47cf2b3 from the repository root, after ``make``, by the commands below.
 
 .. code-block:: sh
 
@@ -161,3 +187,12 @@ signoff loads, with one ngspice thread per run and each run in its own folder
 under build/levelup/. It prints the table of Section 3 and the kit cell's
 extent, read from the kit's IO layout with KLayout. ``make studies`` runs the
 second command too.
+
+The figures of Section 2.3 come from a run on the working tree based on
+commit 78daf94, with the layouts of build/gds in place, by the command below.
+Each step is set through tstep, and the run at 0.1 ns repeats the figures of
+Section 2.2 to the digits shown there.
+
+.. code-block:: sh
+
+   signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/work-bench/powerup-steps

@@ -404,9 +404,11 @@ findings and what was done are listed below.
        as the previous cycle set it, so a cell that stops switching after
        40 ns printed the healthy delays.
      - medium
-     - Fixed. Each vector is unlet after use, so a later failure stops the
-       sums with an error, which voids the run.
-     - tests/test_bench_deck.py, a stand-in cell that stops at 40 ns.
+     - Fixed in part. Each vector was unlet after use, but a later failure
+       left the sums at 0 and the run went on (H5). The deck now presets and
+       tests every measure.
+     - tests/test_bench_deck.py, a stand-in cell that stops at 40 ns and
+       stand-ins stuck low and high.
    * - G2, stale study runs
      - The study read raw files from folders that an earlier study had
        filled, so a run that never happened could count.
@@ -443,8 +445,9 @@ findings and what was done are listed below.
      - The 10 ns ramp ended otherwise at three corners with 2 ns steps, and
        the plan's 86 uA at the typical corner was not reproduced.
      - low
-     - Fixed. The bench steps at 0.1 ns or less, which 0.05 ns and 0.02 ns
-       steps confirmed. The datasheet states the departure from the plan's
+     - Fixed. The bench steps at 0.1 ns, and a run at 0.05 ns and 0.02 ns
+       gave the same results (*Level-up shifter bench and comparison*,
+       Section 2.3). The datasheet states the departure from the plan's
        probe.
      - ``signoff run``, row xc_vddoff_stretch (stretch).
    * - G8, Equation 1 device length
@@ -472,4 +475,116 @@ findings and what was done are listed below.
      - low
      - Fixed. Each current is kept as text straight after its ``op``, and
        the transient plot is named as it was made.
-     - tests/test_bench_deck.py, held current of the stand-in cell.
+     - tests/test_bench_deck.py, test_held_current_per_state_by_hand, whose
+       two held states draw unequal currents (H6).
+
+6. Review of the random-value and plant runs
+============================================
+
+A later review drew a random set of accepted PCell values with a fixed seed
+and ran them through ``signoff run --only drc,lvs``, planted changes in a
+copy of the measurement code, and ran the Liberty views and the bench beside
+decks of its own. Its cases, the repair and the covering tests are listed
+below. Each plant of H6 was applied to a copy of the repaired tree, and the
+named tests failed on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - H1, contact arrays off pitch
+     - A contact array whose slack is an odd number of 5 nm steps was
+       centred on a half step, and each cut was then snapped alone, so
+       neighbours rounded opposite ways and failed Cnt.b (pos_lsup_xc_1 at
+       pull_down_w = 1.005 um, and four primitive values).
+     - high
+     - Fixed in the canvas. The array moves onto the grid as a whole, so
+       every pair of neighbours keeps one pitch.
+     - tests/test_draw.py, odd and even spans. ``make test``, the xc sweeps
+       (841 variants, drc and lvs). ``make ranges``, the four primitive
+       values (*PCell parameter ranges*, Section 2).
+   * - H2, X strap misses its contact
+     - At pull_down_w = 1.005 um and pull_up_w = 0.335 um the X strap
+       started 5 nm above the lowest output drain contact (M1.c1).
+     - high
+     - Fixed. The strap starts from the drain contacts as drawn.
+     - ``make test``, variant pdw_1p005_puw_0p335 and the pull_up_w sweeps.
+   * - H3, poly notch at the A pad
+     - For pull_down_w from about 0.79 to 0.95 um the A pad and the A gate
+       bar left a gap under Gat.b.
+     - high
+     - Fixed. A gap under Gat.b between the pad and the bar is filled.
+     - ``make test``, the pull_down_w sweeps at 1, 2 and 3 fingers.
+   * - H4, pull_up_w range in the document
+     - The ranges document gave pull_up_w up to 0.39 um for pull_down_w up
+       to 0.95 um, where the code allows it up to 0.99 um.
+     - low
+     - Fixed in the document.
+     - tests/test_xc.py, room at 0.99 and 0.995 um.
+   * - H5, stuck output prints zeros
+     - On a stand-in stuck low or high the transient bench printed every
+       delay and edge as 0, and tp = 0 meets the tp row. The deck said that a
+       failed measure stopped the sums. It did not (G1).
+     - high
+     - Fixed. Every measure is preset and tested, and after a miss no
+       transient figure is printed, so signoff reports the rows as not
+       measured.
+     - tests/test_bench_deck.py, test_stuck_output_prints_no_transient_figure
+       (low and high).
+   * - H6, figure tests that miss plants
+     - A doubled held current, the smaller held state, A never held high,
+       VDDH current alone, tedge as the faster edge, voh and vol as the best
+       of the cycles, a 1000 times looser supply limit and a 3 ns settling
+       window all passed. In the Liberty: max_capacitance as the greatest or
+       from rising slews only, VDD and VDDH leakage swapped,
+       cell_leakage_power as the worst state, rise and fall capacitance
+       swapped.
+     - medium
+     - Fixed by tests with unequal values in both orders: held currents on
+       both rails with each state larger in turn within 1 %, edges slower each
+       way, levels that differ by cycle, the supply limit just inside and
+       just past, limits set by either edge, leakage per rail and per state,
+       unequal rise and fall charges.
+     - tests/test_bench_deck.py, tests/test_waveform.py,
+       tests/test_characterize.py, tests/test_liberty.py and
+       tests/test_liberty_figures.py.
+   * - H7, X valid with VDD off
+     - X had ``power_down_function : "!VDDH + VSS"``. With VDD and A at 0 V
+       X holds its last level, not the A = 0 that the file gives. No pg_pin
+       carried ``std_cell_main_rail``.
+     - medium
+     - Fixed. An output powers down with its own supply or the supply of any
+       input it reads off (``"!VDD + !VDDH + VSS"``), and VDD is the main
+       rail.
+     - tests/test_liberty.py, test_written_power_down_and_main_rail and
+       test_sta_reads_written. tests/test_liberty_figures.py,
+       test_power_down_with_input_supply.
+   * - H8, figures without their run
+     - The datasheet's time-step and internal-node figures and the ranges
+       document's count of floating lengths named no reproducible run. The
+       LEF files did not say that they are generated. The taps' and fillers'
+       0 pW leakage was not explained.
+     - low
+     - Fixed. The time steps are rerun by a named command, the other figures
+       are taken out, each LEF names its generator, and the characterisation
+       document states that those netlists hold no junction.
+     - *Level-up shifter bench and comparison*, Section 2.3.
+       tests/test_lef.py, header case.
+   * - H9, import running back up
+     - poshcells/liberty.py imported the function parser from the
+       characteriser.
+     - low
+     - Fixed. The parser is poshcells/logic.py.
+     - pytest, every importer.
+
+Two weaknesses remain. The numpy settling test of tests/test_waveform.py
+catches a window longer than 1 ns but not a shorter one. The bench counts a
+measure as missed when it returns exactly its preset of -1, which a level
+average of -1 V would also do. The pin-capacitance figure test cannot tell a
+rise and fall swap apart, because the simulated charges differ by 0.2 %, so
+the hand cases of tests/test_characterize.py carry that check.

@@ -57,9 +57,9 @@ pos_lsup_xc_1   pull_down_w         0.30 to 1.035 um per finger         Least co
                                                                         VDD rail
 \               pull_down_fingers   1 to 3                              Width of the core
 \               pull_up_w           0.30 to 0.39 um for pull_down_w     The same landings; the rows sit above the
-                                    up to 0.95 um, less above it        pull-down band and below the output
-                                    (0.37 um at 1.00 um, 0.30 um at     pull-up's gate contact
-                                    1.035 um)
+                                    up to 0.99 um, 10 nm less for each  pull-down band and below the output
+                                    5 nm above it (0.37 um at 1.00 um,  pull-up's gate contact
+                                    0.30 um at 1.035 um)
 \               pull_up_l           0.40 to 2.00 um                     Gat.a4; library bound
 pos_fill_dh     sites               2 to 16                             M3.d over the VDDH line width; library
                                                                         bound
@@ -73,17 +73,42 @@ Whether the latch switches depends on the ratio (W/L)N / (W/L)P, which must
 stay above the least switching ratio of *Width-ratio study of
 pos_lsup_xc_1*, Section 2.2. The PCell does not check the ratio.
 
-2. Run of the range ends
-========================
+2. Run of the ranges
+====================
 
-The run below puts pos_lsup_xc_1 at both ends of each size parameter, at the
-failing values of the repair of the first landing (pull_up_l = 0.56 and
-0.805 um, where the X pin stub was cut off its drain strap, and
-pull_down_w = 0.5 um, which was refused), at values one grid step off the
-10 nm grid, and at corners of the ranges. Each variant is drawn by the PCell,
-its schematic is written from its sizes by the generator's schematic writer,
-and its LEF by the LEF writer. The variants and the primitives at the ends of
-their ranges are built and checked by
+Each size parameter of pos_lsup_xc_1 is drawn at every 5 nm step of its
+range with the other parameters at their defaults (pull_down_w 1.00 um,
+3 fingers, pull_up_w 0.30 um, pull_up_l 0.45 um). The sweeps are listed in
+the following table.
+
+====================  ==============================  ================  ========
+Swept parameter       Held                            Range             Variants
+====================  ==============================  ================  ========
+pull_down_w           defaults                        0.30 to 1.035 um  148
+pull_down_w           1 finger                        0.30 to 1.035 um  148
+pull_down_w           2 fingers                       0.30 to 1.035 um  148
+pull_up_w             pull_down_w 0.30 um             0.30 to 0.39 um   19
+pull_up_w             pull_down_w 0.70 um             0.30 to 0.39 um   19
+pull_up_w             pull_down_w 1.00 um             0.30 to 0.37 um   15
+pull_up_l             defaults                        0.40 to 2.00 um   321
+====================  ==============================  ================  ========
+
+Beside the sweeps, 23 named variants put pull_down_w, pull_up_w and the
+fingers at corners of their ranges together, and keep the values that failed
+before a repair: pull_up_l = 0.56 and 0.805 um (the X pin stub was cut off
+its drain strap), pull_down_w = 0.5 um (refused), pull_down_w = 1.005 um
+with pull_up_w = 0.335 um (the X strap missed its lowest drain contact by
+5 nm, M1.c1) and pull_down_w = 0.87 um with one finger (a poly notch under
+Gat.b between the A pad and the A gate bar). In a run of the sweeps with
+the contact-array fix of the second repair but not yet the Gat.b fix,
+pull_down_w from 0.785 to 0.955 um failed Gat.b in the same way at three
+fingers. The review behind that repair found Cnt.b faults where a contact
+array's slack was an odd number of grid steps (pull_down_w = 1.005 um).
+
+Each variant is drawn by the PCell, its schematic is written from its sizes
+by the generator's schematic writer, and its LEF by the LEF writer. The
+variants, and the primitives at the ends of their ranges, are built and
+checked by
 
 .. code-block:: sh
 
@@ -94,45 +119,23 @@ two configurations it writes to ``build/ranges/``: drc and lvs for the xc
 variants, drc alone for the primitives, which carry no port labels. The xc
 part also runs in ``make test``.
 
-The xc variants and their results in the run of ``make ranges`` on
-2026-12-19 (signoff 1.6c) are listed below. Parameters not named keep their
-defaults (pull_down_w 1.00 um, 3 fingers, pull_up_w 0.30 um, pull_up_l
-0.45 um).
+In the run of ``make ranges`` in a clone of commit b7b7e72 (signoff 1.6c,
+eight cores), all 841 xc variants were clean in drc and matched in lvs. The
+drawing took 23 s and the drc and lvs checks about 190 s each, side by side.
+The time on two cores is given in *CI budget*.
 
-========================  ================================================  =====  =====  =====
-Variant                   Parameters                                        Sites  drc    lvs
-========================  ================================================  =====  =====  =====
-default                   defaults                                          19     clean  match
-pdw_least                 pull_down_w 0.30                                  19     clean  match
-pdw_most                  pull_down_w 1.035                                 19     clean  match
-fingers_least             pull_down_fingers 1                               19     clean  match
-fingers_2                 pull_down_fingers 2                               19     clean  match
-puw_most                  pull_up_w 0.37                                    19     clean  match
-pul_least                 pull_up_l 0.40                                    19     clean  match
-pul_most                  pull_up_l 2.00                                    26     clean  match
-pul_0p56                  pull_up_l 0.56                                    20     clean  match
-pul_0p805                 pull_up_l 0.805                                   21     clean  match
-pdw_0p5                   pull_down_w 0.50                                  19     clean  match
-puw_0p335                 pull_up_w 0.335                                   19     clean  match
-pdw_0p305                 pull_down_w 0.305                                 19     clean  match
-puw_0p305                 pull_up_w 0.305                                   19     clean  match
-pul_0p455                 pull_up_l 0.455                                   19     clean  match
-pdw_least_puw_most        pull_down_w 0.30, pull_up_w 0.39                  19     clean  match
-pdw_most_fingers_1        pull_down_w 1.035, 1 finger                       19     clean  match
-pdw_most_pul_most         pull_down_w 1.035, pull_up_l 2.00                 26     clean  match
-least_all                 pull_down_w 0.30, 1 finger, pull_up_l 0.40        19     clean  match
-puw_most_pul_most         pull_up_w 0.37, pull_up_l 2.00                    26     clean  match
-puw_most_fingers_1        pull_up_w 0.37, 1 finger, pull_up_l 0.40          19     clean  match
-========================  ================================================  =====  =====  =====
-
-The primitives were drawn at 22 points: each device at its least sizes and
+The primitives were drawn at 26 points: each device at its least sizes and
 at w = l = 10 um, 64 fingers, odd grid steps, both diffusion polarities and
 oxides at their least and greatest sizes, both tie kinds, the cross-coupled
-pair at its least and greatest sizes in thick and thin oxide, and the pin
-stub at both corners of its range. In the same run the kit's deck reported
-only LU.a and LU.b, on the 14 of them that hold an NMOS, a PMOS or an N+
-strip in the substrate. A primitive drawn alone has no substrate or well tie
-within 20 um, which those rules ask for. Inside a cell the frame's rail ties
+pair at its least and greatest sizes in thick and thin oxide, the pin stub
+at both corners of its range, and four values whose contact arrays have odd
+slack (pos_mos sg13_hv_pmos w 6.135 um l 1.915 um, pos_diffusion n lv
+w 7.765 um l 0.695 um, pos_cross_pair sg13_hv_nmos w 4.815 um l 8.335 um
+rise 10.155 um and w 9.735 um l 3.47 um rise 17.335 um), which failed Cnt.b
+before the second repair. In the same run the kit's deck reported only LU.a
+and LU.b, on the 18 of them that hold an NMOS, a PMOS or an N+ strip in the
+substrate. A primitive drawn alone has no substrate or well tie within
+20 um, which those rules ask for. Inside a cell the frame's rail ties
 provide them. The ties, the P+ strips and the pin stubs were clean.
 
 3. Tests
@@ -143,7 +146,6 @@ past each end of each range above (which must be refused with the range in
 its message), each end itself, and pull_up_l of pos_lsup_xc_1 at every value
 from 0.40 to 2.00 um in 5 nm steps. At each of these 321 lengths the Metal1
 piece that carries the X label must cover contacts on both the P+ and the N+
-output drains. With the X strap of the first landing put back into the
-present generator (the strap centred on the drain column alone), the test
-lists 32 lengths, in bands of 25 nm that repeat every 0.24 um, from 0.555 to
-0.575 um up to 1.995 to 2.000 um.
+output drains. A test of the drawing canvas fills spans of odd and even
+numbers of grid steps with contact arrays and checks that every pair of
+neighbouring cuts keeps one pitch.

@@ -23,7 +23,7 @@ review of the plan (*Design review*) and the CI time per stage (*CI budget*).
 
 ## Build and test
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with KLayout, ngspice, Magic, Netgen, OpenROAD and `signoff`
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with KLayout, ngspice, Magic, Netgen, OpenROAD, OpenSTA (`sta`) and `signoff`
 on the path. On a fresh machine two commands do the whole set-up and run:
 
     make
@@ -35,10 +35,11 @@ layout to `build/extracted/`, one Liberty file per sign-off corner to `build/lib
 those netlists) and Verilog models written from the typical corner's Liberty to `build/verilog/`. `make views`
 copies these to the committed `lef/`, `lib/` and `cells/*.v`, and signoff's rebuilt check compares the two. `make
 cell CELL=NAME` rebuilds one cell.
-`make test` runs the size variants of pos_lsup_xc_1 through `signoff` drc and lvs, then pytest, then `signoff run
-signoff/poshcells.toml`, which also runs the transient and power-up benches under `benches/` at every corner on the
-extracted netlists. `make ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make
-studies` runs the width-ratio study and the bench on the kit's sg13g2_LevelUp; neither is part of the tests.
+`make test` runs the size variants of pos_lsup_xc_1 (each size parameter in 5 nm steps over its range, and named
+corners of the ranges) through `signoff` drc and lvs, then pytest, then `signoff run signoff/poshcells.toml`, which
+also runs the transient and power-up benches under `benches/` at every corner on the extracted netlists. `make
+ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make studies` runs the width-ratio
+study and the bench on the kit's sg13g2_LevelUp; neither is part of the tests.
 
 ## Sign-off
 
