@@ -188,11 +188,11 @@ under build/levelup/. It prints the table of Section 3 and the kit cell's
 extent, read from the kit's IO layout with KLayout. ``make studies`` runs the
 second command too.
 
-The figures of Section 2.3 come from a run on the working tree based on
-commit 78daf94, with the layouts of build/gds in place, by the command below.
+The figures of Section 2.3 come from a run of commit 8c87dd6 from the
+repository root, after ``make``, by the command below.
 Each step is set through tstep, and the run at 0.1 ns repeats the figures of
 Section 2.2 to the digits shown there.
 
 .. code-block:: sh
 
-   signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/work-bench/powerup-steps
+   signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/powerup-steps
