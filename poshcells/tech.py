@@ -2,6 +2,7 @@
 # tech.py  layer numbers and rule values from the kit
 # ============================================================================
 import json
+import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
@@ -36,6 +37,10 @@ class Tech:
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
+
+    def floor(self, value):
+        """The grid point at or below value."""
+        return self.snap(math.floor(value / self.grid + 1e-6) * self.grid)
 
 
 def read_layer_map(path):

@@ -54,8 +54,8 @@ def size_ranges(tech, sizes):
     contact_limit = (template.VDD_RAIL - template.RAIL_WIDTH / 2 - rule("M1_e")
                      - rule("V1_a") / 2 - rule("V1_c1"))
     band_low, bottom_row = rows(tech, sizes)
-    pull_down_most = floor(tech, contact_limit - least_w / 2 - band_low - rule("NW_d1") - rule("NW_c1"))
-    pull_up_most = floor(tech, 2 * (contact_limit - bottom_row))
+    pull_down_most = tech.floor(contact_limit - least_w / 2 - band_low - rule("NW_d1") - rule("NW_c1"))
+    pull_up_most = tech.floor(2 * (contact_limit - bottom_row))
     return {
         "pull_down_w": (least_w, pull_down_most),
         "pull_down_fingers": FINGERS,
@@ -64,23 +64,21 @@ def size_ranges(tech, sizes):
     }
 
 
-def floor(tech, value):
-    return tech.snap(math.floor(value / tech.grid + 1e-6) * tech.grid)
+def unit(name):
+    return "" if name == "pull_down_fingers" else "u"
 
 
 def span(name, least, most):
     """A range as messages give it, such as '0.3u to 1.035u'."""
-    unit = "" if name == "pull_down_fingers" else "u"
-    return f"{least:g}{unit} to {most:g}{unit}"
+    return f"{least:g}{unit(name)} to {most:g}{unit(name)}"
 
 
 def check_sizes(tech, sizes):
     for name, (least, most) in size_ranges(tech, sizes).items():
         value = getattr(sizes, name)
         if not least - 1e-9 <= value <= most + 1e-9:
-            unit = "" if name == "pull_down_fingers" else "u"
             shared = f", the room that pull_down_w = {sizes.pull_down_w:g}u leaves" if name == "pull_up_w" else ""
-            raise ParameterError(f"{name} = {value:g}{unit} is outside {span(name, least, most)}{shared}")
+            raise ParameterError(f"{name} = {value:g}{unit(name)} is outside {span(name, least, most)}{shared}")
 
 
 def draw_xc(canvas, sizes=None):

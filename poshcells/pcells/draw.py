@@ -73,17 +73,14 @@ class Canvas:
 
         # The array moves onto the grid as a whole, half a step low where its
         # slack is odd, so every pair of neighbours keeps exactly one pitch.
-        left = self.floor(x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2)
-        bottom = self.floor(y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2)
+        left = self.tech.floor(x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2)
+        bottom = self.tech.floor(y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2)
         placed = []
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
                 placed.append(self.box(key, x, y, x + size, y + size))
         return placed
-
-    def floor(self, value):
-        return self.tech.snap(math.floor(value / self.tech.grid + 1e-6) * self.tech.grid)
 
     def cut(self, key, x, y, size):
         """Square cut centred on (x, y), moved onto the grid whole so it keeps its size."""
