@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
-CELLS   := pos_lsup_xc_1 pos_tap_dh pos_fill_dh
+CELLS   := pos_lsup_xc_1 pos_lsup_pu_1 pos_lsup_pu_2 pos_tap_dh pos_fill_dh
 VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/logic.py poshcells/verilog.py
 SOURCES := $(filter-out $(VIEWERS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
@@ -80,9 +80,10 @@ test: all xc-ranges
 	$(SIGNOFF) run signoff/poshcells.toml
 
 # width-ratio study and the bench on the kit's LevelUp, outside CI
-studies: setup build/extracted/pos_lsup_xc_1.spice
+studies: setup build/extracted/pos_lsup_xc_1.spice build/extracted/pos_lsup_pu_1.spice build/extracted/pos_lsup_pu_2.spice
 	$(PYTHON) benches/xc_ratio_eq1.py
 	SIGNOFF=$(SIGNOFF) KLAYOUT=$(KLAYOUT) $(PYTHON) benches/xc_ratio_sweep.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/pu_contention.py
 	$(PYTHON) benches/levelup_kit.py
 
 clean:

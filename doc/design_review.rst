@@ -70,9 +70,11 @@ below.
      - medium
      - The plan calls the device a current limiter and claims only the
        reduction in contention.
-     - Not built yet. The width-ratio study (issue 4) covers pos_lsup_xc_1
-       only. Its extension to the pu cells, with their contention current
-       and delay, comes with issue 5.
+     - ``make studies`` (*Width-ratio study of pos_lsup_xc_1*, Section 6).
+       The VDDH figures there do not show the current halved. Against
+       pos_lsup_xc_1 at the skew corners, pos_lsup_pu_1 draws a rising-input
+       peak 5 % to 11 % lower and the same falling-input peak, and
+       pos_lsup_pu_2 draws more because of its larger output inverter.
    * - R6, pu cells cannot power up high
      - With VDD off both pull-downs are off, and the node that must fall
        floats near 0.6 VDDH. The output inverter then conducts, X settles
@@ -81,9 +83,12 @@ below.
      - A cross-coupled HV NMOS pair on the two internal nodes makes the pu
        cells a VDDH latch while VDD is off, and the VDDH current at the end
        of power-up is bounded. pos_lsup_xc_1 keeps the plain form and reports
-       its VDD-off current.
-     - Not built yet. The power-up bench at every corner with its VDDH
-       current row, and the two pu faults, come with the pu cells (issue 5).
+       its VDD-off current. The pair alone does not decide the state, and
+       the power-up PMOS had to move to the other branch (Section 7, G1).
+     - Spec rows pu1_powerup, pu1_powerup_current, pu2_powerup and
+       pu2_powerup_current at every corner, and the faults
+       pu1_extra_pmos_opposite and pu2_extra_pmos_opposite, in
+       ``signoff run``.
    * - R7, CI budget
      - The budgets fitted only an eight-core machine with one minute to
        spare. On two cores characterisation alone would exceed the hard
@@ -99,16 +104,17 @@ below.
      - high
      - ``make cell CELL=NAME`` rebuilds one cell and is each fault's build.
        Every fault names one spec row.
-     - ``make cell CELL=NAME`` exists now. The faults that use it are not
-       built yet and come with pos_lsup_pu_1 (issue 5).
+     - signoff's faults check in ``make test``. The two pu faults rebuild
+       their cell with ``make cell CELL=NAME``, and each names one spec
+       row.
    * - R9, power-up mismatch row
      - A node settled at VDDH prints the same value in all 30 samples, which
        signoff rejects, and the row could show no mismatch.
      - medium
      - The mismatch row bounds the split between the two internal nodes as
        VDDH passes 1.0 V. The final level stays a per-corner row.
-     - Not built yet. The mismatch rows come with the pu cells and their
-       power-up bench (issue 5).
+     - Spec rows pu1_powerup_mismatch and pu2_powerup_mismatch (30 samples
+       at the typical corner) in ``signoff run``.
    * - C1, no corner combines low VDD with -40 C
      - The finding held. In the first transient sweep of the schematic the
        least switching pull-down to pull-up ratio is larger at sf 1.08/3.60 V
@@ -128,11 +134,16 @@ below.
        briefly, charge left on the internal nodes can steer the latch back to
        that state as VDDH ramps again, and X comes up low.
      - high
-     - No design change until the case has been run. The pu power-up bench of
-       issue 5 must add a run with A low, both supplies off briefly and VDDH
-       ramped again, and report the worst result in its existing rows.
-     - Not built yet. The run comes with the pu power-up bench (issue 5) and
-       is listed in signoff/pending.
+     - The case was run and the finding holds. After 1 us with both
+       supplies off, N1 still holds 0.06 V to 0.44 V and X comes up low at
+       every corner. No design change was made, because a defined state
+       after a short cycle needs a reset that the plan does not hold. The
+       run is the bench pu1_sequence (and pu2_sequence), printed as its own
+       figure x_cycle_pct and kept out of the power-up rows, so that those
+       rows and their faults judge power-up from discharged nodes. Listed in
+       signoff/pending as unmet.
+     - ``signoff run`` (benches pu1_sequence and pu2_sequence, figure
+       x_cycle_pct, no row).
 
 2. Review of the cold-corner change
 ===================================

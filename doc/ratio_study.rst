@@ -236,3 +236,210 @@ of Section 3, and then the schematic figures of the chosen sizes that
 benches/xc_ratio_sweep.py sweep`` and ``python3 benches/xc_ratio_sweep.py
 chosen`` run one part each. The whole study took under two minutes with four
 workers.
+
+6. Contention in the pu cells
+=============================
+
+6.1 Cells and figures
+---------------------
+
+pos_lsup_pu_1 and pos_lsup_pu_2 keep the latch of pos_lsup_xc_1 and place a
+thick-oxide PMOS in series with each cross-coupled pull-up (MP4 on the N1
+branch, gated by A, and MP5 on the N2 branch, gated by A_N). The gate of that
+PMOS swings only to VDD while its source sits near VDDH, so it never turns
+off. It only limits the pull-up current while the input changes, and that
+reduction is the one property the pu cells claim. Both cells also carry a
+cross-coupled HV NMOS pair (MN4, MN5) and a power-up PMOS (MP6) beside MP1.
+pos_lsup_pu_2 has a larger output inverter than pos_lsup_pu_1 (MN3 of
+1.20 um and MP3 of 1.90 um in two fingers each, against 0.50 um and 1.08 um).
+The pull-downs of both are five 0.6 um fingers at L = 0.45 um, and MP1 is
+0.30 um by 0.45 um, so the ratio of Section 1 is 10.0 as for
+pos_lsup_xc_1. MP4, MP5 and MP6 are not part of that ratio.
+
+The three cells run on the project's transient benches (``xc_tran``,
+``pu1_tran``, ``pu2_tran``), which differ only in the cell instantiated. The
+contention figures are taken from the VDDH current of each bench's raw file,
+for every input edge of cycles 2 to 5, by the rules below.
+
+=================  ===========================================================
+Figure             Rule
+=================  ===========================================================
+Reference time     v(a) crossing VDD/2 in the direction of the edge, within
+                   half a period after the edge starts
+Drawn current      -i(vvddh), linearly interpolated between time points
+Peak               Largest drawn current from the reference time to 1 ns
+                   after it, and its time after the reference
+Charge             Drawn current integrated from the reference time to 4 ns
+                   after it (trapezoids, ends interpolated)
+Reported value     Largest peak and largest charge of the four edges of each
+                   direction, rising and falling input apart
+tplh, tphl, tp     As the bench prints them, means over cycles 2 to 5
+=================  ===========================================================
+
+The charge window is longer than the peak window because the pu cells are
+still drawing current 1 ns after the input (80 uA for pos_lsup_pu_2 on a
+falling input at skew), and 4 ns ends well before the next input edge. The
+drawn current is the whole of VDDH, so it holds the latch, the limiters, the
+output inverter and, on a rising input, the 36 fC that charges the 10 fF load
+to 3.6 V. It does not separate the pull-up current of the latch. A cell must
+switch every edge by the rule of Section 2.1, and a raw file that is missing,
+cut or without one of the vectors stops the study with an error.
+
+6.2 Results
+-----------
+
+The figures at the two skew corners are listed below, on the schematic (sch.)
+and on the extracted netlist (ext.). Delays are in ps, peaks in uA with their
+time after the reference in ps, and charges in fC. The four edges of each
+direction agree to the printed digits at every point.
+
+========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
+Corner    Netlist  Cell           tplh  tphl  tp   Rising  Rising  Rising  Falling  Falling  Falling
+                                                   peak    at      charge  peak     at       charge
+========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
+sf        sch.     pos_lsup_xc_1  523   746   634  216.1   517     85.3    78.7     307      48.1
+sf        sch.     pos_lsup_pu_1  426   869   648  204.4   428     92.4    78.8     697      55.2
+sf        sch.     pos_lsup_pu_2  504   933   718  261.5   508     124.7   132.8    827      88.0
+sf        ext.     pos_lsup_xc_1  535   779   657  217.4   537     87.2    80.8     597      50.6
+sf        ext.     pos_lsup_pu_1  466   970   718  201.2   477     100.4   81.7     787      62.6
+sf        ext.     pos_lsup_pu_2  540   1014  777  261.3   547     132.4   134.5    902      94.9
+sf -40 C  sch.     pos_lsup_xc_1  390   565   477  313.8   387     87.3    114.0    257      49.6
+sf -40 C  sch.     pos_lsup_pu_1  315   641   478  287.9   317     91.1    112.7    437      54.2
+sf -40 C  sch.     pos_lsup_pu_2  372   681   526  369.4   377     122.6   186.3    597      83.9
+sf -40 C  ext.     pos_lsup_xc_1  394   588   491  317.4   392     88.3    120.6    457      52.0
+sf -40 C  ext.     pos_lsup_pu_1  344   716   530  283.9   352     99.1    117.0    497      61.7
+sf -40 C  ext.     pos_lsup_pu_2  398   744   571  370.1   402     130.2   188.3    662      90.9
+========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
+
+The VDDH figures do not show the limiters halving the current. Against
+pos_lsup_xc_1, pos_lsup_pu_1 draws a rising-input peak 5 % to 11 % lower, the
+same falling-input peak within 3 %, and 4 % to 24 % more charge per edge.
+pos_lsup_pu_2 draws 17 % to 21 % more peak current on a rising input and
+56 % to 69 % more on a falling one. Its latch differs from that of
+pos_lsup_pu_1 only by a 9 % wider W/L of MP6, so the difference can be
+attributed to its larger output inverter. On a rising input every cell reaches its peak within 11 ps of its
+tplh, so that peak is set by the output inverter charging X and not by the
+latch. At skew the falling-input current of pos_lsup_xc_1 is a plateau of
+75 uA to 80 uA from about 250 ps to 650 ps with two humps of almost equal
+height. Its peak therefore lies at 307 ps on the schematic and at 597 ps on
+the extracted netlist, while the two values differ by 3 %.
+
+pos_lsup_pu_1 is faster to a rising output and slower to a falling one than
+pos_lsup_xc_1. Its tp is 0 % to 2 % longer than that of pos_lsup_xc_1 on the
+schematic and 8 % to 9 % longer on the extracted netlist. pos_lsup_pu_2 is
+10 % to 18 % slower than pos_lsup_xc_1. At both corners the extracted netlist
+is slower than the schematic, by 3 % to 4 % for pos_lsup_xc_1 and by 8 % to
+11 % for the pu cells.
+
+6.3 Pull-down width
+-------------------
+
+The pull-down of both pu cells was swept at skew_1p08V_3p60V_125C with MN1
+and MN2 made of one to five 0.6 um fingers at L = 0.45 um. Each point is a
+copy of the cell's schematic in which only these two devices and the cell
+name are changed, written under ``build/contention/widths/``. These variants
+exist as schematics only. They were not drawn, so they have no layout, no LVS
+and no extracted figures. A point switches by the rule of Section 2.1, and
+its contention figures follow Section 6.1. The results are listed below,
+with tp in ps, peaks in uA (time in ps) and charges in fC.
+
+=============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
+Cell           ng  Ratio  Edges  tp    Rising  Rising  Rising  Falling  Falling  Falling
+                                       peak    at      charge  peak     at       charge
+=============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
+pos_lsup_pu_1  1   2.00   0/10   --    36.9    27      4.4     19.5     1000     76.2
+pos_lsup_pu_1  2   4.00   10/10  1798  86.2    1000    351.0   60.3     1000     85.4
+pos_lsup_pu_1  3   6.00   10/10  905   160.7   762     121.6   87.0     817      61.7
+pos_lsup_pu_1  4   8.00   10/10  717   183.9   528     98.4    79.2     737      55.9
+pos_lsup_pu_1  5   10.00  10/10  648   204.4   428     92.4    78.8     697      55.2
+pos_lsup_pu_2  1   2.00   0/10   --    37.2    27      4.5     19.3     1000     76.0
+pos_lsup_pu_2  2   4.00   0/10   --    87.1    1000    506.3   147.0    77       47.6
+pos_lsup_pu_2  3   6.00   10/10  1066  215.5   992     202.9   132.0    1000     95.9
+pos_lsup_pu_2  4   8.00   10/10  814   240.5   653     144.1   132.7    877      88.9
+pos_lsup_pu_2  5   10.00  10/10  718   261.5   508     124.7   132.8    827      88.0
+=============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
+
+With one finger neither cell ever flips, and X stays at VDDH throughout, so
+the figures of those rows are no contention. With two fingers pos_lsup_pu_2
+follows the input, but X has reached only about 3.1 V (86 % of VDDH) when
+the input falls again, and the half-flipped latch still draws 150 uA to
+180 uA from VDDH 3 ns to 4.5 ns after the rising input. That point fails the
+90 % threshold. A peak at 1000 ps lies on the end of its window, where the
+current was still rising, and it appears only at points near or below the
+boundary. The five-finger rows are the drawn sizes and repeat the schematic
+figures of Section 6.2.
+
+The least switching ratio of each pu cell is listed below beside that of
+pos_lsup_xc_1 at the same corner on its schematic (Section 2.2). The margin
+is the drawn ratio of 10.0 divided by the least switching ratio. The pu sweep
+steps the ratio by 2.0, against 0.37 for the one-finger points of
+pos_lsup_xc_1, so its boundary is known more coarsely.
+
+==============  =======  ===============  ===============  ======
+Cell            Step     Largest failing  Least switching  Margin
+==============  =======  ===============  ===============  ======
+pos_lsup_xc_1   0.37     4.44             4.81             2.08
+pos_lsup_pu_1   2.00     2.00             4.00             2.50
+pos_lsup_pu_2   2.00     4.00             6.00             1.67
+==============  =======  ===============  ===============  ======
+
+pos_lsup_pu_1 switches with a pull-down of two fingers (1.2 um) and
+pos_lsup_pu_2 needs three (1.8 um). Both boundaries lie within one step of
+that of pos_lsup_xc_1, so the limiters do not lower the ratio the latch needs
+by more than the sweep can resolve. The cold skew corner, where
+pos_lsup_xc_1 needs its largest ratio, was not swept.
+
+6.4 Measurement check
+---------------------
+
+One run was measured a second time by ngspice itself. A copy of the
+schematic deck of ``pu1_tran`` at skew_1p08V_3p60V_125C was given
+``meas tran ... when v(a)=0.54`` for the rising edge of cycle 3 and the
+falling edge of cycle 4, then ``meas ... integ i(vvddh)`` over 4 ns and
+``meas ... min i(vvddh)`` over 1 ns from each crossing. The comparison is
+listed below.
+
+======================  =============  =============
+Figure                  Script         ngspice
+======================  =============  =============
+Rising, crossing (ns)   21.0250        21.0250
+Rising, charge (fC)     92.3867        92.3872
+Rising, peak (uA)       204.4056       204.4056
+Falling, charge (fC)    55.1627        55.1578
+Falling, peak (uA)      78.8306        78.8306
+======================  =============  =============
+
+The peaks and their times agree exactly, and the charges agree within 0.01 %.
+``tests/test_pu_contention.py`` checks the figures on synthetic waveforms
+against hand calculations.
+
+6.5 Reproduction
+----------------
+
+The figures of this section were produced by ``python3
+benches/pu_contention.py``, run from the repository root with ``PDK_ROOT``
+pointing at the kit installation, at commit f3ecde1 with an uncommitted
+working tree. The pu cells, their benches and the script were not yet
+committed, and the Makefile and ``signoff/poshcells.toml`` held uncommitted
+changes. ``make studies`` runs the same command. The script runs the three
+commands below, with at most three runs at once and one ngspice thread per
+run. BENCHES stands for the ten variant benches (``pu1_tran_mn1`` to
+``pu1_tran_mn5`` and ``pu2_tran_mn1`` to ``pu2_tran_mn5``).
+
+.. code-block:: sh
+
+   signoff sim signoff/poshcells.toml xc_tran pu1_tran pu2_tran \
+       --corner skew_1p08V_3p60V_125C,skewcold_1p08V_3p60V_m40C \
+       --out build/contention/compare_schematic -j 3 --schematic
+   signoff sim signoff/poshcells.toml xc_tran pu1_tran pu2_tran \
+       --corner skew_1p08V_3p60V_125C,skewcold_1p08V_3p60V_m40C \
+       --out build/contention/compare_extracted -j 3
+   signoff sim build/contention/widths/pu_width.toml BENCHES \
+       --corner skew_1p08V_3p60V_125C \
+       --out build/contention/widths_schematic -j 3 --schematic
+
+For the extracted runs signoff extracts each cell from ``build/gds/`` and
+compares it with its schematic. All three matched, and the netlists
+simulated are those of ``build/extracted/``. ``python3
+benches/pu_contention.py compare`` and ``python3 benches/pu_contention.py
+widths`` run one part each. The whole study took 26 s.

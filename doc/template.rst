@@ -1,6 +1,6 @@
 ..
    ============================================================================
-   template.rst  double-height template and pos_lsup_xc_1 floorplan
+   template.rst  double-height template and the shifters' floorplans
    ============================================================================
 
 ======================
@@ -206,19 +206,59 @@ VDDH              Via stacks from MP1's source, the shared MP2 and MP3 source
                   and the VDDH NWell tie up to the two Metal3 lines
 ================  ==============================================================
 
-signoff's spec check measures the area of a cell as the bounding box of every
-drawn layer, which for pos_lsup_xc_1 adds the 0.24 um NWell and 0.07 um pSD
-overhangs and the rails' 0.22 um past the top and bottom edges. It reads
-75.44 um2 (9.43 x 8.00 um), under the 75.6 um2 bound with 0.16 um2 to spare.
-One more site would add 3.84 um2 and miss the bound, so any further pull-down
-to pull-up ratio must fit in 19 sites. The drawn width needs 9.06 um of the
+signoff 1.6c measures the area of a row cell as its LEF outline and reads
+68.95 um2 for pos_lsup_xc_1, under the 75.6 um2 bound. An earlier signoff
+version took the bounding box of every drawn layer (75.44 um2, with the
+NWell, pSD and rail overhangs). The drawn width needs 9.06 um of the
 9.12 um, which leaves room to lengthen MP1 and MP2 by 0.03 um each and no
 more.
 
-10. Source of the figures
+10. pos_lsup_pu_1 and pos_lsup_pu_2 floorplan
+=============================================
+
+The pu cells are drawn by poshcells/cells/pu.py with the input stage of
+pos_lsup_xc_1 (poshcells/cells/stage.py) in the same left strip. pos_lsup_pu_1
+is 20 sites wide (9.60 um, 72.58 um2) and pos_lsup_pu_2 is 23 sites
+(11.04 um, 83.46 um2), under the bounds of 83.2 um2 and 90.8 um2. Both
+pull-downs are five 0.6 um fingers, so each NMOS band is 0.6 um tall and the
+VDDH NWell spans y = 1.99 to 5.57 um, with PMOS Activ from 2.61 to 4.95 um.
+Device names follow the cells' schematics. The placement of each part is
+listed below.
+
+================  ==============================================================
+Part              Placement
+================  ==============================================================
+MN1, MN4          Lower band, one stack of six fingers from x = 1.75 um. The
+                  first five gates are MN1 on A, the sixth is MN4 on N2, and
+                  the last drain column is shared.
+MN2, MN5          Upper band, the same stack with A_N and N1
+MN3               Upper band, right of the stack
+Lower PMOS row    N1, MP4 (A), S1, MP1 (N2), VDDH, from the NWell's inner
+                  edge, 0.30 um tall (0.40 um in pos_lsup_pu_2)
+Upper PMOS row    N2, MP5 (A_N), S2, MP2 (N1), VDDH, MP3 (N1), X, with MP2
+                  directly above MP1. MP3 hangs down from the row to its width.
+MP6               A column of Activ from the lower row's VDDH up to the upper
+                  row's VDDH, under a horizontal gate on N2 that runs beneath
+                  the VDD rail and joins MP1's gate run. Its source and drain
+                  are both VDDH.
+A, A_N            Poly bars above the lower band and below the upper band, as
+                  in pos_lsup_xc_1, running on to MP4's and MP5's gates
+N1, N2            Each joins its pull-down drains in Metal1 and reaches the
+                  gates on the other side of the VDD rail by a Metal2 run from
+                  a contact on a poly bar (N2 below the lower row, N1 above
+                  the upper row)
+X                 Metal1 pin on the Metal2 track nearest MP3's drain (x =
+                  6.72 um), with three access points, joined to MN3's drains
+                  below the upper band
+VDDH              Via stacks from each row's VDDH contact, MP3's outer source
+                  and the NWell tie, which sits right of MP6's implant in the
+                  lower row
+================  ==============================================================
+
+11. Source of the figures
 =========================
 
 The geometry in this document is that of the GDS and LEF written by ``make``.
-In ``signoff run signoff/poshcells.toml`` of this landing, pos_lsup_xc_1,
-pos_tap_dh and pos_fill_dh pass the drc, abutment, lvs, lef, pex and original
-checks.
+In ``signoff run signoff/poshcells.toml`` of the landing of the pu cells,
+pos_lsup_xc_1, pos_lsup_pu_1, pos_lsup_pu_2, pos_tap_dh and pos_fill_dh pass
+the drc, abutment, lvs, lef, pex and original checks.

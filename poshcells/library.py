@@ -6,7 +6,7 @@ import re
 import klayout.db as db
 
 from poshcells import params, tech
-from poshcells.cells import xc
+from poshcells.cells import pu, xc
 from poshcells.cells.spare import draw_spare
 from poshcells.cells.xc import Sizes
 from poshcells.frame import least_sites
@@ -146,6 +146,17 @@ def xc_sizes(values, grid):
                  pull_up_l=params.length("pull_up_l", text["pull_up_l"], grid))
 
 
+class ShifterPu(Base):
+    drive = 1
+
+    def draw(self, canvas):
+        pu.draw_pu(canvas, self.drive)
+
+
+class ShifterPu2(ShifterPu):
+    drive = 2
+
+
 class TapDh(Base):
     def draw(self, canvas):
         draw_spare(canvas)
@@ -165,6 +176,8 @@ PCELLS = {
     "pos_cross_pair": CrossPair,
     "pos_pin": PinStub,
     "pos_lsup_xc_1": ShifterXc,
+    "pos_lsup_pu_1": ShifterPu,
+    "pos_lsup_pu_2": ShifterPu2,
     "pos_tap_dh": TapDh,
     "pos_fill_dh": FillDh,
 }

@@ -61,6 +61,8 @@ DRAWN = {
 
     # cells
     "xc default": ("pos_lsup_xc_1", {}),
+    "pu1 default": ("pos_lsup_pu_1", {}),
+    "pu2 default": ("pos_lsup_pu_2", {}),
     "tap default": ("pos_tap_dh", {}),
     "fill default": ("pos_fill_dh", {}),
     "fill widest": ("pos_fill_dh", {"sites": "16"}),
@@ -349,6 +351,7 @@ def test_pin(reports, name, label, points):
 
 @pytest.mark.parametrize("name, sites", [
     ("xc default", None), ("tap default", None), ("fill default", 2), ("fill widest", 16),
+    ("pu1 default", 20), ("pu2 default", 22),
 ])
 def test_cell_outline(reports, name, sites):
     report = drawn(reports, name)

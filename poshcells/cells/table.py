@@ -13,6 +13,8 @@ SUPPLIES = {
 
 DOMAINS = {
     "pos_lsup_xc_1": {"A": "VDD", "X": "VDDH"},
+    "pos_lsup_pu_1": {"A": "VDD", "X": "VDDH"},
+    "pos_lsup_pu_2": {"A": "VDD", "X": "VDDH"},
     "pos_tap_dh":    {},
     "pos_fill_dh":   {},
 }
@@ -20,6 +22,8 @@ DOMAINS = {
 # output functions in Liberty syntax
 FUNCTIONS = {
     "pos_lsup_xc_1": {"X": "A"},
+    "pos_lsup_pu_1": {"X": "A"},
+    "pos_lsup_pu_2": {"X": "A"},
     "pos_tap_dh":    {},
     "pos_fill_dh":   {},
 }
@@ -27,4 +31,6 @@ FUNCTIONS = {
 # level shifters and their type
 SHIFTERS = {
     "pos_lsup_xc_1": "LH",
+    "pos_lsup_pu_1": "LH",
+    "pos_lsup_pu_2": "LH",
 }

@@ -1,0 +1,32 @@
+* ============================================================================
+* pos_lsup_pu_2.spice  level-up shifter that powers up high, X = A
+* ============================================================================
+.subckt pos_lsup_pu_2 A X VDD VDDH VSS
+*.PININFO A:I X:O VDD:B VDDH:B VSS:B
+
+* input inverter on VDD
+XMN0 A_N A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XMP0 A_N A VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+
+* pull-downs
+XMN1 N1 A VSS VSS sg13_hv_nmos w=3.00u l=0.45u ng=5 m=1
+XMN2 N2 A_N VSS VSS sg13_hv_nmos w=3.00u l=0.45u ng=5 m=1
+
+* cross-coupled pull-ups, each under its branch's current limiter
+XMP1 S1 N2 VDDH VDDH sg13_hv_pmos w=0.40u l=0.45u ng=1 m=1
+XMP2 S2 N1 VDDH VDDH sg13_hv_pmos w=0.40u l=0.45u ng=1 m=1
+XMP4 N1 A S1 VDDH sg13_hv_pmos w=0.40u l=0.40u ng=1 m=1
+XMP5 N2 A_N S2 VDDH sg13_hv_pmos w=0.40u l=0.40u ng=1 m=1
+
+* power-up PMOS, its gate on N2 and the rest on VDDH, so that N2 follows
+* VDDH up while VDDH ramps with VDD off
+XMP6 VDDH N2 VDDH VDDH sg13_hv_pmos w=0.92u l=0.82u ng=1 m=1
+
+* cross-coupled NMOS pair
+XMN4 N1 N2 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+XMN5 N2 N1 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+
+* output inverter on VDDH
+XMN3 X N1 VSS VSS sg13_hv_nmos w=1.20u l=0.45u ng=2 m=1
+XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.60u l=0.45u ng=2 m=1
+.ends

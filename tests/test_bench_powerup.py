@@ -1,0 +1,242 @@
+# ============================================================================
+# test_bench_powerup.py  pu power-up and transient decks on stand-in cells
+# ============================================================================
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from poshcells.characterize import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+VDDH = 3.3
+RAMPS = ["x_slow_pct", "x_fast_pct", "x_final_pct", "ivddh_slow_na", "ivddh_fast_na", "ivddh_na"]
+SPLITS = ["split_slow_mv", "split_fast_mv", "split_mv"]
+FIRST = ["x_vddfirst_a0_pct", "x_vddfirst_a1_pct"]
+NAMES = RAMPS + SPLITS + FIRST
+
+# X is driven to a share of VDDH through 100 ohm, N1 and N2 to shares of
+# VDDH, and VDDH carries a current of its own. With VDD up the share follows
+# A. With VDD off it is told apart by time, because the fast ramp is read at
+# 1.01 us, the slow one at 2 us and the power cycle at 2.12 us. The inner
+# nodes are told apart in the same way, as VDDH passes 1.0 V at 3.03 ns on
+# the fast ramp and at 303 ns on the slow one. {latch} holds extra lines.
+STAND_IN = """
+.subckt {cell} A X VDD VDDH VSS
+Bx     drive  VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (time < 1.5u ? {fast} : (time < 2.06u ? {slow} : {cycle}))) / 100 {flip}
+Rx     drive  X    100
+Bdraw  VDDH   VSS  I = (v(VDD) > 0.6 ? 0 : (time < 1.5u ? {drawn_fast} : {drawn_slow})) * 1n
+{nodes}
+{latch}
+.ends
+"""
+NODES = {
+    "N1": "Bn1  N1  VSS  V = v(VDDH) * (time < 100n ? {n1_fast} : {n1_slow})",
+    "N2": "Bn2  N2  VSS  V = v(VDDH) * (time < 100n ? {n2_fast} : {n2_slow})",
+}
+
+# shares in %, currents in nA, inner nodes as fractions of VDDH
+SETTINGS = {
+    "slow": 96, "fast": 92, "cycle": 94, "a0": 2, "a1": 97,
+    "drawn_slow": 30, "drawn_fast": 12,
+    "n1_slow": 0.1, "n2_slow": 0.9, "n1_fast": 0.3, "n2_fast": 0.6,
+    "flip": "", "latch": "",
+}
+
+# A 0.2 ns pulse at 5 ns empties a capacitor held at 1 V through 1 Gohm,
+# and X reads 0 from then on until 1.5 us, so the fast copy's level shows
+# whether the run saw the pulse.
+PULSE_LATCH = """
+Bpulse  pulse  VSS  V = (time > 5n && time < 5.2n) ? 1 : 0
+Vone    one    VSS  1
+Rhold   one    held  1e9
+Chold   held   VSS  1p
+Sset    held   VSS  pulse  VSS  setting
+.model setting sw vt=0.5 vh=0 ron=1 roff=1e15
+"""
+
+
+def stand_in(cell="pos_lsup_pu_1", nodes=("N1", "N2"), **changes):
+    settings = SETTINGS | changes
+    lines = "\n".join(NODES[node].format(**settings) for node in nodes)
+    return STAND_IN.format(cell=cell, nodes=lines, **settings)
+
+
+def run(tmp_path, cell, bench, vddh):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, _, body = (BENCHES / bench).read_text().partition("\n")
+    parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
+    deck = "\n".join([title, *parameters, cell, body])
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def printed(log):
+    """Names of the lines 'name = number' in a log."""
+    found = (ngspice.FIGURE.match(line.lower()) for line in log.splitlines())
+    return {match.group(1) for match in found if match}
+
+
+def split_mv(settings, ramp):
+    """N2 minus N1 as VDDH passes 1.0 V, in mV."""
+    return (settings[f"n2_{ramp}"] - settings[f"n1_{ramp}"]) * 1e3
+
+
+@pytest.fixture(params=[1, 2], ids=["pu1", "pu2"])
+def deck(request):
+    return request.param
+
+
+def power_up(tmp_path, deck, nodes=("N1", "N2"), vddh=f"{VDDH}", **changes):
+    return run(tmp_path, stand_in(f"pos_lsup_pu_{deck}", nodes, **changes), f"pu{deck}_powerup.sp", vddh)
+
+
+def cycle(tmp_path, deck, vddh=f"{VDDH}", **changes):
+    """The power-cycle deck, whose one copy has VDD off at its reading."""
+    settings = SETTINGS | changes
+    settings["fast"] = settings["slow"] = settings["cycle"]
+    return run(tmp_path, stand_in(f"pos_lsup_pu_{deck}", **settings), f"pu{deck}_cycle.sp", vddh)
+
+
+# ----------------------------------------------------------------------------
+# Figures by hand
+# ----------------------------------------------------------------------------
+
+def test_every_figure_by_hand(tmp_path, deck):
+    figures = ngspice.figures(power_up(tmp_path, deck), NAMES)
+    assert figures["x_slow_pct"] == pytest.approx(96, abs=0.01)
+    assert figures["x_fast_pct"] == pytest.approx(92, abs=0.01)
+    assert figures["x_final_pct"] == pytest.approx(92, abs=0.01)
+    assert figures["ivddh_slow_na"] == pytest.approx(30, rel=1e-3)
+    assert figures["ivddh_fast_na"] == pytest.approx(12, rel=1e-3)
+    assert figures["ivddh_na"] == pytest.approx(30, rel=1e-3)
+    assert figures["split_slow_mv"] == pytest.approx(split_mv(SETTINGS, "slow"), abs=0.5)
+    assert figures["split_fast_mv"] == pytest.approx(split_mv(SETTINGS, "fast"), abs=0.5)
+    assert figures["split_mv"] == pytest.approx(300, abs=0.5)
+    assert figures["x_vddfirst_a0_pct"] == pytest.approx(2, abs=0.01)
+    assert figures["x_vddfirst_a1_pct"] == pytest.approx(97, abs=0.01)
+
+
+def test_cycle_figure_by_hand(tmp_path, deck):
+    assert ngspice.figures(cycle(tmp_path, deck), ["x_cycle_pct"])["x_cycle_pct"] == pytest.approx(94, abs=0.01)
+
+
+@pytest.mark.parametrize("slow, fast", [(91, 97), (97, 91)], ids=["slow_lower", "fast_lower"])
+def test_final_level_takes_the_worse_ramp(tmp_path, deck, slow, fast):
+    figures = ngspice.figures(power_up(tmp_path, deck, slow=slow, fast=fast), RAMPS)
+    assert figures["x_slow_pct"] == pytest.approx(slow, abs=0.01)
+    assert figures["x_fast_pct"] == pytest.approx(fast, abs=0.01)
+    assert figures["x_final_pct"] == pytest.approx(91, abs=0.01)
+
+
+@pytest.mark.parametrize("slow, fast", [(40, 15), (15, 40)], ids=["slow_larger", "fast_larger"])
+def test_current_takes_the_larger_ramp(tmp_path, deck, slow, fast):
+    figures = ngspice.figures(power_up(tmp_path, deck, drawn_slow=slow, drawn_fast=fast), RAMPS)
+    assert figures["ivddh_slow_na"] == pytest.approx(slow, rel=1e-3)
+    assert figures["ivddh_fast_na"] == pytest.approx(fast, rel=1e-3)
+    assert figures["ivddh_na"] == pytest.approx(40, rel=1e-3)
+
+
+# One ramp leaves N2 below N1 and the other above it, so N1 minus N2, volts
+# or the better ramp each give another split_mv.
+@pytest.mark.parametrize("nodes, worse", [
+    ({"n1_slow": 0.7, "n2_slow": 0.2, "n1_fast": 0.3, "n2_fast": 0.6}, -500),
+    ({"n1_slow": 0.35, "n2_slow": 0.6, "n1_fast": 0.8, "n2_fast": 0.05}, -750),
+], ids=["slow_lower", "fast_lower"])
+def test_split_takes_the_worse_ramp_in_mv(tmp_path, deck, nodes, worse):
+    figures = ngspice.figures(power_up(tmp_path, deck, **nodes), SPLITS)
+    assert figures["split_slow_mv"] == pytest.approx(split_mv(nodes, "slow"), abs=0.5)
+    assert figures["split_fast_mv"] == pytest.approx(split_mv(nodes, "fast"), abs=0.5)
+    assert figures["split_mv"] == pytest.approx(worse, abs=0.5)
+
+
+def test_power_cycle_is_a_figure_of_its_own(tmp_path, deck):
+    figures = ngspice.figures(cycle(tmp_path, deck, cycle=40), ["x_cycle_pct"])
+    assert figures["x_cycle_pct"] == pytest.approx(40, abs=0.01)
+    log = power_up(tmp_path, deck, cycle=40)
+    assert ngspice.figures(log, NAMES)["x_final_pct"] == pytest.approx(92, abs=0.01)
+    assert "x_cycle_pct" not in printed(log)
+
+
+def test_race_runs_in_short_steps(tmp_path, deck):
+    """A 0.2 ns event at 5 ns, which steps of 1 ns pass over, is seen by the fast copy."""
+    log = power_up(tmp_path, deck, flip="* (v(held) > 0.5 || time > 1.5u ? 1 : 0)", latch=PULSE_LATCH)
+    figures = ngspice.figures(log, NAMES)
+    assert figures["x_fast_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["x_slow_pct"] > 90
+
+
+# ----------------------------------------------------------------------------
+# Missing levels and nodes
+# ----------------------------------------------------------------------------
+
+def test_output_never_low_gives_no_cycle_figure(tmp_path, deck):
+    log = cycle(tmp_path, deck, a0=50)
+    assert "x_cycle_pct" not in printed(log)
+    assert "not low before the power cycle" in log
+    with pytest.raises(ngspice.SpiceRunError):
+        ngspice.figures(log, ["x_cycle_pct"])
+
+
+@pytest.mark.parametrize("nodes", [("N2",), ("N1",)], ids=["no_n1", "no_n2"])
+def test_missing_inner_node_gives_no_split(tmp_path, deck, nodes):
+    log = power_up(tmp_path, deck, nodes=nodes)
+    assert printed(log) & set(SPLITS) == set()
+    assert "2 measures found nothing" in log
+    assert set(RAMPS) <= printed(log)
+    with pytest.raises(ngspice.SpiceRunError):
+        ngspice.figures(log, SPLITS)
+
+
+def test_vddh_below_one_volt_gives_no_split(tmp_path, deck):
+    log = power_up(tmp_path, deck, vddh="0.9")
+    assert printed(log) & set(SPLITS) == set()
+    assert "4 measures found nothing" in log
+    assert set(RAMPS) <= printed(log)
+
+
+def test_missing_vddh_prints_nothing(tmp_path, deck):
+    for log in (power_up(tmp_path, deck, vddh=None), cycle(tmp_path, deck, vddh=None)):
+        assert printed(log) & set(NAMES + ["x_cycle_pct"]) == set()
+        with pytest.raises(ngspice.SpiceRunError):
+            ngspice.figures(log, NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Decks of the two cells
+# ----------------------------------------------------------------------------
+
+def instances(text):
+    """Cell named by each X line of a deck."""
+    return [line.split()[-1] for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+# The tests of xc_tran.sp hold for these decks only while they change no more
+# than the bench name (title, banner, raw file and message) and the cell.
+@pytest.mark.parametrize("number", [1, 2])
+def test_tran_deck_is_the_xc_deck_for_its_cell(number):
+    text = (BENCHES / f"pu{number}_tran.sp").read_text()
+    assert "xc" not in text
+    assert text.splitlines()[0].split()[:2] == [f"pu{number}_tran", f"pos_lsup_pu_{number}"]
+    assert instances(text) == [f"pos_lsup_pu_{number}"]
+    back = text.replace(f"pos_lsup_pu_{number}", "pos_lsup_xc_1").replace(f"pu{number}_tran", "xc_tran")
+    assert back == (BENCHES / "xc_tran.sp").read_text()
+
+
+@pytest.mark.parametrize("bench, copies", [("powerup", 4), ("cycle", 1)])
+def test_decks_of_the_two_cells_differ_only_in_cell(bench, copies):
+    first = (BENCHES / f"pu1_{bench}.sp").read_text()
+    second = (BENCHES / f"pu2_{bench}.sp").read_text()
+    assert instances(first) == ["pos_lsup_pu_1"] * copies
+    assert instances(second) == ["pos_lsup_pu_2"] * copies
+    assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first
+
+
+def test_race_step_as_in_xc_powerup():
+    tstep = ".param tstep = 0.1n"
+    assert tstep in (BENCHES / "pu1_powerup.sp").read_text()
+    assert tstep in (BENCHES / "xc_powerup.sp").read_text()

@@ -12,11 +12,14 @@ The library holds the following cells so far.
 | Cell            | Function                           | Width          | Supplies        |
 |-----------------|------------------------------------|----------------|-----------------|
 | pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 19 sites, 9.12 um | VDD, VDDH, VSS |
+| pos_lsup_pu_1   | X = A, powers up with X high       | 20 sites, 9.60 um | VDD, VDDH, VSS |
+| pos_lsup_pu_2   | as pos_lsup_pu_1, drive 2          | 23 sites, 11.04 um | VDD, VDDH, VSS |
 | pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
-The documents under `doc/` describe the template (*Double-height template*), the sizing of pos_lsup_xc_1
-(*pos_lsup_xc_1 device sizing*) and its width-ratio study (*Width-ratio study of pos_lsup_xc_1*), the parameter
+The documents under `doc/` describe the template and the shifters' floorplans (*Double-height template*), the sizing
+of pos_lsup_xc_1 (*pos_lsup_xc_1 device sizing*) and its width-ratio study with the contention of the pu cells
+(*Width-ratio study of pos_lsup_xc_1*), the parameter
 ranges of every PCell (*PCell parameter ranges*), the Liberty and Verilog views (*Characterisation and Liberty
 views*), the shifter bench figures beside the kit's sg13g2_LevelUp (*Level-up shifter bench and comparison*), the
 review of the plan (*Design review*) and the CI time per stage (*CI budget*).
