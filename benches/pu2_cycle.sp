@@ -1,10 +1,15 @@
-pu2_cycle  pos_lsup_pu_2 output after both supplies were off for 1 us
+pu2_cycle  pos_lsup_pu_2 output after both supplies were off for a time
 * ============================================================================
 * pu2_cycle.sp  pos_lsup_pu_2 power cycle with A low
 * ============================================================================
 .param tstep = 1n
+.param off_time = 1u
+.param restart = {0.11u+off_time}
 .csparam vddh_level = {vddh}
 .csparam step_size = {tstep}
+.csparam hold_size = {max(tstep,off_time/2000)}
+.csparam read_time = {restart+1.01u}
+.csparam stop_time = {restart+1.5u}
 
 * ----------------------------------------------------------------------------
 * cells under test
@@ -13,20 +18,24 @@ Xcycle  0  x_cycle  vdd_cycle  vddh_cycle  0  pos_lsup_pu_2
 Ccycle  x_cycle  0  10f
 
 * power cycle, both rails up in 10 ns and down in 10 ns at 0.1 us, off for
-* 1 us, then VDDH alone up in 10 ns at 1.11 us and held 1 us
+* off_time, then VDDH alone up in 10 ns and held 1 us
 Vvdd_cycle   vdd_cycle   0  PWL(0 0 10n {vdd} 0.1u {vdd} 0.11u 0)
-Vvddh_cycle  vddh_cycle  0  PWL(0 0 10n {vddh} 0.1u {vddh} 0.11u 0 1.11u 0 1.12u {vddh})
+Vvddh_cycle  vddh_cycle  0  PWL(0 0 10n {vddh} 0.1u {vddh} 0.11u 0 {restart} 0 {restart + 10n} {vddh})
+
+* Vtick drives nothing. Its corners, one every tstep over 200 ns from the
+* restart, hold the step there to tstep while N1 and N2 race again.
+Vtick  tick  0  PULSE(0 1 {restart} {tstep} {tstep} {tstep} {4 * tstep} {ceil(200n / (4 * tstep))})
 
 .control
 set num_threads=1
-tran $&step_size 2.12u 0 $&step_size
+tran $&step_size $&stop_time 0 $&hold_size
 
 * every measure preset to a value none can give, as in pu2_powerup.sp
 let unset = -1e30
 let level_before = unset
 let level_cycle = unset
 meas tran level_before find v(x_cycle) at=0.1u
-meas tran level_cycle find v(x_cycle) at=2.12u
+meas tran level_cycle find v(x_cycle) at=$&read_time
 
 let missed = 0
 foreach measure level_before level_cycle

@@ -249,12 +249,29 @@ branch, gated by A, and MP5 on the N2 branch, gated by A_N). The gate of that
 PMOS swings only to VDD while its source sits near VDDH, so it never turns
 off. It only limits the pull-up current while the input changes, and that
 reduction is the one property the pu cells claim. Both cells also carry a
-cross-coupled HV NMOS pair (MN4, MN5) and a power-up PMOS (MP6) beside MP1.
-pos_lsup_pu_2 has a larger output inverter than pos_lsup_pu_1 (MN3 of
-1.20 um and MP3 of 1.90 um in two fingers each, against 0.50 um and 1.08 um).
-The pull-downs of both are five 0.6 um fingers at L = 0.45 um, and MP1 is
-0.30 um by 0.45 um, so the ratio of Section 1 is 10.0 as for
-pos_lsup_xc_1. MP4, MP5 and MP6 are not part of that ratio.
+cross-coupled HV NMOS pair (MN4, MN5) and a power-up PMOS (MP6). MP6 is a
+gate capacitor, with its gate on N2 and its source, drain and body on VDDH,
+so that N2 follows VDDH up while VDDH ramps with VDD off. It conducts no DC
+current, but it loads N2 and couples it to VDDH whenever N2 switches.
+
+The two cells differ in the sizes listed below, as W/L in um with the number
+of fingers in parentheses where there is more than one.
+
+========  =============  =============
+Device    pos_lsup_pu_1  pos_lsup_pu_2
+========  =============  =============
+MP1, MP2  0.30/0.45      0.40/0.45
+MP4, MP5  0.30/0.40      0.40/0.40
+MP6       0.60/0.90      0.92/0.82
+MN3       0.50/0.45      1.20/0.45 (2)
+MP3       1.08/0.45      1.60/0.45 (2)
+========  =============  =============
+
+The pull-downs MN1 and MN2 of both cells are five 0.6 um fingers at
+L = 0.45 um. With MP1 0.30 um by 0.45 um, pos_lsup_pu_1 has the ratio of
+Section 1 of pos_lsup_xc_1, 10.0. The wider MP1 of pos_lsup_pu_2 lowers its
+ratio to (3.00/0.45)/(0.40/0.45) = 7.5. MP4, MP5 and MP6 are not part of that
+ratio.
 
 The three cells run on the project's transient benches (``xc_tran``,
 ``pu1_tran``, ``pu2_tran``), which differ only in the cell instantiated. The
@@ -277,13 +294,14 @@ tplh, tphl, tp     As the bench prints them, means over cycles 2 to 5
 =================  ===========================================================
 
 The charge window is longer than the peak window because the pu cells are
-still drawing current 1 ns after the input (80 uA for pos_lsup_pu_2 on a
-falling input at skew), and 4 ns ends well before the next input edge. The
-drawn current is the whole of VDDH, so it holds the latch, the limiters, the
-output inverter and, on a rising input, the 36 fC that charges the 10 fF load
-to 3.6 V. It does not separate the pull-up current of the latch. A cell must
-switch every edge by the rule of Section 2.1, and a raw file that is missing,
-cut or without one of the vectors stops the study with an error.
+still drawing current 1 ns after the input (94 uA for pos_lsup_pu_2 on a
+falling input at skew, on its schematic), and 4 ns ends well before the next
+input edge. The drawn current is the whole of VDDH, so it holds the latch,
+the limiters, MP6, the output inverter and, on a rising input, the 36 fC that
+charges the 10 fF load to 3.6 V. It does not separate the pull-up current of
+the latch. A cell must switch every edge by the rule of Section 2.1, and a
+raw file that is missing, cut or without one of the vectors stops the study
+with an error.
 
 6.2 Results
 -----------
@@ -298,38 +316,44 @@ Corner    Netlist  Cell           tplh  tphl  tp   Rising  Rising  Rising  Falli
                                                    peak    at      charge  peak     at       charge
 ========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
 sf        sch.     pos_lsup_xc_1  523   746   634  216.1   517     85.3    78.7     307      48.1
-sf        sch.     pos_lsup_pu_1  426   869   648  204.4   428     92.4    78.8     697      55.2
-sf        sch.     pos_lsup_pu_2  504   933   718  261.5   508     124.7   132.8    827      88.0
+sf        sch.     pos_lsup_pu_1  404   993   699  207.1   407     83.6    73.1     807      60.1
+sf        sch.     pos_lsup_pu_2  526   985   755  245.7   527     114.7   128.6    877      93.3
 sf        ext.     pos_lsup_xc_1  535   779   657  217.4   537     87.2    80.8     597      50.6
-sf        ext.     pos_lsup_pu_1  466   970   718  201.2   477     100.4   81.7     787      62.6
-sf        ext.     pos_lsup_pu_2  540   1014  777  261.3   547     132.4   134.5    902      94.9
+sf        ext.     pos_lsup_pu_1  440   1104  772  203.9   448     90.3    74.5     907      67.7
+sf        ext.     pos_lsup_pu_2  563   1062  813  246.1   567     121.7   129.4    947      99.6
 sf -40 C  sch.     pos_lsup_xc_1  390   565   477  313.8   387     87.3    114.0    257      49.6
-sf -40 C  sch.     pos_lsup_pu_1  315   641   478  287.9   317     91.1    112.7    437      54.2
-sf -40 C  sch.     pos_lsup_pu_2  372   681   526  369.4   377     122.6   186.3    597      83.9
+sf -40 C  sch.     pos_lsup_pu_1  298   720   509  293.2   308     82.9    103.6    577      58.0
+sf -40 C  sch.     pos_lsup_pu_2  384   725   554  346.0   387     112.8   180.6    642      89.5
 sf -40 C  ext.     pos_lsup_xc_1  394   588   491  317.4   392     88.3    120.6    457      52.0
-sf -40 C  ext.     pos_lsup_pu_1  344   716   530  283.9   352     99.1    117.0    497      61.7
-sf -40 C  ext.     pos_lsup_pu_2  398   744   571  370.1   402     130.2   188.3    662      90.9
+sf -40 C  ext.     pos_lsup_pu_1  325   802   563  289.7   332     89.7    105.7    657      65.6
+sf -40 C  ext.     pos_lsup_pu_2  411   784   598  347.7   412     119.8   181.9    697      95.7
 ========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
 
 The VDDH figures do not show the limiters halving the current. Against
-pos_lsup_xc_1, pos_lsup_pu_1 draws a rising-input peak 5 % to 11 % lower, the
-same falling-input peak within 3 %, and 4 % to 24 % more charge per edge.
-pos_lsup_pu_2 draws 17 % to 21 % more peak current on a rising input and
-56 % to 69 % more on a falling one. Its latch differs from that of
-pos_lsup_pu_1 only by a 9 % wider W/L of MP6, so the difference can be
-attributed to its larger output inverter. On a rising input every cell reaches its peak within 11 ps of its
-tplh, so that peak is set by the output inverter charging X and not by the
-latch. At skew the falling-input current of pos_lsup_xc_1 is a plateau of
-75 uA to 80 uA from about 250 ps to 650 ps with two humps of almost equal
-height. Its peak therefore lies at 307 ps on the schematic and at 597 ps on
-the extracted netlist, while the two values differ by 3 %.
+pos_lsup_xc_1, pos_lsup_pu_1 draws a peak 4 % to 9 % lower on a rising input
+and 7 % to 12 % lower on a falling one. Its charge per edge is within 5 % of
+that of pos_lsup_xc_1 on a rising input and 17 % to 34 % larger on a falling
+one, because its current after a falling input lasts longer. At skew on the
+schematic it still draws 37 uA 1 ns after the reference, against 2 uA for
+pos_lsup_xc_1. pos_lsup_pu_2 draws 10 % to 14 % more peak current than
+pos_lsup_xc_1 on a rising input and 51 % to 64 % more on a falling one, with
+29 % to 40 % and 81 % to 97 % more charge. It differs from pos_lsup_pu_1 in
+its latch (MP1, MP2, MP4 and MP5 0.40 um wide against 0.30 um, and a larger
+MP6) as well as in its output inverter, so these runs do not attribute the
+difference to either. On a rising input every cell reaches its peak within
+10 ps of its tplh, so that peak is set by the output inverter charging X and
+not by the latch. At skew the falling-input current of pos_lsup_xc_1 is a
+plateau of 75 uA to 80 uA from about 250 ps to 650 ps with two humps of
+almost equal height. Its peak therefore lies at 307 ps on the schematic and
+at 597 ps on the extracted netlist, while the two values differ by 3 %.
 
 pos_lsup_pu_1 is faster to a rising output and slower to a falling one than
-pos_lsup_xc_1. Its tp is 0 % to 2 % longer than that of pos_lsup_xc_1 on the
-schematic and 8 % to 9 % longer on the extracted netlist. pos_lsup_pu_2 is
-10 % to 18 % slower than pos_lsup_xc_1. At both corners the extracted netlist
-is slower than the schematic, by 3 % to 4 % for pos_lsup_xc_1 and by 8 % to
-11 % for the pu cells.
+pos_lsup_xc_1. Its tp is 7 % to 10 % longer than that of pos_lsup_xc_1 on
+the schematic and 15 % to 18 % longer on the extracted netlist.
+pos_lsup_pu_2 has the tplh of pos_lsup_xc_1 within 6 % and a tphl 28 % to
+36 % longer, so its tp is 16 % to 24 % longer. At both corners the extracted
+netlist is slower than the schematic, by 3 % to 4 % for pos_lsup_xc_1, by
+8 % for pos_lsup_pu_2 and by 11 % for pos_lsup_pu_1.
 
 6.3 Pull-down width
 -------------------
@@ -347,32 +371,35 @@ with tp in ps, peaks in uA (time in ps) and charges in fC.
 Cell           ng  Ratio  Edges  tp    Rising  Rising  Rising  Falling  Falling  Falling
                                        peak    at      charge  peak     at       charge
 =============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
-pos_lsup_pu_1  1   2.00   0/10   --    36.9    27      4.4     19.5     1000     76.2
-pos_lsup_pu_1  2   4.00   10/10  1798  86.2    1000    351.0   60.3     1000     85.4
-pos_lsup_pu_1  3   6.00   10/10  905   160.7   762     121.6   87.0     817      61.7
-pos_lsup_pu_1  4   8.00   10/10  717   183.9   528     98.4    79.2     737      55.9
-pos_lsup_pu_1  5   10.00  10/10  648   204.4   428     92.4    78.8     697      55.2
-pos_lsup_pu_2  1   2.00   0/10   --    37.2    27      4.5     19.3     1000     76.0
-pos_lsup_pu_2  2   4.00   0/10   --    87.1    1000    506.3   147.0    77       47.6
-pos_lsup_pu_2  3   6.00   10/10  1066  215.5   992     202.9   132.0    1000     95.9
-pos_lsup_pu_2  4   8.00   10/10  814   240.5   653     144.1   132.7    877      88.9
-pos_lsup_pu_2  5   10.00  10/10  718   261.5   508     124.7   132.8    827      88.0
+pos_lsup_pu_1  1   2.00   0/10   --    37.6    27      4.1     18.9     992      73.2
+pos_lsup_pu_1  2   4.00   10/10  1551  120.8   1000    161.4   48.0     1000     90.3
+pos_lsup_pu_1  3   6.00   10/10  934   164.4   662     99.6    72.5     1000     66.0
+pos_lsup_pu_1  4   8.00   10/10  763   186.8   487     87.0    72.6     857      60.6
+pos_lsup_pu_1  5   10.00  10/10  699   207.1   407     83.6    73.1     807      60.1
+pos_lsup_pu_2  1   1.50   0/10   --    40.3    26      3.5     18.7     992      71.5
+pos_lsup_pu_2  2   3.00   0/10   --    77.1    1000    455.8   168.5    0        42.8
+pos_lsup_pu_2  3   4.50   10/10  1230  202.9   1000    183.9   65.6     837      111.8
+pos_lsup_pu_2  4   6.00   10/10  882   226.7   677     131.8   129.2    977      96.7
+pos_lsup_pu_2  5   7.50   10/10  755   245.7   527     114.7   128.6    877      93.3
 =============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
 
-With one finger neither cell ever flips, and X stays at VDDH throughout, so
-the figures of those rows are no contention. With two fingers pos_lsup_pu_2
-follows the input, but X has reached only about 3.1 V (86 % of VDDH) when
-the input falls again, and the half-flipped latch still draws 150 uA to
-180 uA from VDDH 3 ns to 4.5 ns after the rising input. That point fails the
-90 % threshold. A peak at 1000 ps lies on the end of its window, where the
-current was still rising, and it appears only at points near or below the
-boundary. The five-finger rows are the drawn sizes and repeat the schematic
-figures of Section 6.2.
+With one finger neither cell ever flips, and X never falls below 3.47 V
+(96 % of VDDH), so the figures of those rows are no contention. With two
+fingers pos_lsup_pu_2 follows the input, but X has reached only about 2.7 V
+(74 % of VDDH) when the input falls again, and the half-flipped latch still
+draws 157 uA to 173 uA from VDDH from 3 ns after the rising input until the
+input falls. That point fails the 90 % threshold, and its falling-input peak
+lies at the reference time because that current is still flowing there. A
+peak at 1000 ps lies on the end of its window, where the current was still
+rising, and it appears only at points of three fingers or fewer. The
+five-finger rows are the drawn sizes and repeat the schematic figures of
+Section 6.2.
 
 The least switching ratio of each pu cell is listed below beside that of
 pos_lsup_xc_1 at the same corner on its schematic (Section 2.2). The margin
-is the drawn ratio of 10.0 divided by the least switching ratio. The pu sweep
-steps the ratio by 2.0, against 0.37 for the one-finger points of
+is the drawn ratio (10.0, and 7.5 for pos_lsup_pu_2) divided by the least
+switching ratio. The pu sweep steps the ratio by 2.0 for pos_lsup_pu_1 and
+by 1.5 for pos_lsup_pu_2, against 0.37 for the one-finger points of
 pos_lsup_xc_1, so its boundary is known more coarsely.
 
 ==============  =======  ===============  ===============  ======
@@ -380,14 +407,19 @@ Cell            Step     Largest failing  Least switching  Margin
 ==============  =======  ===============  ===============  ======
 pos_lsup_xc_1   0.37     4.44             4.81             2.08
 pos_lsup_pu_1   2.00     2.00             4.00             2.50
-pos_lsup_pu_2   2.00     4.00             6.00             1.67
+pos_lsup_pu_2   1.50     3.00             4.50             1.67
 ==============  =======  ===============  ===============  ======
 
 pos_lsup_pu_1 switches with a pull-down of two fingers (1.2 um) and
-pos_lsup_pu_2 needs three (1.8 um). Both boundaries lie within one step of
-that of pos_lsup_xc_1, so the limiters do not lower the ratio the latch needs
-by more than the sweep can resolve. The cold skew corner, where
-pos_lsup_xc_1 needs its largest ratio, was not swept.
+pos_lsup_pu_2 needs three (1.8 um). pos_lsup_pu_1 switches at a ratio of
+4.00, where pos_lsup_xc_1 fails (4.44), so it needs a ratio at least 0.44
+lower than pos_lsup_xc_1. The sweep does not tell how much of that comes from
+the limiters and how much from the NMOS pair and MP6. The boundary of
+pos_lsup_pu_2 lies between 3.00 and 4.50 and may coincide with that of
+pos_lsup_xc_1, so no change in the ratio its latch needs is resolved. Because
+its drawn ratio is only 7.5, pos_lsup_pu_2 has the smallest margin of the
+three cells. The cold skew corner, where pos_lsup_xc_1 needs its largest
+ratio, was not swept.
 
 6.4 Measurement check
 ---------------------
@@ -403,10 +435,10 @@ listed below.
 Figure                  Script         ngspice
 ======================  =============  =============
 Rising, crossing (ns)   21.0250        21.0250
-Rising, charge (fC)     92.3867        92.3872
-Rising, peak (uA)       204.4056       204.4056
-Falling, charge (fC)    55.1627        55.1578
-Falling, peak (uA)      78.8306        78.8306
+Rising, charge (fC)     83.5802        83.5818
+Rising, peak (uA)       207.1002       207.1002
+Falling, charge (fC)    60.1386        60.1341
+Falling, peak (uA)      73.1281        73.1281
 ======================  =============  =============
 
 The peaks and their times agree exactly, and the charges agree within 0.01 %.
@@ -416,15 +448,15 @@ against hand calculations.
 6.5 Reproduction
 ----------------
 
-The figures of this section were produced by ``python3
-benches/pu_contention.py``, run from the repository root with ``PDK_ROOT``
-pointing at the kit installation, at commit f3ecde1 with an uncommitted
-working tree. The pu cells, their benches and the script were not yet
-committed, and the Makefile and ``signoff/poshcells.toml`` held uncommitted
-changes. ``make studies`` runs the same command. The script runs the three
-commands below, with at most three runs at once and one ngspice thread per
-run. BENCHES stands for the ten variant benches (``pu1_tran_mn1`` to
-``pu1_tran_mn5`` and ``pu2_tran_mn1`` to ``pu2_tran_mn5``).
+The figures of this section were produced by ``taskset -c 2-7 python3
+benches/pu_contention.py`` at commit 81d8ade, run from the root of an export
+of that commit with ``PDK_ROOT`` pointing at the kit installation and with
+``build/gds/`` and ``build/extracted/`` of the working tree copied in. A run
+in the working tree printed the same figures. ``make studies`` runs the same
+script without ``taskset``. The script runs the three commands below,
+with at most three runs at once and one ngspice thread per run. BENCHES
+stands for the ten variant benches (``pu1_tran_mn1`` to ``pu1_tran_mn5`` and
+``pu2_tran_mn1`` to ``pu2_tran_mn5``).
 
 .. code-block:: sh
 
@@ -442,4 +474,5 @@ For the extracted runs signoff extracts each cell from ``build/gds/`` and
 compares it with its schematic. All three matched, and the netlists
 simulated are those of ``build/extracted/``. ``python3
 benches/pu_contention.py compare`` and ``python3 benches/pu_contention.py
-widths`` run one part each. The whole study took 26 s.
+widths`` run one part each. The whole study took 24 s and 30 s in two runs
+on six cores.

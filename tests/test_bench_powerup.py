@@ -240,3 +240,47 @@ def test_race_step_as_in_xc_powerup():
     tstep = ".param tstep = 0.1n"
     assert tstep in (BENCHES / "pu1_powerup.sp").read_text()
     assert tstep in (BENCHES / "xc_powerup.sp").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Slow ramps
+# ----------------------------------------------------------------------------
+
+# X is a share of VDDH told apart by the time of reading: 150 us for the
+# 100 us ramp, 1.5 ms for the 1 ms ramp and 15 ms for the 10 ms ramp.
+RAMP_STAND_IN = """
+.subckt {cell} A X VDD VDDH VSS
+Bx  drive  VSS  V = v(VDDH) * (time < 1m ? {short} : (time < 10m ? {mid} : {long})) / 100
+Rx  drive  X    100
+.ends
+"""
+RAMP_FIGURES = ["x_100us_pct", "x_1ms_pct", "x_10ms_pct", "x_ramps_pct"]
+
+
+def ramps(tmp_path, deck, vddh=f"{VDDH}", **shares):
+    cell = RAMP_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", **shares)
+    return run(tmp_path, cell, f"pu{deck}_ramps.sp", vddh)
+
+
+@pytest.mark.parametrize("short, mid, long", [(91, 95, 97), (97, 91, 95), (95, 97, 91)],
+                         ids=["short_lowest", "mid_lowest", "long_lowest"])
+def test_ramps_take_the_worst(tmp_path, deck, short, mid, long):
+    figures = ngspice.figures(ramps(tmp_path, deck, short=short, mid=mid, long=long), RAMP_FIGURES)
+    assert figures["x_100us_pct"] == pytest.approx(short, abs=0.01)
+    assert figures["x_1ms_pct"] == pytest.approx(mid, abs=0.01)
+    assert figures["x_10ms_pct"] == pytest.approx(long, abs=0.01)
+    assert figures["x_ramps_pct"] == pytest.approx(91, abs=0.01)
+
+
+def test_ramps_without_vddh_print_nothing(tmp_path, deck):
+    log = ramps(tmp_path, deck, vddh=None, short=95, mid=95, long=95)
+    assert printed(log) & set(RAMP_FIGURES) == set()
+    with pytest.raises(ngspice.SpiceRunError):
+        ngspice.figures(log, RAMP_FIGURES)
+
+
+def test_ramp_decks_differ_only_in_cell():
+    first = (BENCHES / "pu1_ramps.sp").read_text()
+    second = (BENCHES / "pu2_ramps.sp").read_text()
+    assert instances(first) == ["pos_lsup_pu_1"] * 3
+    assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first
