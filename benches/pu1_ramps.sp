@@ -2,8 +2,7 @@ pu1_ramps  pos_lsup_pu_1 power-up with slow VDDH ramps and VDD at 0 V
 * ============================================================================
 * pu1_ramps.sp  pos_lsup_pu_1 output after VDDH ramps of 100 us to 10 ms
 * ============================================================================
-* Three copies, each on its own VDDH, with VDD and A at 0 V. VDD appears only
-* as the corner's value of a source that drives nothing.
+* Three copies, each on its own VDDH, with VDD and A at 0 V.
 .csparam vddh_level = {vddh}
 
 * ----------------------------------------------------------------------------
@@ -20,7 +19,6 @@ Clong   x_long   0  10f
 Vvddh_short  vddh_short  0  PWL(0 0 100u {vddh})
 Vvddh_mid    vddh_mid    0  PWL(0 0 1m {vddh})
 Vvddh_long   vddh_long   0  PWL(0 0 10m {vddh})
-Vunused      unused      0  {vdd}
 
 .control
 set num_threads=1
@@ -30,6 +28,9 @@ let unset = -1e30
 let level_short = unset
 let level_mid = unset
 let level_long = unset
+let drawn_short = unset
+let drawn_mid = unset
+let drawn_long = unset
 
 * One run per ramp, each held for half its length and in 3000 steps or
 * more. The cold corners leave the latch to currents of femtoamps, under the
@@ -38,13 +39,16 @@ option gmin=1e-15
 option abstol=1e-16
 tran 50n 150u 0 50n
 meas tran level_short find v(x_short) at=150u
+meas tran drawn_short find i(vvddh_short) at=150u
 tran 0.5u 1.5m 0 0.5u
 meas tran level_mid find v(x_mid) at=1.5m
+meas tran drawn_mid find i(vvddh_mid) at=1.5m
 tran 5u 15m 0 5u
 meas tran level_long find v(x_long) at=15m
+meas tran drawn_long find i(vvddh_long) at=15m
 
 let missed = 0
-foreach measure level_short level_mid level_long
+foreach measure level_short level_mid level_long drawn_short drawn_mid drawn_long
   if $measure = unset
     let missed = missed + 1
   end
@@ -75,6 +79,19 @@ if (level_short <> unset) and (level_mid <> unset) and (level_long <> unset)
     let x_ramps_pct = x_10ms_pct
   end
   print x_ramps_pct
+end
+
+* VDDH current at the end of each hold, the largest; it varies with
+* mismatch where the levels do not
+if (drawn_short <> unset) and (drawn_mid <> unset) and (drawn_long <> unset)
+  let ivddh_ramps_na = -drawn_short * 1e9
+  if -drawn_mid * 1e9 > ivddh_ramps_na
+    let ivddh_ramps_na = -drawn_mid * 1e9
+  end
+  if -drawn_long * 1e9 > ivddh_ramps_na
+    let ivddh_ramps_na = -drawn_long * 1e9
+  end
+  print ivddh_ramps_na
 end
 .endc
 

@@ -10,7 +10,7 @@ module pos_lsup_pu_1 (A, X);
     assign X = A;
 
     specify
-        (A => X) = (0.526, 1.084);
+        (A => X) = (0.524, 1.118);
     endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@
 
 * input inverter on VDD
 XMN0 A_N A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-XMP0 A_N A VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+XMP0 A_N A VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 m=1
 
 * pull-downs
 XMN1 N1 A VSS VSS sg13_hv_nmos w=3.00u l=0.45u ng=5 m=1
@@ -22,11 +22,15 @@ XMP5 N2 A_N S2 VDDH sg13_hv_pmos w=0.40u l=0.40u ng=1 m=1
 * VDDH up while VDDH ramps with VDD off
 XMP6 VDDH N2 VDDH VDDH sg13_hv_pmos w=0.92u l=0.82u ng=1 m=1
 
+* off PMOS beside MP2, whose leakage holds N2 above N1 while a slow VDDH
+* ramp leaves the latch to leakage
+XMP7 N2 VDDH VDDH VDDH sg13_hv_pmos w=1.20u l=0.40u ng=1 m=1
+
 * cross-coupled NMOS pair
 XMN4 N1 N2 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
 XMN5 N2 N1 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
 
 * output inverter on VDDH
 XMN3 X N1 VSS VSS sg13_hv_nmos w=1.20u l=0.45u ng=2 m=1
-XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.60u l=0.45u ng=2 m=1
+XMP3 X N1 VDDH VDDH sg13_hv_pmos w=1.60u l=0.45u ng=1 m=1
 .ends

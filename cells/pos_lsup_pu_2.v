@@ -10,7 +10,7 @@ module pos_lsup_pu_2 (A, X);
     assign X = A;
 
     specify
-        (A => X) = (0.516, 0.953);
+        (A => X) = (0.516, 0.988);
     endspecify
 endmodule
 `endcelldefine

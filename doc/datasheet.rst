@@ -55,7 +55,19 @@ VDDH and the VDDH current at the end of each hold. Two more copies take VDD
 up first, in 10 ns, with A held low and high, and then ramp VDDH in 1 us.
 The time step is held to 0.1 ns by the deck parameter tstep, because the
 race between the two internal nodes during the 10 ns ramp can end otherwise
-with longer steps (Section 2.3).
+with longer steps (Section 2.3). The benches of the pu cells hold the step
+to tstep for the first 200 ns only, by a source that drives nothing and has
+a corner every tstep there, and let it grow to hold_step (1 ns) afterwards
+(Section 3.5). They also print split_mv, N2 minus N1 as VDDH first passes
+1.0 V, the worse of the two ramps.
+
+Two more benches run on the pu cells only. The ramps bench holds VDD and A
+at 0 V and ramps VDDH in 100 us, 1 ms and 10 ms, each held for half its
+length, and prints X after each and the worst (x_ramps_pct). The cycle bench
+takes VDD and VDDH up with A low, so that X is low, drops both in 10 ns,
+keeps them off for a time set by the deck parameter off_time (1 us unless a
+run sets it), then ramps VDDH alone in 10 ns and prints X 1 us later
+(x_cycle_pct).
 
 2. pos_lsup_xc_1
 ================
@@ -138,7 +150,154 @@ With 2 ns steps the race ends otherwise at four corners. At 0.05 ns and
 0.1 ns, and every VDDH current within 0.7 %. After the 1 us ramp and with VDD
 up first, X is the same at all four steps within 0.06 % of VDDH.
 
-3. Beside the kit's sg13g2_LevelUp
+3. pos_lsup_pu_1 and pos_lsup_pu_2
+==================================
+
+3.1 Transient figures
+---------------------
+
+The pu cells add to the latch of pos_lsup_xc_1 a current-limiting PMOS in
+series with each cross-coupled pull-up, a cross-coupled NMOS pair and the
+power-up PMOS MP6. MP6 has its gate on N2 and its source, drain and body on
+VDDH, so it conducts nothing and couples N2 to VDDH while VDDH ramps. The
+figures of the shifter bench on the extracted netlists are listed below
+(delays and edges in ps, power in uW, energy in fJ, static current in nA).
+
+==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
+Corner                      Cell           tplh  tphl  tp    trise  tfall  pavg  ecycle  istat
+==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  243   817   530   193    294   42.6  426     0.0258
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  268   741   505   157    223   53.8  538     0.0259
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  461   1412  937   334    464   35.0  350     0.259
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  531   1291  911   290    347   44.4  444     0.268
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  148   531   339   126    210   52.4  524     0.0227
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  158   476   317   97     162   66.5  665     0.0229
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  440   1104  772   281    352   58.2  582     3.48
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  563   1062  813   285    264   81.0  810     3.49
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  325   802   563   195    233   57.1  571     0.00562
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  411   784   598   188    176   78.9  789     0.00568
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  346   1023  685   240    306   33.5  335     0.00104
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  394   957   676   203    229   41.9  419     0.00104
+==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
+
+Every row of the specification holds at every corner, the least margins
+being tp at slow (937 ps and 911 ps against 1500 ps) and the slower edge of
+pos_lsup_pu_2 at slow (347 ps against 400 ps). Swing is 100 % throughout.
+tphl is the slower delay, because N1 rises through two 0.30 um PMOS in
+series (0.40 um in pos_lsup_pu_2). Beside pos_lsup_xc_1 (its figures at the
+same corners in the ``signoff run`` of Section 5) tp is 15 % to 49 % longer and the
+energy per cycle 11 % to 32 % higher for pos_lsup_pu_1, and 22 % to 39 %
+and 40 % to 67 % for pos_lsup_pu_2. Their contention current is compared in *Width-ratio
+study of pos_lsup_xc_1*, Section 6.
+
+3.2 Power-up with VDD off
+-------------------------
+
+The power-up figures are listed below. X comes up at VDDH after both ramps
+at every corner, and the VDDH current at the end of the hold is under
+0.2 nA. With VDD up first X follows A at every corner (0 % with A low,
+100 % with A high, not listed).
+
+==========================  =============  ========  ========  ===========  ============  =========  ==========
+Corner                      Cell           X, 1 us   X, 10 ns  IVDDH, 1 us  IVDDH, 10 ns  Split,    Split,
+                                           (%)       (%)       (nA)         (nA)          1 us (mV)  10 ns (mV)
+==========================  =============  ========  ========  ===========  ============  =========  ==========
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  100       100       0.046        0.048         997        93
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  100       100       0.051        0.053         998        120
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  100       100       0.134        0.140         997        98
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  100       100       0.148        0.154         997        125
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100       100       0.038        0.040         998        93
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100       100       0.042        0.044         998        119
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  100       100       0.177        0.178         998        109
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  100       100       0.192        0.192         998        136
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100       100       0.036        0.038         915        90
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100       100       0.040        0.042         436        118
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  100       100       0.033        0.034         112        94
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100       100       0.037        0.038         134        123
+==========================  =============  ========  ========  ===========  ============  =========  ==========
+
+After the 1 us ramp the latch has resolved before VDDH reaches 1.0 V at the
+hot and typical corners, so split_mv comes from the 10 ns ramp at every
+corner. Over 30 mismatch samples at the typical corner it lies between
+90.6 mV and 95.0 mV (sigma 1.0 mV) for pos_lsup_pu_1 and between 118.0 mV
+and 122.8 mV (sigma 1.1 mV) for pos_lsup_pu_2, against the 50 mV bound.
+
+3.3 Slow ramps
+--------------
+
+X after VDDH ramps of 100 us, 1 ms and 10 ms with VDD and A at 0 V is
+listed below as a share of VDDH.
+
+==========================  =============  ======  ======  ======
+Corner                      Cell           100 us  1 ms    10 ms
+                                           (%)     (%)     (%)
+==========================  =============  ======  ======  ======
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  100     100     100
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  100     100     100
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  100     100     100
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  100     100     100
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100     100     100
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100     0       100
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  100     100     100
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  100     100     100
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100     0       100
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100     100     100
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  100     0       100
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100     100     100
+==========================  =============  ======  ======  ======
+
+At 125 C leakage decides the latch, and X comes up high after every ramp in
+this and in every other setting tried. At -40 C and 25 C the latch is left to
+currents of femtoamps. There the outcome changed from run to run of the
+same cell as the time step (2 us to 5 us against 50 ns to 5 us) and gmin and
+abstol (ngspice's defaults against 1e-15 S and 1e-16 A) were changed, and
+the cases that came up low moved between ramps and corners. The lows at
+-40 C above are therefore not a resolved result, and neither are the highs.
+The project's rows pu1_powerup_slow and pu2_powerup_slow hold at the 125 C
+corners only, and the cold case stays open in signoff/pending.
+
+3.4 Power cycle
+---------------
+
+X after a power cycle with A low (X low before it) is listed below as a
+share of VDDH for four off times.
+
+==========================  =============  ======  ======  ======  ======
+Corner                      Cell           20 ns   1 us    100 us  10 ms
+                                           (%)     (%)     (%)     (%)
+==========================  =============  ======  ======  ======  ======
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  0       0       0       100
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  0       0       0       100
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  0       0       100     100
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  0       0       100     100
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  0       0       0       100
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  0       0       0       100
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  0       0       100     100
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  0       100     100     100
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  0       0       0       0
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  0       0       0       0
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       0       0
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  0       0       0       0
+==========================  =============  ======  ======  ======  ======
+
+Charge left on N1 decides the latch when VDDH returns, and it drains only by
+leakage. X therefore comes up high only from discharged nodes, after an off
+time of 100 us at 125 C, 10 ms at 25 C and at ff -40 C, and more than 10 ms
+at the two cold corners with VDD = 1.08 V. A shorter power cycle leaves X
+in the state it had. This is listed in signoff/pending as unmet.
+
+3.5 Time step of the power-up bench
+-----------------------------------
+
+The pu power-up bench was run with hold_step at 1 ns and at 0.1 ns, the
+latter holding the step to 0.1 ns over the whole run. At every corner and
+for both cells X, split_mv of the 10 ns ramp and the VDDH currents agree to
+the digits of Section 3.2, and the split of the 1 us ramp within 3 %. On the
+first form of the cells (MP6 beside MP1 as a pull-up), a run with steps of
+up to 1 ns from the start ended the fast ramp with X low at three corners
+where steps of 0.1 ns gave X high, which is why the window is there.
+
+4. Beside the kit's sg13g2_LevelUp
 ==================================
 
 The kit's sg13g2_LevelUp, taken from the kit's IO netlist
@@ -147,8 +306,8 @@ sections, temperature and supplies, at the four corners of the specification.
 Its netlist has no layout parasitics, while pos_lsup_xc_1 runs on its
 extracted netlist. The kit's cell sits inside the IO pad ring. Its Activ,
 GatPoly and Metal1 shapes in the kit's IO layout span 3.51 um by 18.80 um
-(66.0 um2). pos_lsup_xc_1 occupies 75.44 um2 as signoff measures it. The
-figures are listed below.
+(66.0 um2). pos_lsup_xc_1 occupies 68.95 um2 (19 sites). The figures are
+listed below.
 
 =====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
 Corner                 Cell            tplh (ps)  tphl (ps)  tp (ps)  Rise (ps)  Fall (ps)  Pavg (uW)  PDP (fJ)  Ecycle (fJ)  Istat (nA)
@@ -170,7 +329,7 @@ this library's specification sets for its own shifters.
 The xc figures of this table agree with those of Section 2.1 to the last digit
 shown, although the two were made by different drivers of the same bench.
 
-4. Reproduction
+5. Reproduction
 ===============
 
 Every figure above but those of Section 2.3 comes from a run of commit
@@ -196,3 +355,24 @@ Section 2.2 to the digits shown there.
 .. code-block:: sh
 
    signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/powerup-steps
+
+The figures of Section 3 come from runs of commit 892bb20 from the
+repository root, after ``make``, by the commands below, except those of
+Section 3.5 and the figures of pos_lsup_xc_1 that Section 3.1 compares
+with, which come from commit 90ecbb9 (the second command below and the
+``signoff run`` of ``make test``). The two commits hold the same cells and
+benches.
+
+.. code-block:: sh
+
+   signoff sim -j 6 signoff/poshcells.toml pu1_tran pu2_tran pu1_powerup pu2_powerup pu1_ramps pu2_ramps --out build/datasheet-pu2
+   signoff sim -j 6 signoff/poshcells.toml pu1_powerup pu2_powerup --samples 0 --at hold_step=1n,0.1n --out build/powerup-holdsteps
+   signoff sim -j 6 signoff/poshcells.toml pu1_ramps pu2_ramps --corner typ_1p20V_3p30V_25C,slow_1p08V_3p00V_125C,fast_1p32V_3p60V_m40C,skew_1p08V_3p60V_125C,skewcold_1p08V_3p60V_m40C,slowcold_1p08V_3p00V_m40C --out build/datasheet-ramps
+   signoff sim -j 6 signoff/poshcells.toml pu1_cycle pu2_cycle --at off_time=20n,1u,100u,10m --out build/datasheet-cycle
+
+The first also runs the 30 mismatch samples of Section 3.2. The other
+settings of Section 3.3 (steps of up to 2 us in one run, and ngspice's
+default gmin and abstol) and the earlier form of the power-up bench in
+Section 3.5 were run on the working tree before commit 81d8ade and are not
+kept.
+

@@ -72,9 +72,8 @@ below.
        reduction in contention.
      - ``make studies`` (*Width-ratio study of pos_lsup_xc_1*, Section 6).
        The VDDH figures there do not show the current halved. Against
-       pos_lsup_xc_1 at the skew corners, pos_lsup_pu_1 draws a rising-input
-       peak 5 % to 11 % lower and the same falling-input peak, and
-       pos_lsup_pu_2 draws more because of its larger output inverter.
+       pos_lsup_xc_1 at the skew corners, pos_lsup_pu_1 draws peaks 4 % to
+       12 % lower, and pos_lsup_pu_2 draws more.
    * - R6, pu cells cannot power up high
      - With VDD off both pull-downs are off, and the node that must fall
        floats near 0.6 VDDH. The output inverter then conducts, X settles
@@ -84,7 +83,7 @@ below.
        cells a VDDH latch while VDD is off, and the VDDH current at the end
        of power-up is bounded. pos_lsup_xc_1 keeps the plain form and reports
        its VDD-off current. The pair alone does not decide the state, and
-       the power-up PMOS had to move to the other branch (Section 7, G1).
+       the power-up PMOS had to change (Section 7, G1 and G2).
      - Spec rows pu1_powerup, pu1_powerup_current, pu2_powerup and
        pu2_powerup_current at every corner, and the faults
        pu1_extra_pmos_opposite and pu2_extra_pmos_opposite, in
@@ -599,3 +598,161 @@ measure as missed when it returns exactly its preset of -1, which a level
 average of -1 V would also do. The pin-capacitance figure test cannot tell a
 rise and fall swap apart, because the simulated charges differ by 0.2 %, so
 the hand cases of tests/test_characterize.py carry that check.
+
+7. Review of the pu cells
+=========================
+
+The pu cells depart from the plan in one place. The plan's Section 2 puts
+one extra PMOS beside the pull-up of the node that must rise (MP2, gate N1).
+The drawn cells hold two extra PMOS instead. MP6 has its gate on N2, the
+node that must rise, and its source, drain and body on VDDH, so it is a gate
+capacitor that couples N2 up while VDDH ramps fast. MP7 runs from VDDH to N2
+beside MP2 with its gate on VDDH, so it is off, and its leakage holds N2
+above N1 while a slow ramp leaves the latch to leakage. The planted faults
+move MP6's gate to N1. The change was reviewed by fresh readers who saw only
+the plan, the issue and the change, first with MP6 beside MP1 as a pull-up
+and then with MP6 alone as a capacitor. Their findings and what was done are
+listed below. The runs named are those of *Level-up shifter bench and
+comparison*, Section 3, unless another is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - G1, extra PMOS beside MP2
+     - While VDDH is under the PMOS threshold each internal node follows it
+       through the gate capacitance of the PMOS it drives. N1 drives MP2 and
+       the output PMOS, N2 only MP1. A pull-up beside MP2 adds gate area to
+       N1 as well, and in schematic runs X came up low at every corner for
+       the 10 ns and 1 us ramps, so the plan's fault would catch nothing.
+     - high
+     - Fixed by the change above.
+     - Spec rows pu1_powerup and pu2_powerup at every corner, and the faults
+       pu1_extra_pmos_opposite and pu2_extra_pmos_opposite.
+   * - G2, slow ramps
+     - With MP6 beside MP1 as a pull-up, X came up low after VDDH ramps of
+       100 us and 1 ms at the 125 C corners (ss, sf, ff, fs), on the
+       schematic and on the extracted netlist, because MP6 added leakage to
+       N1's pull-up.
+     - high
+     - Fixed. MP6 is a gate capacitor. The reader's fix, a capacitor plus a
+       0.3/0.45 um pull-up beside MP2, gave X low at ss and sf -40 C with a
+       1 ms ramp in schematic runs and was not taken. G12 adds MP7.
+     - Project rows pu1_powerup_slow and pu2_powerup_slow at the 125 C
+       corners (benches pu1_ramps and pu2_ramps).
+   * - G3, wiring capacitance
+     - In the reader's runs on a copy of the cell, 0.5 fF to 1 fF of wire
+       between N1 and VDDH flips it.
+     - high
+     - None needed. Every pu row is judged on the extracted netlist.
+     - ``signoff run``, every pu row.
+   * - G4, cold slow ramps
+     - At 25 C and -40 C a slow ramp leaves the latch to currents of
+       femtoamps, and the simulated outcome changes with the time step and
+       with gmin and abstol.
+     - medium
+     - Open. The rows hold at 125 C only, and the case is listed in
+       signoff/pending as undecided.
+     - *Level-up shifter bench and comparison*, Section 3.3.
+   * - G5, margin figure
+     - After the 1 us ramp the latch resolves before VDDH reaches 1.0 V, so
+       the split there shows the outcome, not the margin.
+     - medium
+     - None needed. split_mv takes the worse ramp, which is the 10 ns ramp
+       at every corner (90 mV to 136 mV). The sweep of an initial N1 offset
+       that the reader proposed was not run. The power cycle of G7 shows
+       that a few hundred millivolts on N1 decide the latch.
+     - Spec rows pu1_powerup_mismatch and pu2_powerup_mismatch.
+   * - G6, mismatch
+     - None found by the reader in 100 samples.
+     - low
+     - None needed.
+     - The 30-sample rows (split 90.6 mV to 95.0 mV and 118.0 mV to
+       122.8 mV).
+   * - G7, power cycle
+     - The case C2 of Section 1, run again on the drawn cells.
+     - medium
+     - Open, as C2. The datasheet gives the off time after which X comes
+       up high at each corner.
+     - *Level-up shifter bench and comparison*, Section 3.4.
+   * - G8, rising-edge contention
+     - In the reader's runs with MP6 as a pull-up beside MP1, tplh grew as
+       VDD fell and the edge failed at VDD = 0.9 V.
+     - medium
+     - The drawn MP6 adds no pull-up. The contention study reports each
+       edge. A run below the corners' VDD was not made.
+     - *Width-ratio study of pos_lsup_xc_1*, Section 6.
+   * - G9, plan text
+     - The plan's Section 2 still names the fault's position for the extra
+       PMOS.
+     - low
+     - This table records the departure. The plan is not edited here.
+     - None.
+   * - G10, fault patches
+     - A fault that moves only part of the change may not fail.
+     - low
+     - The patches move MP6's gate to N1 in the schematic and in the
+       generator, and the faulty layouts pass DRC and LVS.
+     - signoff's faults check.
+   * - G11, supply orders
+     - VDD removed while VDDH stays.
+     - low
+     - None needed. In the second reader's schematic runs X kept both
+       states with VDD removed and VDDH held 1 ms, and followed A when the
+       supplies came up together or VDD lagged. VDD first with A low and
+       high is in the power-up bench.
+     - Power-up bench, VDD-first copies.
+   * - G12, slow ramps with mismatch
+     - The capacitor form is symmetric in DC, so mismatch decides a slow
+       ramp when the cell is warm. On the extracted netlist at sf 125 C,
+       19 of 30 samples of pos_lsup_pu_1 came up with X low after a 1 ms or
+       10 ms ramp.
+     - high
+     - Fixed by MP7 (1.20/0.40 um), for which pos_lsup_pu_1 gave up 0.15 um
+       of its input PMOS and 0.14 um of MP6's width to stay at 21 sites. The
+       rows below count the samples on the extracted netlists. The reader's
+       fix, off devices of 6.0/0.45 um (NMOS on N1) and 2.0/0.45 um (PMOS on
+       N2), does not fit the bands. In schematic runs at 125 C outside the
+       specification's corners, MP7 of 1.2 um left 1 sample of 30 low at ff
+       and tt and 4 at fs, and 2.4 um left 1 at fs, so those corners stay
+       exposed.
+     - Project rows pu1_powerup_slow and pu2_powerup_slow, 30 samples at
+       slow_1p08V_3p00V_125C and skew_1p08V_3p60V_125C.
+   * - G13, blind mismatch row
+     - split_mv of the 10 ns ramp varies by about 1 mV over 30 samples and
+       cannot see G12.
+     - high
+     - The slow rows of G12 count every sample. The specification's
+       mismatch row stays as it is.
+     - As G12.
+   * - G14, slow ramps outside the bench
+     - The power-up bench ramps only in 10 ns and 1 us.
+     - medium
+     - The ramps bench of G2, kept apart because the specification's rows
+       name the power-up bench and its ramps.
+     - Benches pu1_ramps and pu2_ramps.
+   * - G15, residual charge
+     - The second reader found the minimum off time of G7 at 25 C and at
+       125 C too, and no discharge path for N1 while VDDH is at 0 V.
+     - high
+     - Open, as C2 and G7. The datasheet gives the off times.
+     - *Level-up shifter bench and comparison*, Section 3.4.
+   * - G16, faults and MP7
+     - With a DC skew added, a fault that moves only MP6 might no longer
+       fail.
+     - medium
+     - The fault still fails at the 10 ns ramp, which coupling decides, so
+       the patches move MP6 only.
+     - signoff's faults check.
+   * - G17, extracted matrix
+     - The capacitor form was shown on the schematic only.
+     - medium
+     - Every pu row, the ramps and the cycle runs are on the extracted
+       netlists.
+     - ``signoff run`` and the runs of the datasheet.
+

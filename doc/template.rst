@@ -217,9 +217,13 @@ more.
 =============================================
 
 The pu cells are drawn by poshcells/cells/pu.py with the input stage of
-pos_lsup_xc_1 (poshcells/cells/stage.py) in the same left strip. pos_lsup_pu_1
-is 20 sites wide (9.60 um, 72.58 um2) and pos_lsup_pu_2 is 23 sites
-(11.04 um, 83.46 um2), under the bounds of 83.2 um2 and 90.8 um2. Both
+pos_lsup_xc_1 (poshcells/cells/stage.py) in the same left strip, with its
+PMOS 0.40 um wide instead of 0.55 um, which moves the VDDH NWell 0.15 um
+to the left. pos_lsup_pu_1 is 21 sites wide (10.08 um, 76.20 um2) and
+pos_lsup_pu_2 is 22 sites (10.56 um, 79.83 um2). signoff's area row takes
+the bounding box of every drawn layer, 10.39 um by 8.00 um (83.12 um2)
+against 83.2 um2 for pos_lsup_pu_1 and 86.96 um2 against 90.8 um2 for
+pos_lsup_pu_2, so pos_lsup_pu_1 has no site to spare. Both
 pull-downs are five 0.6 um fingers, so each NMOS band is 0.6 um tall and the
 VDDH NWell spans y = 1.99 to 5.57 um, with PMOS Activ from 2.61 to 4.95 um.
 Device names follow the cells' schematics. The placement of each part is
@@ -233,10 +237,12 @@ MN1, MN4          Lower band, one stack of six fingers from x = 1.75 um. The
                   the last drain column is shared.
 MN2, MN5          Upper band, the same stack with A_N and N1
 MN3               Upper band, right of the stack
-Lower PMOS row    N1, MP4 (A), S1, MP1 (N2), VDDH, from the NWell's inner
-                  edge, 0.30 um tall (0.40 um in pos_lsup_pu_2)
-Upper PMOS row    N2, MP5 (A_N), S2, MP2 (N1), VDDH, MP3 (N1), X, with MP2
-                  directly above MP1. MP3 hangs down from the row to its width.
+Lower PMOS row    N1, MP4 (A), S1, MP1 (N2), VDDH, 0.30 um tall (0.40 um in
+                  pos_lsup_pu_2), starting where MP1 comes under MP2
+Upper PMOS row    VDDH, MP7 (gate on VDDH), N2, MP5 (A_N), S2, MP2 (N1),
+                  VDDH, MP3 (N1), X, from the NWell's inner edge. MP7 and
+                  MP3 hang down from the row to their widths, and MP7's gate
+                  is tied by a poly pad above the row to its VDDH column.
 MP6               A column of Activ from the lower row's VDDH up to the upper
                   row's VDDH, under a horizontal gate on N2 that runs beneath
                   the VDD rail and joins MP1's gate run. Its source and drain
@@ -248,11 +254,12 @@ N1, N2            Each joins its pull-down drains in Metal1 and reaches the
                   a contact on a poly bar (N2 below the lower row, N1 above
                   the upper row)
 X                 Metal1 pin on the Metal2 track nearest MP3's drain (x =
-                  6.72 um), with three access points, joined to MN3's drains
+                  7.20 um in pos_lsup_pu_1, 7.68 um in pos_lsup_pu_2), with
+                  three access points, joined to MN3's drains
                   below the upper band
-VDDH              Via stacks from each row's VDDH contact, MP3's outer source
-                  and the NWell tie, which sits right of MP6's implant in the
-                  lower row
+VDDH              Via stacks from each row's VDDH contact, MP7's VDDH column,
+                  MP3's outer source and the NWell tie, which sits at the
+                  NWell's inner edge before the lower row
 ================  ==============================================================
 
 11. Source of the figures

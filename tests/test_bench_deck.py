@@ -2,11 +2,11 @@
 # test_bench_deck.py  xc_tran deck on ideal stand-in cells
 # ============================================================================
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import printed, run_deck
 
 from poshcells.characterize import ngspice
 
@@ -50,20 +50,8 @@ Rx  drive  X    100
 
 
 def run(tmp_path, condition, up="10k", down="10k", extra="", cell=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, _, body = BENCH.read_text().partition("\n")
     cell = cell or STAND_IN.format(condition=condition, up=up, down=down, extra=extra)
-    deck = "\n".join([title, ".param vdd = 1.2", f".param vddh = {VDDH}", cell, body])
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    return done.stdout + done.stderr
-
-
-def printed(log):
-    """Names of the lines 'name = number' in a log."""
-    found = (ngspice.FIGURE.match(line.lower()) for line in log.splitlines())
-    return {match.group(1) for match in found if match}
+    return run_deck(tmp_path, BENCH, cell, [".param vdd = 1.2", f".param vddh = {VDDH}"])
 
 
 def piecewise(spans, otherwise):

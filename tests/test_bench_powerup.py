@@ -1,11 +1,11 @@
 # ============================================================================
 # test_bench_powerup.py  pu power-up and transient decks on stand-in cells
 # ============================================================================
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from decks import printed, run_deck
 
 from poshcells.characterize import ngspice
 
@@ -65,20 +65,8 @@ def stand_in(cell="pos_lsup_pu_1", nodes=("N1", "N2"), **changes):
 
 
 def run(tmp_path, cell, bench, vddh):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, _, body = (BENCHES / bench).read_text().partition("\n")
     parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
-    deck = "\n".join([title, *parameters, cell, body])
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    return done.stdout + done.stderr
-
-
-def printed(log):
-    """Names of the lines 'name = number' in a log."""
-    found = (ngspice.FIGURE.match(line.lower()) for line in log.splitlines())
-    return {match.group(1) for match in found if match}
+    return run_deck(tmp_path, BENCHES / bench, cell, parameters)
 
 
 def split_mv(settings, ramp):
@@ -248,17 +236,20 @@ def test_race_step_as_in_xc_powerup():
 
 # X is a share of VDDH told apart by the time of reading: 150 us for the
 # 100 us ramp, 1.5 ms for the 1 ms ramp and 15 ms for the 10 ms ramp.
+# VDDH draws a current in nA told apart the same way.
 RAMP_STAND_IN = """
 .subckt {cell} A X VDD VDDH VSS
-Bx  drive  VSS  V = v(VDDH) * (time < 1m ? {short} : (time < 10m ? {mid} : {long})) / 100
-Rx  drive  X    100
+Bx     drive  VSS  V = v(VDDH) * (time < 1m ? {short} : (time < 10m ? {mid} : {long})) / 100
+Rx     drive  X    100
+Bdraw  VDDH   VSS  I = (time < 1m ? {drawn_short} : (time < 10m ? {drawn_mid} : {drawn_long})) * 1n
 .ends
 """
-RAMP_FIGURES = ["x_100us_pct", "x_1ms_pct", "x_10ms_pct", "x_ramps_pct"]
+RAMP_FIGURES = ["x_100us_pct", "x_1ms_pct", "x_10ms_pct", "x_ramps_pct", "ivddh_ramps_na"]
+DRAWN = {"drawn_short": 3, "drawn_mid": 5, "drawn_long": 4}
 
 
 def ramps(tmp_path, deck, vddh=f"{VDDH}", **shares):
-    cell = RAMP_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", **shares)
+    cell = RAMP_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", **(DRAWN | shares))
     return run(tmp_path, cell, f"pu{deck}_ramps.sp", vddh)
 
 
@@ -270,6 +261,14 @@ def test_ramps_take_the_worst(tmp_path, deck, short, mid, long):
     assert figures["x_1ms_pct"] == pytest.approx(mid, abs=0.01)
     assert figures["x_10ms_pct"] == pytest.approx(long, abs=0.01)
     assert figures["x_ramps_pct"] == pytest.approx(91, abs=0.01)
+    assert figures["ivddh_ramps_na"] == pytest.approx(5, rel=1e-3)
+
+
+@pytest.mark.parametrize("drawn", [(7, 5, 4), (3, 7, 4), (3, 5, 7)], ids=["short", "mid", "long"])
+def test_ramp_current_takes_the_largest(tmp_path, deck, drawn):
+    currents = dict(zip(["drawn_short", "drawn_mid", "drawn_long"], drawn))
+    figures = ngspice.figures(ramps(tmp_path, deck, short=95, mid=95, long=95, **currents), RAMP_FIGURES)
+    assert figures["ivddh_ramps_na"] == pytest.approx(7, rel=1e-3)
 
 
 def test_ramps_without_vddh_print_nothing(tmp_path, deck):

@@ -351,7 +351,7 @@ def test_pin(reports, name, label, points):
 
 @pytest.mark.parametrize("name, sites", [
     ("xc default", None), ("tap default", None), ("fill default", 2), ("fill widest", 16),
-    ("pu1 default", 20), ("pu2 default", 23),
+    ("pu1 default", 21), ("pu2 default", 22),
 ])
 def test_cell_outline(reports, name, sites):
     report = drawn(reports, name)

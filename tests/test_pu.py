@@ -31,6 +31,7 @@ def test_generator_sizes_are_the_schematic_sizes(drive):
     assert size(devices["XMP1"]) == size(devices["XMP2"]) == (sizes.row_w, sizes.pull_up_l, 1)
     assert size(devices["XMP4"]) == size(devices["XMP5"]) == (sizes.row_w, sizes.series_l, 1)
     assert size(devices["XMP6"]) == (sizes.power_up_w, sizes.power_up_l, 1)
+    assert size(devices["XMP7"]) == (sizes.leak_w, sizes.series_l, 1)
     assert size(devices["XMN3"]) == (round(sizes.out_nmos_w * sizes.out_nmos_fingers, 6), 0.45,
                                      sizes.out_nmos_fingers)
     assert size(devices["XMP3"]) == (round(sizes.out_pmos_w * sizes.out_pmos_fingers, 6), 0.45,
@@ -43,6 +44,7 @@ def test_generator_sizes_are_the_schematic_sizes(drive):
 def test_power_up_pmos_couples_n2_to_vddh(drive):
     devices = schematic(drive)
     assert devices["XMP6"].nets == ["VDDH", "N2", "VDDH", "VDDH"]
+    assert devices["XMP7"].nets == ["N2", "VDDH", "VDDH", "VDDH"]
     assert devices["XMN3"].nets[1] == devices["XMP3"].nets[1] == "N1"
 
 

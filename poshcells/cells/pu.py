@@ -22,19 +22,20 @@ class Sizes:
     out_pmos_w: float
     out_pmos_fingers: int
     lv_nmos_w: float = 0.40
-    lv_pmos_w: float = 0.55
+    lv_pmos_w: float = 0.40
     pull_down_w: float = 0.60
     pull_down_fingers: int = 5
     row_w: float = 0.30
     pull_up_l: float = 0.45
     series_l: float = 0.40
+    leak_w: float = 1.20
 
 
 DRIVES = {
-    1: Sizes(power_up_w=0.60, power_up_l=0.90, out_nmos_w=0.50, out_nmos_fingers=1, out_pmos_w=1.08,
+    1: Sizes(power_up_w=0.46, power_up_l=1.02, out_nmos_w=0.50, out_nmos_fingers=1, out_pmos_w=1.08,
              out_pmos_fingers=1),
-    2: Sizes(power_up_w=0.92, power_up_l=0.82, out_nmos_w=0.60, out_nmos_fingers=2, out_pmos_w=0.80,
-             out_pmos_fingers=2, row_w=0.40),
+    2: Sizes(power_up_w=0.92, power_up_l=0.82, out_nmos_w=0.60, out_nmos_fingers=2, out_pmos_w=1.60,
+             out_pmos_fingers=1, row_w=0.40),
 }
 
 
@@ -51,8 +52,9 @@ def draw_pu(canvas, drive):
     band: the pull-down on A_N with MN5 on N1 as its last finger, then the
     output NMOS. Between them sit two PMOS rows in the VDDH well: the lower
     row is N1 - MP4 (A) - S1 - MP1 (N2) - VDDH, the upper row N2 - MP5 (A_N)
-    - S2 - MP2 (N1) - VDDH - MP3 (N1) - X. The power-up PMOS MP6 is a column
-    of Activ from the lower row's VDDH up to the upper row's, under a
+    - S2 - MP2 (N1) - VDDH - MP3 (N1) - X, led by MP7, an off PMOS from VDDH
+    to N2 whose Activ hangs down from the row. The power-up PMOS MP6 is a
+    column of Activ from the lower row's VDDH up to the upper row's, under a
     horizontal gate on N2 that runs beneath the VDD rail, so it couples N2
     to VDDH and conducts nothing.
     """
@@ -123,12 +125,19 @@ def draw_pu(canvas, drive):
     tie_length = cont + 2 * rule("Cnt_c")
     tie_height = math.ceil(rule("Act_d") / tie_length / tech.grid) * tech.grid
 
-    # both rows start at the well's edge, so that MP1 and MP2 end together
-    # and MP6's column rises from one VDDH diffusion to the other
-    row_x0 = core_left
-    n1_x = n2_x = row_x0 + rule("Cnt_c") + half
-    mp4 = mp5 = (row_x0 + extension, row_x0 + extension + sizes.series_l)
-    mp1 = mp2 = (mp5[1] + rule("Gat_b1"), mp5[1] + rule("Gat_b1") + sizes.pull_up_l)
+    # the upper row starts at the well's edge with MP7, and the lower row
+    # where MP1 comes under MP2, so that MP6's column rises from one VDDH
+    # diffusion to the other
+    upper_x0 = core_left
+    leak_x = upper_x0 + rule("Cnt_c") + half
+    mp7 = (upper_x0 + extension, upper_x0 + extension + sizes.series_l)
+    n2_x = mp7[1] + to_gate + half
+    mp5 = (n2_x + half + to_gate, n2_x + half + to_gate + sizes.series_l)
+    mp2 = (mp5[1] + rule("Gat_b1"), mp5[1] + rule("Gat_b1") + sizes.pull_up_l)
+    lower_x0 = mp2[0] - rule("Gat_b1") - sizes.series_l - extension
+    n1_x = lower_x0 + rule("Cnt_c") + half
+    mp4 = (lower_x0 + extension, lower_x0 + extension + sizes.series_l)
+    mp1 = mp2
     column = (mp2[1] + poly_to_activ, mp2[1] + poly_to_activ + sizes.power_up_w)
     hub_x = mp2[1] + to_gate + half
     lower_right = max(column[1], hub_x + half + rule("Cnt_c"))
@@ -147,12 +156,20 @@ def draw_pu(canvas, drive):
     # MP6's implant
     m2_half = max(rule("Mn_a"), rule("V1_a") + 2 * rule("Mn_c")) / 2
     n2_pad_x = snap(hub_x + 2 * m2_half + rule("Mn_b"))
-    tie_x0 = snap(max(column[1] + rule("pSD_i1") + rule("pSD_d1"),
-                      n2_pad_x + 2 * m2_half + rule("Mn_b") - tie_length / 2 + m2_half))
+    tie_x0 = core_left
+    if tie_x0 + tie_length + rule("pSD_d1") + rule("pSD_c") > lower_x0 + 1e-9:
+        raise ParameterError("the VDDH well tie does not fit before the lower PMOS row")
 
     # Activ: the two rows, MP6's column between them and MP3's lower part
-    canvas.box("activ", row_x0, row_low, lower_right, lower_top)
-    canvas.box("activ", row_x0, upper_bottom, upper_right, row_high)
+    canvas.box("activ", lower_x0, row_low, lower_right, lower_top)
+    canvas.box("activ", upper_x0, upper_bottom, upper_right, row_high)
+
+    # MP7 hangs down from the upper row, clear of the lower row and of
+    # MP5's gate
+    leak_low = row_high - sizes.leak_w
+    if leak_low < lower_top + rule("Act_b") - 1e-9:
+        raise ParameterError(f"MP7 of {sizes.leak_w:g}u reaches the lower row")
+    canvas.box("activ", upper_x0, leak_low, mp5[0] - poly_to_activ, row_high)
     canvas.box("activ", column[0], row_low, column[1], row_high)
     out_low = row_high - sizes.out_pmos_w
     if out_low < lower_top + rule("Act_b") - 1e-9:
@@ -166,6 +183,12 @@ def draw_pu(canvas, drive):
         raise ParameterError("MP1's gate run comes too close to MP2")
     canvas.box("poly", mp1[0], n2_low, mp1[1], mp1_top)
     canvas.box("poly", mp5[0], upper_bottom - endcap, mp5[1], inverted_high)
+
+    # MP7's gate, off: a pad above the row ties it to the VDDH column below
+    leak_pad_y = row_high + poly_to_activ + bar / 2
+    canvas.box("poly", mp7[0], leak_low - endcap, mp7[1], leak_pad_y + bar / 2)
+    canvas.box("poly", leak_x - bar / 2, leak_pad_y - bar / 2, mp7[1], leak_pad_y + bar / 2)
+    canvas.cut("cont", leak_x, leak_pad_y, cont)
     canvas.box("poly", mp2[0], upper_bottom - endcap, mp2[1], n1_high)
     for gate in out_gates:
         canvas.box("poly", gate[0], out_low - endcap, gate[1], n1_high)
@@ -182,6 +205,10 @@ def draw_pu(canvas, drive):
         canvas.cut("cont", x, lower_cut_y, cont)
     for x in (n2_x, hub_x):
         canvas.cut("cont", x, upper_cut_y, cont)
+    leak_cuts = canvas.contacts(leak_x - half, max(leak_low, rail_clear) + rule("Cnt_c"), leak_x + half,
+                                row_high - rule("Cnt_c"))
+    canvas.box("m1", leak_x - half, min(cut.bottom for cut in leak_cuts) - m1_end, leak_x + half,
+               leak_pad_y + half + m1_end)
     out_cuts = []
     for x in out_columns:
         out_cuts.append(canvas.contacts(x - half, max(out_low, rail_clear) + rule("Cnt_c"), x + half,
@@ -232,7 +259,7 @@ def draw_pu(canvas, drive):
     join_high = inverted_down.straps[0][1] - m1_space
     for x in drains:
         canvas.box("m1", x - half, join_high - cont, x + half, inverted_down.straps[1][3])
-    canvas.box("m1", drains[0] - half, join_high - cont, drains[-1] + half, join_high)
+    canvas.box("m1", drains[0] - half, join_high - cont, max(drains[-1] + half, n2_pad_x), join_high)
     canvas.box("m1", n2_x - half, upper_cut_y - half - m1_end, n2_x + half, join_high)
     n2_contact_y = n2_low + bar / 2
     n2_landing = join_high - via_half
@@ -283,6 +310,7 @@ def draw_pu(canvas, drive):
     vddh_stack(canvas, tie_x, tie_cut_y, template.VDDH_TRACKS[0])
     vddh_stack(canvas, hub_x, lower_cut_y, template.VDDH_TRACKS[0])
     vddh_stack(canvas, hub_x, upper_cut_y, template.VDDH_TRACKS[1])
+    vddh_stack(canvas, leak_x, upper_cut_y, template.VDDH_TRACKS[1])
     for x, cuts in zip(out_columns[1::2], out_cuts[1::2]):
         canvas.box("m1", x - half, min(cut.bottom for cut in cuts) - m1_end, x + half, upper_cut_y)
         vddh_stack(canvas, x, upper_cut_y, template.VDDH_TRACKS[1])
@@ -293,7 +321,8 @@ def draw_pu(canvas, drive):
     psd_gate, psd_side = rule("pSD_i1"), rule("pSD_c")
     right = max(lower_right, upper_right, tie_x0 + tie_length)
     implant_right = column[1] + psd_gate
-    canvas.box("psd", row_x0 - psd_side, row_low - psd_gate, implant_right, row_high + psd_gate)
+    canvas.box("psd", lower_x0 - psd_side, row_low - psd_gate, implant_right, row_high + psd_gate)
+    canvas.box("psd", upper_x0 - psd_side, leak_low - psd_gate, lower_x0, row_high + psd_gate)
     canvas.box("psd", implant_right - psd_gate, out_low - psd_gate, upper_right + psd_side, row_high + psd_gate)
     well = (well_left, row_low - well_enclose, right + well_enclose, row_high + well_enclose)
     canvas.box("nwell", *well)

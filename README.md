@@ -12,8 +12,8 @@ The library holds the following cells so far.
 | Cell            | Function                           | Width          | Supplies        |
 |-----------------|------------------------------------|----------------|-----------------|
 | pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 19 sites, 9.12 um | VDD, VDDH, VSS |
-| pos_lsup_pu_1   | X = A, powers up with X high       | 20 sites, 9.60 um | VDD, VDDH, VSS |
-| pos_lsup_pu_2   | as pos_lsup_pu_1, drive 2          | 23 sites, 11.04 um | VDD, VDDH, VSS |
+| pos_lsup_pu_1   | X = A, powers up with X high       | 21 sites, 10.08 um | VDD, VDDH, VSS |
+| pos_lsup_pu_2   | as pos_lsup_pu_1, drive 2          | 22 sites, 10.56 um | VDD, VDDH, VSS |
 | pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 | pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
 
