@@ -109,13 +109,20 @@ of gate on A by the hand calculation of the tests. With A high, about a
 quarter of the typical leakage (10.3 of 42.3 pW) is gate current drawn
 through pin A.
 
+pos_lsup_pu_1 and pos_lsup_pu_2 are characterised the same way. In the
+Liberty files of commit b007db1 pin A reads 10.5 fF and 10.8 fF at the
+typical corner against 9.4 fF for pos_lsup_xc_1, because A also drives the
+gate of the series PMOS MP4. Their mean leakage is 25.5 pW and 25.7 pW at
+the typical corner and 2.43 nW and 2.51 nW at the skew corner, against
+30.4 pW and 2.61 nW for pos_lsup_xc_1.
+
 pos_tap_dh and pos_fill_dh show 0 pW of leakage in every state at every
 corner of the same Liberty files. Their extracted netlists hold no device,
 only the wiring capacitors between VDD, VDDH and VSS, so the figure holds no
 junction leakage, such as that of the VDD NWell band to the substrate.
 
-Six corners of the three cells took 22 s on eight cores. The run on two
-cores is given in the *CI budget* document.
+Six corners of the three cells took 22 s on eight cores, before the pu
+cells were added. The run on two cores is given in the *CI budget* document.
 
 3. Checks
 =========

@@ -157,38 +157,40 @@ up first, X is the same at all four steps within 0.06 % of VDDH.
 ---------------------
 
 The pu cells add to the latch of pos_lsup_xc_1 a current-limiting PMOS in
-series with each cross-coupled pull-up, a cross-coupled NMOS pair and the
-power-up PMOS MP6. MP6 has its gate on N2 and its source, drain and body on
-VDDH, so it conducts nothing and couples N2 to VDDH while VDDH ramps. The
-figures of the shifter bench on the extracted netlists are listed below
-(delays and edges in ps, power in uW, energy in fJ, static current in nA).
+series with each cross-coupled pull-up, a cross-coupled NMOS pair and two
+power-up PMOS. MP6 has its gate on N2 and its source, drain and body on
+VDDH, so it conducts nothing and couples N2 to VDDH while VDDH ramps. MP7
+runs from VDDH to N2 with its gate on VDDH, so it is off, and its leakage
+holds N2 above N1 while a slow ramp leaves the latch to leakage. The figures
+of the shifter bench on the extracted netlists are listed below (delays and
+edges in ps, power in uW, energy in fJ, static current in nA).
 
-==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
+==========================  =============  ====  ====  ====  =====  =====  ====  ======  =======
 Corner                      Cell           tplh  tphl  tp    trise  tfall  pavg  ecycle  istat
-==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
-typ_1p20V_3p30V_25C         pos_lsup_pu_1  243   817   530   193    294   42.6  426     0.0258
-typ_1p20V_3p30V_25C         pos_lsup_pu_2  268   741   505   157    223   53.8  538     0.0259
-slow_1p08V_3p00V_125C       pos_lsup_pu_1  461   1412  937   334    464   35.0  350     0.259
-slow_1p08V_3p00V_125C       pos_lsup_pu_2  531   1291  911   290    347   44.4  444     0.268
-fast_1p32V_3p60V_m40C       pos_lsup_pu_1  148   531   339   126    210   52.4  524     0.0227
-fast_1p32V_3p60V_m40C       pos_lsup_pu_2  158   476   317   97     162   66.5  665     0.0229
-skew_1p08V_3p60V_125C       pos_lsup_pu_1  440   1104  772   281    352   58.2  582     3.48
-skew_1p08V_3p60V_125C       pos_lsup_pu_2  563   1062  813   285    264   81.0  810     3.49
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  325   802   563   195    233   57.1  571     0.00562
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  411   784   598   188    176   78.9  789     0.00568
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  346   1023  685   240    306   33.5  335     0.00104
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  394   957   676   203    229   41.9  419     0.00104
-==========================  =============  ====  ====  ====  =====  ====  ====  ======  ======
+==========================  =============  ====  ====  ====  =====  =====  ====  ======  =======
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  240   843   542   191    290    42.2  422     0.0192
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  267   769   518   160    220    53.4  534     0.0193
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  456   1458  957   330    457    34.7  347     0.194
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  525   1342  934   292    342    44.2  442     0.202
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  147   544   345   125    207    51.9  519     0.0166
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  158   490   324   100    159    65.8  658     0.0169
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  435   1139  787   278    347    57.7  577     2.63
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  556   1106  831   283    261    80.3  803     2.65
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  321   839   580   193    230    56.8  568     0.00384
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  409   828   618   189    174    78.0  780     0.00390
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  342   1074  708   238    302    33.3  333     0.000705
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  393   1011  702   207    226    41.7  417     0.000705
+==========================  =============  ====  ====  ====  =====  =====  ====  ======  =======
 
 Every row of the specification holds at every corner, the least margins
-being tp at slow (937 ps and 911 ps against 1500 ps) and the slower edge of
-pos_lsup_pu_2 at slow (347 ps against 400 ps). Swing is 100 % throughout.
+being tp at slow (957 ps and 934 ps against 1500 ps) and the slower edge of
+pos_lsup_pu_2 at slow (342 ps against 400 ps). Swing is 100 % throughout.
 tphl is the slower delay, because N1 rises through two 0.30 um PMOS in
 series (0.40 um in pos_lsup_pu_2). Beside pos_lsup_xc_1 (its figures at the
-same corners in the ``signoff run`` of Section 5) tp is 15 % to 49 % longer and the
-energy per cycle 11 % to 32 % higher for pos_lsup_pu_1, and 22 % to 39 %
-and 40 % to 67 % for pos_lsup_pu_2. Their contention current is compared in *Width-ratio
-study of pos_lsup_xc_1*, Section 6.
+same corners in the ``signoff run`` of Section 5) tp is 18 % to 51 % longer
+and the energy per cycle 10 % to 31 % higher for pos_lsup_pu_1, and 26 % to
+42 % and 39 % to 66 % for pos_lsup_pu_2. Their contention current is
+compared in *Width-ratio study of pos_lsup_xc_1*, Section 6.
 
 3.2 Power-up with VDD off
 -------------------------
@@ -202,59 +204,63 @@ at every corner, and the VDDH current at the end of the hold is under
 Corner                      Cell           X, 1 us   X, 10 ns  IVDDH, 1 us  IVDDH, 10 ns  Split,    Split,
                                            (%)       (%)       (nA)         (nA)          1 us (mV)  10 ns (mV)
 ==========================  =============  ========  ========  ===========  ============  =========  ==========
-typ_1p20V_3p30V_25C         pos_lsup_pu_1  100       100       0.046        0.048         997        93
-typ_1p20V_3p30V_25C         pos_lsup_pu_2  100       100       0.051        0.053         998        120
-slow_1p08V_3p00V_125C       pos_lsup_pu_1  100       100       0.134        0.140         997        98
-slow_1p08V_3p00V_125C       pos_lsup_pu_2  100       100       0.148        0.154         997        125
-fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100       100       0.038        0.040         998        93
-fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100       100       0.042        0.044         998        119
-skew_1p08V_3p60V_125C       pos_lsup_pu_1  100       100       0.177        0.178         998        109
-skew_1p08V_3p60V_125C       pos_lsup_pu_2  100       100       0.192        0.192         998        136
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100       100       0.036        0.038         915        90
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100       100       0.040        0.042         436        118
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  100       100       0.033        0.034         112        94
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100       100       0.037        0.038         134        123
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  100       100       0.049        0.052         997        104
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  100       100       0.054        0.057         998        144
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  100       100       0.154        0.161         997        111
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  100       100       0.169        0.176         997        150
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100       100       0.040        0.041         998        102
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100       100       0.044        0.046         998        142
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  100       100       0.179        0.180         998        117
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  100       100       0.194        0.195         998        159
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100       100       0.038        0.039         532        101
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100       100       0.042        0.043         809        142
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  100       100       0.035        0.036         118        108
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100       100       0.038        0.040         158        149
 ==========================  =============  ========  ========  ===========  ============  =========  ==========
 
 After the 1 us ramp the latch has resolved before VDDH reaches 1.0 V at the
 hot and typical corners, so split_mv comes from the 10 ns ramp at every
 corner. Over 30 mismatch samples at the typical corner it lies between
-90.6 mV and 95.0 mV (sigma 1.0 mV) for pos_lsup_pu_1 and between 118.0 mV
-and 122.8 mV (sigma 1.1 mV) for pos_lsup_pu_2, against the 50 mV bound.
+101.3 mV and 106.5 mV (sigma 1.3 mV) for pos_lsup_pu_1 and between 141.7 mV
+and 147.2 mV (sigma 1.2 mV) for pos_lsup_pu_2, against the 50 mV bound.
 
 3.3 Slow ramps
 --------------
 
 X after VDDH ramps of 100 us, 1 ms and 10 ms with VDD and A at 0 V is
-listed below as a share of VDDH.
+listed below, as a share of VDDH in the run without mismatch and as the
+number of 30 mismatch samples that came up with X under 90 %.
 
-==========================  =============  ======  ======  ======
-Corner                      Cell           100 us  1 ms    10 ms
-                                           (%)     (%)     (%)
-==========================  =============  ======  ======  ======
-typ_1p20V_3p30V_25C         pos_lsup_pu_1  100     100     100
-typ_1p20V_3p30V_25C         pos_lsup_pu_2  100     100     100
-slow_1p08V_3p00V_125C       pos_lsup_pu_1  100     100     100
-slow_1p08V_3p00V_125C       pos_lsup_pu_2  100     100     100
-fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100     100     100
-fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100     0       100
-skew_1p08V_3p60V_125C       pos_lsup_pu_1  100     100     100
-skew_1p08V_3p60V_125C       pos_lsup_pu_2  100     100     100
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100     0       100
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100     100     100
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  100     0       100
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100     100     100
-==========================  =============  ======  ======  ======
+==========================  =============  ======  ======  ======  ===========
+Corner                      Cell           100 us  1 ms    10 ms   Samples low
+                                           (%)     (%)     (%)     100 us, 1 ms,
+                                                                   10 ms
+==========================  =============  ======  ======  ======  ===========
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  100     100     100     0, 0, 0
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  100     100     100     0, 0, 0
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  100     100     100     0, 0, 0
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  100     100     100     0, 0, 0
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  100     0       100     0, 2, 0
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  100     100     100     1, 1, 0
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  100     100     100     0, 0, 0
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  100     100     100     0, 0, 0
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100     0       100     2, 2, 1
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100     0       100     2, 5, 0
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       100     4, 5, 3
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100     100     100     6, 11, 5
+==========================  =============  ======  ======  ======  ===========
 
-At 125 C leakage decides the latch, and X comes up high after every ramp in
-this and in every other setting tried. At -40 C and 25 C the latch is left to
-currents of femtoamps. There the outcome changed from run to run of the
-same cell as the time step (2 us to 5 us against 50 ns to 5 us) and gmin and
-abstol (ngspice's defaults against 1e-15 S and 1e-16 A) were changed, and
-the cases that came up low moved between ramps and corners. The lows at
--40 C above are therefore not a resolved result, and neither are the highs.
-The project's rows pu1_powerup_slow and pu2_powerup_slow hold at the 125 C
-corners only, and the cold case stays open in signoff/pending.
+At 125 C and at 25 C leakage decides the latch, and MP7's leakage holds N2
+above N1, so X comes up high after every ramp in every sample. Before MP7
+was added, 19 of 30 samples of pos_lsup_pu_1 came up low at the skew corner
+with a 1 ms or 10 ms ramp (a run of the working tree after commit 90ecbb9,
+not kept). At -40 C the latch is left to currents of
+femtoamps. There the outcome of the same cell changed from run to run as
+the time step and gmin and abstol were changed, and the cases that came up
+low moved between ramps, so the lows at -40 C above are not a resolved
+result, and neither are the highs. The project's rows pu1_powerup_slow and
+pu2_powerup_slow therefore hold at the typical and 125 C corners only, in
+every sample, and the cold case stays open in signoff/pending.
 
 3.4 Power cycle
 ---------------
@@ -267,7 +273,7 @@ Corner                      Cell           20 ns   1 us    100 us  10 ms
                                            (%)     (%)     (%)     (%)
 ==========================  =============  ======  ======  ======  ======
 typ_1p20V_3p30V_25C         pos_lsup_pu_1  0       0       0       100
-typ_1p20V_3p30V_25C         pos_lsup_pu_2  0       0       0       100
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  0       0       100     100
 slow_1p08V_3p00V_125C       pos_lsup_pu_1  0       0       100     100
 slow_1p08V_3p00V_125C       pos_lsup_pu_2  0       0       100     100
 fast_1p32V_3p60V_m40C       pos_lsup_pu_1  0       0       0       100
@@ -275,16 +281,17 @@ fast_1p32V_3p60V_m40C       pos_lsup_pu_2  0       0       0       100
 skew_1p08V_3p60V_125C       pos_lsup_pu_1  0       0       100     100
 skew_1p08V_3p60V_125C       pos_lsup_pu_2  0       100     100     100
 skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  0       0       0       0
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  0       0       0       0
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  0       0       0       100
 slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       0       0
 slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  0       0       0       0
 ==========================  =============  ======  ======  ======  ======
 
 Charge left on N1 decides the latch when VDDH returns, and it drains only by
 leakage. X therefore comes up high only from discharged nodes, after an off
-time of 100 us at 125 C, 10 ms at 25 C and at ff -40 C, and more than 10 ms
-at the two cold corners with VDD = 1.08 V. A shorter power cycle leaves X
-in the state it had. This is listed in signoff/pending as unmet.
+time of 100 us at 125 C, 100 us to 10 ms at 25 C and 10 ms at ff -40 C. At
+the two cold corners with VDD = 1.08 V it stays low even after 10 ms,
+except pos_lsup_pu_2 at sf -40 C. A shorter power cycle leaves X in the
+state it had. This is listed in signoff/pending as unmet.
 
 3.5 Time step of the power-up bench
 -----------------------------------
@@ -292,7 +299,8 @@ in the state it had. This is listed in signoff/pending as unmet.
 The pu power-up bench was run with hold_step at 1 ns and at 0.1 ns, the
 latter holding the step to 0.1 ns over the whole run. At every corner and
 for both cells X, split_mv of the 10 ns ramp and the VDDH currents agree to
-the digits of Section 3.2, and the split of the 1 us ramp within 3 %. On the
+the digits of Section 3.2, and the split of the 1 us ramp within 6 % (at
+sf -40 C; within 0.1 % elsewhere). On the
 first form of the cells (MP6 beside MP1 as a pull-up), a run with steps of
 up to 1 ns from the start ended the fast ramp with X low at three corners
 where steps of 0.1 ns gave X high, which is why the window is there.
@@ -356,23 +364,25 @@ Section 2.2 to the digits shown there.
 
    signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/powerup-steps
 
-The figures of Section 3 come from runs of commit 892bb20 from the
-repository root, after ``make``, by the commands below, except those of
-Section 3.5 and the figures of pos_lsup_xc_1 that Section 3.1 compares
-with, which come from commit 90ecbb9 (the second command below and the
-``signoff run`` of ``make test``). The two commits hold the same cells and
-benches.
+The figures of Section 3 come from runs of commit b007db1 from the
+repository root, after ``make``, by the commands below. The figures of
+pos_lsup_xc_1 that Section 3.1 compares with come from the ``signoff run``
+of ``make test`` on the same sources.
 
 .. code-block:: sh
 
-   signoff sim -j 6 signoff/poshcells.toml pu1_tran pu2_tran pu1_powerup pu2_powerup pu1_ramps pu2_ramps --out build/datasheet-pu2
-   signoff sim -j 6 signoff/poshcells.toml pu1_powerup pu2_powerup --samples 0 --at hold_step=1n,0.1n --out build/powerup-holdsteps
-   signoff sim -j 6 signoff/poshcells.toml pu1_ramps pu2_ramps --corner typ_1p20V_3p30V_25C,slow_1p08V_3p00V_125C,fast_1p32V_3p60V_m40C,skew_1p08V_3p60V_125C,skewcold_1p08V_3p60V_m40C,slowcold_1p08V_3p00V_m40C --out build/datasheet-ramps
-   signoff sim -j 6 signoff/poshcells.toml pu1_cycle pu2_cycle --at off_time=20n,1u,100u,10m --out build/datasheet-cycle
+   signoff sim -j 5 signoff/poshcells.toml pu1_tran pu2_tran pu1_powerup pu2_powerup --out build/datasheet-pu3
+   signoff sim -j 5 signoff/poshcells.toml pu1_ramps pu2_ramps --corner CORNERS --out build/datasheet-ramps2
+   signoff sim -j 2 signoff/poshcells.toml pu1_ramps pu2_ramps --samples 0 --corner CORNER --out build/datasheet-ramps3/CORNER
+   signoff sim -j 5 signoff/poshcells.toml pu1_cycle pu2_cycle --at off_time=20n,1u,100u,10m --out build/datasheet-cycle2
+   signoff sim -j 5 signoff/poshcells.toml pu1_powerup pu2_powerup --samples 0 --at hold_step=1n,0.1n --out build/powerup-holdsteps2
 
-The first also runs the 30 mismatch samples of Section 3.2. The other
+CORNERS stands for the six corners of the configuration, and the third
+command was run once for each of them, because signoff refuses to run the
+ramps bench, which never uses VDD, over corners of several VDD without a
+row. The first command also runs the 30 mismatch samples of Section 3.2,
+and the second the 30 samples of Section 3.3 at every corner. The other
 settings of Section 3.3 (steps of up to 2 us in one run, and ngspice's
-default gmin and abstol) and the earlier form of the power-up bench in
-Section 3.5 were run on the working tree before commit 81d8ade and are not
-kept.
-
+default gmin and abstol) were run on an earlier form of the cells in the
+working tree before commit 81d8ade, and so was the first form of Section
+3.5. None of those runs is kept.

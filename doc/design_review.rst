@@ -73,7 +73,7 @@ below.
      - ``make studies`` (*Width-ratio study of pos_lsup_xc_1*, Section 6).
        The VDDH figures there do not show the current halved. Against
        pos_lsup_xc_1 at the skew corners, pos_lsup_pu_1 draws peaks 4 % to
-       12 % lower, and pos_lsup_pu_2 draws more.
+       13 % lower, and pos_lsup_pu_2 draws more.
    * - R6, pu cells cannot power up high
      - With VDD off both pull-downs are off, and the node that must fall
        floats near 0.6 VDDH. The output inverter then conducts, X settles
@@ -643,8 +643,8 @@ comparison*, Section 3, unless another is given.
      - Fixed. MP6 is a gate capacitor. The reader's fix, a capacitor plus a
        0.3/0.45 um pull-up beside MP2, gave X low at ss and sf -40 C with a
        1 ms ramp in schematic runs and was not taken. G12 adds MP7.
-     - Project rows pu1_powerup_slow and pu2_powerup_slow at the 125 C
-       corners (benches pu1_ramps and pu2_ramps).
+     - Project rows pu1_powerup_slow and pu2_powerup_slow at the typical
+       and 125 C corners (benches pu1_ramps and pu2_ramps).
    * - G3, wiring capacitance
      - In the reader's runs on a copy of the cell, 0.5 fF to 1 fF of wire
        between N1 and VDDH flips it.
@@ -652,19 +652,19 @@ comparison*, Section 3, unless another is given.
      - None needed. Every pu row is judged on the extracted netlist.
      - ``signoff run``, every pu row.
    * - G4, cold slow ramps
-     - At 25 C and -40 C a slow ramp leaves the latch to currents of
-       femtoamps, and the simulated outcome changes with the time step and
-       with gmin and abstol.
+     - At -40 C a slow ramp leaves the latch to currents of femtoamps, and
+       the simulated outcome changes with the time step and with gmin and
+       abstol.
      - medium
-     - Open. The rows hold at 125 C only, and the case is listed in
-       signoff/pending as undecided.
+     - Open. The rows hold at the typical and 125 C corners only, and the
+       case is listed in signoff/pending as undecided.
      - *Level-up shifter bench and comparison*, Section 3.3.
    * - G5, margin figure
      - After the 1 us ramp the latch resolves before VDDH reaches 1.0 V, so
        the split there shows the outcome, not the margin.
      - medium
      - None needed. split_mv takes the worse ramp, which is the 10 ns ramp
-       at every corner (90 mV to 136 mV). The sweep of an initial N1 offset
+       at every corner (101 mV to 159 mV). The sweep of an initial N1 offset
        that the reader proposed was not run. The power cycle of G7 shows
        that a few hundred millivolts on N1 decide the latch.
      - Spec rows pu1_powerup_mismatch and pu2_powerup_mismatch.
@@ -672,8 +672,8 @@ comparison*, Section 3, unless another is given.
      - None found by the reader in 100 samples.
      - low
      - None needed.
-     - The 30-sample rows (split 90.6 mV to 95.0 mV and 118.0 mV to
-       122.8 mV).
+     - The 30-sample rows (split 101.3 mV to 106.5 mV and 141.7 mV to
+       147.2 mV).
    * - G7, power cycle
      - The case C2 of Section 1, run again on the drawn cells.
      - medium
@@ -714,15 +714,16 @@ comparison*, Section 3, unless another is given.
        10 ms ramp.
      - high
      - Fixed by MP7 (1.20/0.40 um), for which pos_lsup_pu_1 gave up 0.15 um
-       of its input PMOS and 0.14 um of MP6's width to stay at 21 sites. The
-       rows below count the samples on the extracted netlists. The reader's
+       of its input PMOS and 0.14 um of MP6's width to stay at 21 sites. On
+       the extracted netlists no sample of 30 comes up low at ss or sf
+       125 C, for either cell. The reader's
        fix, off devices of 6.0/0.45 um (NMOS on N1) and 2.0/0.45 um (PMOS on
        N2), does not fit the bands. In schematic runs at 125 C outside the
        specification's corners, MP7 of 1.2 um left 1 sample of 30 low at ff
        and tt and 4 at fs, and 2.4 um left 1 at fs, so those corners stay
        exposed.
      - Project rows pu1_powerup_slow and pu2_powerup_slow, 30 samples at
-       slow_1p08V_3p00V_125C and skew_1p08V_3p60V_125C.
+       the typical corner, slow_1p08V_3p00V_125C and skew_1p08V_3p60V_125C.
    * - G13, blind mismatch row
      - split_mv of the 10 ns ramp varies by about 1 mV over 30 samples and
        cannot see G12.

@@ -249,10 +249,16 @@ branch, gated by A, and MP5 on the N2 branch, gated by A_N). The gate of that
 PMOS swings only to VDD while its source sits near VDDH, so it never turns
 off. It only limits the pull-up current while the input changes, and that
 reduction is the one property the pu cells claim. Both cells also carry a
-cross-coupled HV NMOS pair (MN4, MN5) and a power-up PMOS (MP6). MP6 is a
-gate capacitor, with its gate on N2 and its source, drain and body on VDDH,
-so that N2 follows VDDH up while VDDH ramps with VDD off. It conducts no DC
-current, but it loads N2 and couples it to VDDH whenever N2 switches.
+cross-coupled HV NMOS pair (MN4, MN5), a power-up PMOS (MP6) and an off PMOS
+(MP7). MP6 is a gate capacitor, with its gate on N2 and its source, drain and
+body on VDDH, so that N2 follows VDDH up while VDDH ramps with VDD off. It
+conducts no DC current, but it loads N2 and couples it to VDDH whenever N2
+switches. MP7 has its gate, source and body on VDDH and its drain on N2, and
+is 1.20 um by 0.40 um in both cells. Its leakage holds N2 above N1 while a
+slow VDDH ramp leaves the latch to leakage. It carries no other current, but
+like MP6 it loads N2. The input inverter of both cells has a PMOS (MP0)
+0.40 um wide, against 0.55 um in pos_lsup_xc_1, so A_N is driven up by a
+weaker device than in pos_lsup_xc_1.
 
 The two cells differ in the sizes listed below, as W/L in um with the number
 of fingers in parentheses where there is more than one.
@@ -262,15 +268,15 @@ Device    pos_lsup_pu_1  pos_lsup_pu_2
 ========  =============  =============
 MP1, MP2  0.30/0.45      0.40/0.45
 MP4, MP5  0.30/0.40      0.40/0.40
-MP6       0.60/0.90      0.92/0.82
+MP6       0.46/1.02      0.92/0.82
 MN3       0.50/0.45      1.20/0.45 (2)
-MP3       1.08/0.45      1.60/0.45 (2)
+MP3       1.08/0.45      1.60/0.45
 ========  =============  =============
 
 The pull-downs MN1 and MN2 of both cells are five 0.6 um fingers at
 L = 0.45 um. With MP1 0.30 um by 0.45 um, pos_lsup_pu_1 has the ratio of
 Section 1 of pos_lsup_xc_1, 10.0. The wider MP1 of pos_lsup_pu_2 lowers its
-ratio to (3.00/0.45)/(0.40/0.45) = 7.5. MP4, MP5 and MP6 are not part of that
+ratio to (3.00/0.45)/(0.40/0.45) = 7.5. MP4 to MP7 are not part of that
 ratio.
 
 The three cells run on the project's transient benches (``xc_tran``,
@@ -294,14 +300,14 @@ tplh, tphl, tp     As the bench prints them, means over cycles 2 to 5
 =================  ===========================================================
 
 The charge window is longer than the peak window because the pu cells are
-still drawing current 1 ns after the input (94 uA for pos_lsup_pu_2 on a
+still drawing current 1 ns after the input (118 uA for pos_lsup_pu_2 on a
 falling input at skew, on its schematic), and 4 ns ends well before the next
 input edge. The drawn current is the whole of VDDH, so it holds the latch,
-the limiters, MP6, the output inverter and, on a rising input, the 36 fC that
-charges the 10 fF load to 3.6 V. It does not separate the pull-up current of
-the latch. A cell must switch every edge by the rule of Section 2.1, and a
-raw file that is missing, cut or without one of the vectors stops the study
-with an error.
+the limiters, MP6, MP7, the output inverter and, on a rising input, the
+36 fC that charges the 10 fF load to 3.6 V. It does not separate the pull-up
+current of the latch. A cell must switch every edge by the rule of
+Section 2.1, and a raw file that is missing, cut or without one of the
+vectors stops the study with an error.
 
 6.2 Results
 -----------
@@ -309,51 +315,54 @@ with an error.
 The figures at the two skew corners are listed below, on the schematic (sch.)
 and on the extracted netlist (ext.). Delays are in ps, peaks in uA with their
 time after the reference in ps, and charges in fC. The four edges of each
-direction agree to the printed digits at every point.
+direction agree to the printed digits at every point, except that the time of
+the rising-input peak differs by 1 ps between edges.
 
 ========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
 Corner    Netlist  Cell           tplh  tphl  tp   Rising  Rising  Rising  Falling  Falling  Falling
                                                    peak    at      charge  peak     at       charge
 ========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
 sf        sch.     pos_lsup_xc_1  523   746   634  216.1   517     85.3    78.7     307      48.1
-sf        sch.     pos_lsup_pu_1  404   993   699  207.1   407     83.6    73.1     807      60.1
-sf        sch.     pos_lsup_pu_2  526   985   755  245.7   527     114.7   128.6    877      93.3
+sf        sch.     pos_lsup_pu_1  404   1041  723  206.9   408     83.8    73.2     852      61.7
+sf        sch.     pos_lsup_pu_2  527   1048  787  242.0   527     114.3   129.3    937      96.8
 sf        ext.     pos_lsup_xc_1  535   779   657  217.4   537     87.2    80.8     597      50.6
-sf        ext.     pos_lsup_pu_1  440   1104  772  203.9   448     90.3    74.5     907      67.7
-sf        ext.     pos_lsup_pu_2  563   1062  813  246.1   567     121.7   129.4    947      99.6
+sf        ext.     pos_lsup_pu_1  435   1139  787  204.8   442     89.5    74.1     947      67.1
+sf        ext.     pos_lsup_pu_2  556   1106  831  244.1   558     119.6   129.4    997      99.6
 sf -40 C  sch.     pos_lsup_xc_1  390   565   477  313.8   387     87.3    114.0    257      49.6
-sf -40 C  sch.     pos_lsup_pu_1  298   720   509  293.2   308     82.9    103.6    577      58.0
-sf -40 C  sch.     pos_lsup_pu_2  384   725   554  346.0   387     112.8   180.6    642      89.5
+sf -40 C  sch.     pos_lsup_pu_1  298   764   531  292.9   302     83.1    103.7    627      59.8
+sf -40 C  sch.     pos_lsup_pu_2  387   781   584  336.1   383     111.9   179.8    697      93.0
 sf -40 C  ext.     pos_lsup_xc_1  394   588   491  317.4   392     88.3    120.6    457      52.0
-sf -40 C  ext.     pos_lsup_pu_1  325   802   563  289.7   332     89.7    105.7    657      65.6
-sf -40 C  ext.     pos_lsup_pu_2  411   784   598  347.7   412     119.8   181.9    697      95.7
+sf -40 C  ext.     pos_lsup_pu_1  321   839   580  291.0   332     89.0    105.2    692      65.3
+sf -40 C  ext.     pos_lsup_pu_2  409   828   618  340.0   412     117.4   179.9    742      95.8
 ========  =======  =============  ====  ====  ===  ======  ======  ======  =======  =======  =======
 
 The VDDH figures do not show the limiters halving the current. Against
-pos_lsup_xc_1, pos_lsup_pu_1 draws a peak 4 % to 9 % lower on a rising input
-and 7 % to 12 % lower on a falling one. Its charge per edge is within 5 % of
-that of pos_lsup_xc_1 on a rising input and 17 % to 34 % larger on a falling
+pos_lsup_xc_1, pos_lsup_pu_1 draws a peak 4 % to 8 % lower on a rising input
+and 7 % to 13 % lower on a falling one. Its charge per edge is within 5 % of
+that of pos_lsup_xc_1 on a rising input and 21 % to 33 % larger on a falling
 one, because its current after a falling input lasts longer. At skew on the
-schematic it still draws 37 uA 1 ns after the reference, against 2 uA for
-pos_lsup_xc_1. pos_lsup_pu_2 draws 10 % to 14 % more peak current than
-pos_lsup_xc_1 on a rising input and 51 % to 64 % more on a falling one, with
-29 % to 40 % and 81 % to 97 % more charge. It differs from pos_lsup_pu_1 in
+schematic it still draws 46 uA 1 ns after the reference, against 2 uA for
+pos_lsup_xc_1. pos_lsup_pu_2 draws 7 % to 12 % more peak current than
+pos_lsup_xc_1 on a rising input and 49 % to 64 % more on a falling one, with
+28 % to 37 % and 84 % to 101 % more charge. It differs from pos_lsup_pu_1 in
 its latch (MP1, MP2, MP4 and MP5 0.40 um wide against 0.30 um, and a larger
 MP6) as well as in its output inverter, so these runs do not attribute the
 difference to either. On a rising input every cell reaches its peak within
-10 ps of its tplh, so that peak is set by the output inverter charging X and
+11 ps of its tplh, so that peak is set by the output inverter charging X and
 not by the latch. At skew the falling-input current of pos_lsup_xc_1 is a
 plateau of 75 uA to 80 uA from about 250 ps to 650 ps with two humps of
 almost equal height. Its peak therefore lies at 307 ps on the schematic and
 at 597 ps on the extracted netlist, while the two values differ by 3 %.
 
 pos_lsup_pu_1 is faster to a rising output and slower to a falling one than
-pos_lsup_xc_1. Its tp is 7 % to 10 % longer than that of pos_lsup_xc_1 on
-the schematic and 15 % to 18 % longer on the extracted netlist.
-pos_lsup_pu_2 has the tplh of pos_lsup_xc_1 within 6 % and a tphl 28 % to
-36 % longer, so its tp is 16 % to 24 % longer. At both corners the extracted
-netlist is slower than the schematic, by 3 % to 4 % for pos_lsup_xc_1, by
-8 % for pos_lsup_pu_2 and by 11 % for pos_lsup_pu_1.
+pos_lsup_xc_1. Its tp is 11 % to 14 % longer than that of pos_lsup_xc_1 on
+the schematic and 18 % to 20 % longer on the extracted netlist.
+pos_lsup_pu_2 has the tplh of pos_lsup_xc_1 within 4 % and a tphl 38 % to
+42 % longer, so its tp is 22 % to 26 % longer. Part of the longer tphl of
+both pu cells may come from their narrower input PMOS, and these runs do not
+separate it from the latch. At both corners the extracted netlist is slower
+than the schematic, by 3 % to 4 % for pos_lsup_xc_1, by 6 % for
+pos_lsup_pu_2 and by 9 % for pos_lsup_pu_1.
 
 6.3 Pull-down width
 -------------------
@@ -371,27 +380,27 @@ with tp in ps, peaks in uA (time in ps) and charges in fC.
 Cell           ng  Ratio  Edges  tp    Rising  Rising  Rising  Falling  Falling  Falling
                                        peak    at      charge  peak     at       charge
 =============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
-pos_lsup_pu_1  1   2.00   0/10   --    37.6    27      4.1     18.9     992      73.2
-pos_lsup_pu_1  2   4.00   10/10  1551  120.8   1000    161.4   48.0     1000     90.3
-pos_lsup_pu_1  3   6.00   10/10  934   164.4   662     99.6    72.5     1000     66.0
-pos_lsup_pu_1  4   8.00   10/10  763   186.8   487     87.0    72.6     857      60.6
-pos_lsup_pu_1  5   10.00  10/10  699   207.1   407     83.6    73.1     807      60.1
-pos_lsup_pu_2  1   1.50   0/10   --    40.3    26      3.5     18.7     992      71.5
-pos_lsup_pu_2  2   3.00   0/10   --    77.1    1000    455.8   168.5    0        42.8
-pos_lsup_pu_2  3   4.50   10/10  1230  202.9   1000    183.9   65.6     837      111.8
-pos_lsup_pu_2  4   6.00   10/10  882   226.7   677     131.8   129.2    977      96.7
-pos_lsup_pu_2  5   7.50   10/10  755   245.7   527     114.7   128.6    877      93.3
+pos_lsup_pu_1  1   2.00   0/10   --    38.1    26      4.1     18.8     997      72.9
+pos_lsup_pu_1  2   4.00   10/10  1587  120.8   1000    161.7   47.0     1000     92.9
+pos_lsup_pu_1  3   6.00   10/10  959   164.1   662     99.8    70.7     1000     67.8
+pos_lsup_pu_1  4   8.00   10/10  787   186.7   488     87.1    72.7     902      62.2
+pos_lsup_pu_1  5   10.00  10/10  723   206.9   408     83.8    73.2     852      61.7
+pos_lsup_pu_2  1   1.50   0/10   --    41.2    26      3.5     18.6     997      71.2
+pos_lsup_pu_2  2   3.00   0/10   --    76.5    1000    452.5   168.4    0        43.1
+pos_lsup_pu_2  3   4.50   10/10  1274  200.7   1000    182.7   66.0     917      116.7
+pos_lsup_pu_2  4   6.00   10/10  917   223.6   678     131.1   125.8    1000     100.6
+pos_lsup_pu_2  5   7.50   10/10  787   242.0   527     114.3   129.3    937      96.8
 =============  ==  =====  =====  ====  ======  ======  ======  =======  =======  =======
 
-With one finger neither cell ever flips, and X never falls below 3.47 V
-(96 % of VDDH), so the figures of those rows are no contention. With two
+With one finger neither cell ever flips, and X never falls below 3.597 V
+(99.9 % of VDDH), so the figures of those rows are no contention. With two
 fingers pos_lsup_pu_2 follows the input, but X has reached only about 2.7 V
 (74 % of VDDH) when the input falls again, and the half-flipped latch still
-draws 157 uA to 173 uA from VDDH from 3 ns after the rising input until the
+draws 156 uA to 172 uA from VDDH from 3 ns after the rising input until the
 input falls. That point fails the 90 % threshold, and its falling-input peak
 lies at the reference time because that current is still flowing there. A
 peak at 1000 ps lies on the end of its window, where the current was still
-rising, and it appears only at points of three fingers or fewer. The
+rising, and it appears only at points of two to four fingers. The
 five-finger rows are the drawn sizes and repeat the schematic figures of
 Section 6.2.
 
@@ -414,7 +423,7 @@ pos_lsup_pu_1 switches with a pull-down of two fingers (1.2 um) and
 pos_lsup_pu_2 needs three (1.8 um). pos_lsup_pu_1 switches at a ratio of
 4.00, where pos_lsup_xc_1 fails (4.44), so it needs a ratio at least 0.44
 lower than pos_lsup_xc_1. The sweep does not tell how much of that comes from
-the limiters and how much from the NMOS pair and MP6. The boundary of
+the limiters and how much from the NMOS pair, MP6 and MP7. The boundary of
 pos_lsup_pu_2 lies between 3.00 and 4.50 and may coincide with that of
 pos_lsup_xc_1, so no change in the ratio its latch needs is resolved. Because
 its drawn ratio is only 7.5, pos_lsup_pu_2 has the smallest margin of the
@@ -435,10 +444,10 @@ listed below.
 Figure                  Script         ngspice
 ======================  =============  =============
 Rising, crossing (ns)   21.0250        21.0250
-Rising, charge (fC)     83.5802        83.5818
-Rising, peak (uA)       207.1002       207.1002
-Falling, charge (fC)    60.1386        60.1341
-Falling, peak (uA)      73.1281        73.1281
+Rising, charge (fC)     83.7543        83.7555
+Rising, peak (uA)       206.8910       206.8910
+Falling, charge (fC)    61.6698        61.6651
+Falling, peak (uA)      73.1625        73.1625
 ======================  =============  =============
 
 The peaks and their times agree exactly, and the charges agree within 0.01 %.
@@ -449,13 +458,13 @@ against hand calculations.
 ----------------
 
 The figures of this section were produced by ``taskset -c 2-7 python3
-benches/pu_contention.py`` at commit 81d8ade, run from the root of an export
+benches/pu_contention.py`` at commit b007db1, run from the root of an export
 of that commit with ``PDK_ROOT`` pointing at the kit installation and with
-``build/gds/`` and ``build/extracted/`` of the working tree copied in. A run
-in the working tree printed the same figures. ``make studies`` runs the same
-script without ``taskset``. The script runs the three commands below,
-with at most three runs at once and one ngspice thread per run. BENCHES
-stands for the ten variant benches (``pu1_tran_mn1`` to ``pu1_tran_mn5`` and
+``build/gds/`` and ``build/extracted/`` of the working tree copied in. A
+second run printed the same figures. ``make studies`` runs the same script
+without ``taskset``. The script runs the three commands below, with at most
+three runs at once and one ngspice thread per run. BENCHES stands for the
+ten variant benches (``pu1_tran_mn1`` to ``pu1_tran_mn5`` and
 ``pu2_tran_mn1`` to ``pu2_tran_mn5``).
 
 .. code-block:: sh
@@ -474,5 +483,7 @@ For the extracted runs signoff extracts each cell from ``build/gds/`` and
 compares it with its schematic. All three matched, and the netlists
 simulated are those of ``build/extracted/``. ``python3
 benches/pu_contention.py compare`` and ``python3 benches/pu_contention.py
-widths`` run one part each. The whole study took 24 s and 30 s in two runs
-on six cores.
+widths`` run one part each. For the runs at b007db1, ``SIGNOFF`` named a
+wrapper that passes ``-j 2`` to signoff in place of ``-j 3``, so at most two
+runs went at once. The whole study then took 26 s and 27 s in two runs on
+cores 2 to 7, which other simulations shared.
