@@ -201,7 +201,7 @@ at every corner, and the VDDH current at the end of the hold is under
 100 % with A high, not listed).
 
 ==========================  =============  ========  ========  ===========  ============  =========  ==========
-Corner                      Cell           X, 1 us   X, 10 ns  IVDDH, 1 us  IVDDH, 10 ns  Split,    Split,
+Corner                      Cell           X, 1 us   X, 10 ns  IVDDH, 1 us  IVDDH, 10 ns  Split,     Split,
                                            (%)       (%)       (nA)         (nA)          1 us (mV)  10 ns (mV)
 ==========================  =============  ========  ========  ===========  ============  =========  ==========
 typ_1p20V_3p30V_25C         pos_lsup_pu_1  100       100       0.049        0.052         997        104
@@ -231,11 +231,11 @@ X after VDDH ramps of 100 us, 1 ms and 10 ms with VDD and A at 0 V is
 listed below, as a share of VDDH in the run without mismatch and as the
 number of 30 mismatch samples that came up with X under 90 %.
 
-==========================  =============  ======  ======  ======  ===========
+==========================  =============  ======  ======  ======  ==============
 Corner                      Cell           100 us  1 ms    10 ms   Samples low
                                            (%)     (%)     (%)     100 us, 1 ms,
                                                                    10 ms
-==========================  =============  ======  ======  ======  ===========
+==========================  =============  ======  ======  ======  ==============
 typ_1p20V_3p30V_25C         pos_lsup_pu_1  100     100     100     0, 0, 0
 typ_1p20V_3p30V_25C         pos_lsup_pu_2  100     100     100     0, 0, 0
 slow_1p08V_3p00V_125C       pos_lsup_pu_1  100     100     100     0, 0, 0
@@ -248,7 +248,7 @@ skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  100     0       100     2, 2, 1
 skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  100     0       100     2, 5, 0
 slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       100     4, 5, 3
 slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  100     100     100     6, 11, 5
-==========================  =============  ======  ======  ======  ===========
+==========================  =============  ======  ======  ======  ==============
 
 At 125 C and at 25 C leakage decides the latch, and MP7's leakage holds N2
 above N1, so X comes up high after every ramp in every sample. Before MP7

@@ -152,8 +152,8 @@ def draw_pu(canvas, drive):
     out_columns = [gate[1] + to_gate + half for gate in out_gates]
     upper_right = out_columns[-1] + half + rule("Cnt_c")
 
-    # N2 runs in Metal2 beside the VDDH stacks, and the well tie lies past
-    # MP6's implant
+    # N2 runs in Metal2 beside the VDDH stacks, and the well tie sits at
+    # the well's inner edge before the lower row
     m2_half = max(rule("Mn_a"), rule("V1_a") + 2 * rule("Mn_c")) / 2
     n2_pad_x = snap(hub_x + 2 * m2_half + rule("Mn_b"))
     tie_x0 = core_left
