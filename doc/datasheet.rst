@@ -314,8 +314,9 @@ sections, temperature and supplies, at the four corners of the specification.
 Its netlist has no layout parasitics, while pos_lsup_xc_1 runs on its
 extracted netlist. The kit's cell sits inside the IO pad ring. Its Activ,
 GatPoly and Metal1 shapes in the kit's IO layout span 3.51 um by 18.80 um
-(66.0 um2). pos_lsup_xc_1 occupies 68.95 um2 (19 sites). The figures are
-listed below.
+(66.0 um2). pos_lsup_xc_1 occupies 68.95 um2 (19 sites), and 75.44 um2 by
+the bounding box that signoff's area row measures. The figures are listed
+below.
 
 =====================  ==============  =========  =========  =======  =========  =========  =========  ========  ===========  ==========
 Corner                 Cell            tplh (ps)  tphl (ps)  tp (ps)  Rise (ps)  Fall (ps)  Pavg (uW)  PDP (fJ)  Ecycle (fJ)  Istat (nA)

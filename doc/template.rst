@@ -206,12 +206,13 @@ VDDH              Via stacks from MP1's source, the shared MP2 and MP3 source
                   and the VDDH NWell tie up to the two Metal3 lines
 ================  ==============================================================
 
-signoff 1.6c measures the area of a row cell as its LEF outline and reads
-68.95 um2 for pos_lsup_xc_1, under the 75.6 um2 bound. An earlier signoff
-version took the bounding box of every drawn layer (75.44 um2, with the
-NWell, pSD and rail overhangs). The drawn width needs 9.06 um of the
-9.12 um, which leaves room to lengthen MP1 and MP2 by 0.03 um each and no
-more.
+signoff's area row measures the bounding box of every drawn layer, which
+for pos_lsup_xc_1 adds the 0.24 um NWell and 0.07 um pSD overhangs and the
+rails' 0.22 um past the top and bottom edges. It reads 75.44 um2 (9.43 x
+8.00 um) against the 75.6 um2 bound, while the footprint that its figures
+line prints is 68.95 um2. One more site would add 3.84 um2 and miss the
+bound. The drawn width needs 9.06 um of the 9.12 um, which leaves room to
+lengthen MP1 and MP2 by 0.03 um each and no more.
 
 10. pos_lsup_pu_1 and pos_lsup_pu_2 floorplan
 =============================================
