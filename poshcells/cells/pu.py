@@ -8,7 +8,7 @@ from poshcells import template
 from poshcells.cells.stage import draw_input, draw_inverted, fill_pad_gap, vddh_stack
 from poshcells.frame import draw_frame
 from poshcells.params import ParameterError
-from poshcells.pcells.mos import draw_stack, end_extension, stack_length
+from poshcells.pcells.mos import draw_stack, end_extension
 from poshcells.pcells.pin import access_half, draw_pin
 from poshcells.pcells.primitives import draw_tie
 
