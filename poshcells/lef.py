@@ -308,7 +308,7 @@ def lef_text(name, width, height, site, ports, pininfo, pins, obstructions, supp
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {table.CLASSES.get(name, 'CORE')} ;",
         f"  FOREIGN {name} 0 0 ;",
         "  ORIGIN 0 0 ;",
         f"  SIZE {width / 1000:.3f} BY {height / 1000:.3f} ;",

@@ -74,3 +74,14 @@ def test_openroad_reads_lef_cleanly(tmp_path):
     problems = [line for line in output.splitlines() if "WARNING" in line.upper() or "ERROR" in line.upper()]
     assert not problems, output
     assert output.count("created 1 library cells") == len(CELLS), output
+
+
+# ----------------------------------------------------------------------------
+# Class of the cells that are not logic
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, wanted", [("pos_lsup_xc_1", "CORE"), ("pos_tap_dh", "CORE WELLTAP"),
+                                          ("pos_fill_dh", "CORE SPACER")])
+def test_macro_class(name, wanted):
+    text = (ROOT / "lef" / f"{name}.lef").read_text()
+    assert re.findall(r"^  CLASS (.*) ;$", text, re.M) == [wanted]

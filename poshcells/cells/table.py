@@ -28,6 +28,12 @@ FUNCTIONS = {
     "pos_fill_dh":   {},
 }
 
+# LEF class of the cells that are not logic
+CLASSES = {
+    "pos_tap_dh":  "CORE WELLTAP",
+    "pos_fill_dh": "CORE SPACER",
+}
+
 # level shifters and their type
 SHIFTERS = {
     "pos_lsup_xc_1": "LH",
