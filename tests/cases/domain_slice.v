@@ -1,0 +1,21 @@
+// ============================================================================
+// domain_slice.v  kit flop into a level-up shifter, out to VDDH
+// ============================================================================
+module slice (clk,
+    rst_n,
+    d,
+    out_h);
+ input clk;
+ input rst_n;
+ input d;
+ output out_h;
+
+ wire q;
+
+ sg13g2_dfrbpq_1 \count.q$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(d),
+    .Q(q),
+    .CLK(clk));
+ pos_lsup_xc_1 shift (.A(q),
+    .X(out_h));
+endmodule
