@@ -6,9 +6,16 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CELLS   := pos_lsup_xc_1 pos_lsup_pu_1 pos_lsup_pu_2 pos_tap_dh pos_fill_dh
 VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/logic.py poshcells/verilog.py
-SOURCES := $(filter-out $(VIEWERS),$(wildcard poshcells/*.py poshcells/*/*.py))
+CHECKS  := poshcells/domain.py poshcells/pinaccess.py poshcells/route_report.py poshcells/stacking.py
+SOURCES := $(filter-out $(VIEWERS) $(CHECKS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
 CONFIG  := signoff/poshcells.toml
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK   := build/block/results/ihp-sg13g2/readout_slice/base
+BLOCK_LOGS    := build/block/logs/ihp-sg13g2/readout_slice/base
+BLOCK_REPORTS := build/block/reports/ihp-sg13g2/readout_slice/base
+KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 TYPICAL := typ_1p20V_3p30V_25C
 CORNERS := $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
 LIBS    := $(CORNERS:%=build/lib/poshcells_%.lib)
@@ -64,6 +71,34 @@ cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME" >&2; exit 2; }
 	$(MAKE) -B build/lef/$(CELL).lef
 
+# test block, placed and routed by OpenROAD-flow-scripts beside kit cells
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/6_final.gds: $(wildcard block/*) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS)
+	$(MAKE) block-flow
+
+# the flow alone, on the views as built, as the domain fault's build
+block-flow:
+	rm -rf build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+
+# the block's own checks: routing left clean, no kit cell on a 3.3 V net,
+# shifters stacked
+block-check: block
+	$(PYTHON) -m poshcells.route_report --grt $(BLOCK_LOGS)/5_1_grt.log --drt $(BLOCK_LOGS)/5_2_route.log \
+	  --drc $(BLOCK_REPORTS)/5_route_drc.rpt
+	$(MAKE) block-domain
+	$(PYTHON) -m poshcells.stacking $(BLOCK)/6_final.def $(CELLS:%=build/lef/%.lef) $(KIT_LEF)
+
+# supply domains of the final netlist, also the command of the domain fault
+block-domain:
+	$(PYTHON) -m poshcells.domain $(BLOCK)/6_final.v --liberty $(KIT_LIB) build/lib/poshcells_$(TYPICAL).lib \
+	  --ports block/port_domains
+
+# Via1 access points of every cell's signal pins
+pin-access: $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m poshcells.pinaccess $^ -o build/pin_access.rst
+
 # size variants of pos_lsup_xc_1 and the primitives at their range ends
 build/ranges/xc_ranges.toml: $(SOURCES) | setup
 	rm -rf build/ranges
@@ -75,7 +110,7 @@ xc-ranges: build/ranges/xc_ranges.toml
 ranges: xc-ranges
 	$(SIGNOFF) run build/ranges/primitives.toml --only drc
 
-test: all xc-ranges
+test: all xc-ranges block-check pin-access
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/poshcells.toml
 
@@ -89,5 +124,5 @@ studies: setup build/extracted/pos_lsup_xc_1.spice build/extracted/pos_lsup_pu_1
 clean:
 	rm -rf build
 
-.PHONY: all setup views cell xc-ranges ranges test studies clean
+.PHONY: all setup views cell block block-flow block-check block-domain pin-access xc-ranges ranges test studies clean
 .SECONDARY:

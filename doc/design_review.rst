@@ -33,8 +33,10 @@ below.
      - VDDH on two Metal3 lines at y = 2.94 and 4.62 um with the centre track
        free (the poshcells architecture, Section 1.3). The block flow runs
        ``check_power_grid`` on VDD, VSS and VDDH.
-     - Not built yet. The test block with ``check_power_grid`` and routed LVS
-       comes with issue 6.
+     - ``make block``, whose flow runs ``check_power_grid`` on all three nets
+       after the fillers are placed, and signoff's routed check (DRC and LVS
+       of the routed block) in every CI run (*Test block*, Sections 3 and
+       6).
    * - R2, kit buffers on 3.3 V nets
      - The flow buffers ports and repairs nets with 1.2 V kit buffers, which
        then see VDDH on a thin-oxide gate. DRC and LVS of the routed block
@@ -43,17 +45,18 @@ below.
      - ``DONT_BUFFER_PORTS = 1``, ``set_dont_touch`` on every VDDH-domain net
        and poshcells instance, and the project's domain check on the final
        netlist (the poshcells architecture, Section 6).
-     - Not built yet. The domain check, its unit tests and the planted buffer
-       fault come with the test block (issue 6).
+     - ``make block-check`` runs the domain check on the final netlist in
+       every CI run; tests/test_domain.py holds its unit tests, and the
+       fault block_buffer_on_vddh is run by signoff's faults check.
    * - R3, stacked cells and ThickGateOx space
      - ThickGateOx drawn to 0.42 um from the top and bottom edges leaves
        0.84 um between two stacked cells, under TGO.e (0.86 um).
      - medium
      - ThickGateOx 0.43 um or more from every cell edge.
      - signoff's abutment check, which places cells above and below each
-       other as well as side by side. It passes for the three cells in the
-       run of this landing. The routed half is not built yet and comes with
-       the test block (issue 6).
+       other as well as side by side, and its routed check of the test
+       block, where the eight shifters stand one above the other in R0 and
+       MX. ``make block-check`` fails when no two shifters are stacked.
    * - R4, pos_lsdn_1 PMOS in a VDDH well
      - A thick-oxide PMOS sourced from VDD with its body on VDDH conducts
        about a thousand times less and cannot pull its node high in time. A
@@ -180,10 +183,11 @@ change. Its findings and what was done are listed below.
        of one site cannot be filled and a gap of three needs a three-site
        filler.
      - medium
-     - Open. pos_fill_dh takes a ``sites`` parameter from 2 to 16; the block
-       of issue 6 adds the filler widths its rows need and keeps one-site
-       gaps out of placement. Listed in signoff/pending.
-     - Not built yet (issue 6).
+     - Fixed in the test block. Its fill script puts pos_fill_dh into the
+       free spans of every double-height row, and the kit's sg13g2_fill_1
+       fills an odd site in both kit rows, beside which every library cell
+       passes signoff's abutment check (*Test block*, Section 4).
+     - signoff's routed check of the test block.
    * - D4, one-site tap
      - The tap generator took one site, leaving 0.096 um2 VDDH pieces.
      - low
@@ -214,9 +218,9 @@ change. Its findings and what was done are listed below.
      - The kit's standard cells have no Liberty at 1.08 V and -40 C, so a
        check that pairs kit views with a corner finds none there.
      - low
-     - Open. The test block of issue 6 states which corners its flow uses.
-       Listed in signoff/pending.
-     - Not built yet (issue 6).
+     - None needed. The test block's flow reads the typical Liberty files
+       only, and no cold corner enters it (*Test block*, Section 1).
+     - ``make block``.
    * - D8, documents and signoff disagree
      - The sizing document called the cold corners information only, while
        signoff judges them.

@@ -1,0 +1,165 @@
+..
+   ============================================================================
+   block.rst  routed test block with the shifters beside kit cells
+   ============================================================================
+
+==========
+Test block
+==========
+
+1. Design
+=========
+
+The test block ``readout_slice`` is a small read-out slice of a pixel
+column. An 8-bit counter of kit cells, with enable and asynchronous reset,
+drives registered codes, strobes and selects, and every 3.3 V output leaves
+the block through a poshcells level-up shifter. The shifters are instantiated
+in the Verilog and kept through synthesis. Strobes that must stay idle while
+VDD is off use the pu cells, which power up with X high.
+
+The ports are listed in the following table.
+
+=================  =========  ======  ==============================================
+Port               Direction  Supply  Driven by or driving
+=================  =========  ======  ==============================================
+``clk``            input      VDD     17 sg13g2_dfrbpq_1 through the clock tree
+``rst_n``          input      VDD     asynchronous reset of every flip-flop
+``enable``         input      VDD     counter enable and strobe gating
+``code_hv[3:0]``   output     VDDH    four pos_lsup_xc_1 (counter bits 7 to 4)
+``sample_hv_n``    output     VDDH    pos_lsup_pu_1, low while the low nibble is 15
+``reset_hv_n``     output     VDDH    pos_lsup_pu_1, low while the count is 0
+``select_hv_n[1:0]`` output   VDDH    two pos_lsup_pu_2, one-hot low on bit 7
+``carry``          output     VDD     kit flip-flop, count 255 with enable
+=================  =========  ======  ==============================================
+
+The clock period is 20 ns, and inputs and outputs are given 20% of it. The
+flow reads the typical Liberty files only, the kit's
+sg13g2_stdcell_typ_1p20V_25C and the library's typ_1p20V_3p30V_25C. The kit
+also has standard-cell Liberty at the slow and fast corners, which the flow
+does not use, and none at the two cold corners.
+
+2. Floorplan
+============
+
+The die is 79.20 x 83.16 um and the core runs from (9.60, 11.34) to (69.60,
+71.82) um, 125 sites by 16 kit rows. Both corners lie on the routing grid,
+and the core starts on a row pair boundary, so ``initialize_floorplan
+-additional_sites PosSiteDH`` makes eight double-height rows on the even row
+pairs, each with VSS at both edges, in R0 and MX alternately.
+
+The block's own track file sets Metal1 to Metal5 at the technology LEF
+pitches, so that every shifter pin has the access points counted in
+*Pin access*, Section 2. The two top metals keep the platform's tracks, as no
+signal is routed on them.
+
+=========  =========  =========  ======
+Layer      Direction  Pitch um   Offset
+=========  =========  =========  ======
+Metal1     H          0.42       0
+Metal2     V          0.48       0
+Metal3     H          0.42       0
+Metal4     V          0.48       0
+Metal5     H          0.42       0
+=========  =========  =========  ======
+
+The 3.3 V outputs are pinned to the right edge and the 1.2 V ports to the
+left, so global placement gathers the shifters beside their pins.
+
+3. Power grid
+=============
+
+The block's PDN script builds the grid of the following table. Offsets are
+from the core's lower left corner to the centre line of the first stripe.
+
+=========  =====  ========  ========  =========  =====================================
+Layer      Net    Width um  Pitch um  Offset um  Use
+=========  =====  ========  ========  =========  =====================================
+Metal1     VDD,   0.44      row       row        follow-pin rails of the CoreSite rows
+           VSS
+Metal3     VDDH   0.20      7.56      2.94       upper VDDH line of every row pair
+Metal3     VDDH   0.20      7.56      4.62       lower VDDH line of every row pair
+Metal4     VDDH   1.00      29.0      1.0        straps joining the VDDH lines, pins
+                                                 at the top and bottom die edges
+TopMetal1  VDD,   2.20      60.0      15.0,      straps, with a via stack to every
+           VSS                        45.0       Metal1 rail they cross
+TopMetal2  VDD,   2.20      60.0      15.0,      stripes, pins at the left and
+           VSS                        45.0       right die edges
+=========  =====  ========  ========  =========  =====================================
+
+Follow-pin rails are drawn per row, and a PosSiteDH row has VSS at both
+edges, so rails drawn from it would put VDD on a VSS line. The PDN script
+therefore sets the double-height rows aside while pdngen runs, so that the
+rails come from the CoreSite rows only, and puts them back afterwards.
+
+The via stack from a Metal1 rail to a TopMetal1 strap lands Metal2, Metal3 and
+Metal4 pads on the rail. The pu cells run Metal2 across their VDD rail and
+pos_lsup_xc_1 has Metal2 within 0.15 um of it, so a shifter under a strap
+would be shorted or too close. The double-height rows are therefore put back
+in pieces that leave out every site under a TopMetal1 strap and one site on
+each side. Kit cells may still be placed there. The Metal4 VDDH straps lie
+between the TopMetal1 straps, clear of every stack, and the centre track of
+each row pair stays free for the Metal3 pads of the VDD stacks.
+
+The flow runs ``check_power_grid`` on VDD, VSS and VDDH after the fillers are
+placed, so every rail and every supply pin of every cell is checked, and a
+failure stops the flow.
+
+4. Taps and fillers
+===================
+
+Every double-height row has a pos_tap_dh at each end, placed fixed before
+global placement. A tap at each cut beside a strap was tried too, and left
+detailed placement unable to place one flip-flop, so taps stand at the row
+ends only. Every cell ties its own wells, so no tap is needed for latch-up.
+
+The flow's filler step fills one row at a time and cannot place a two-row
+filler. Before it runs, the block's fill script puts pos_fill_dh into every
+span of a double-height row where both kit rows are free, two sites at a
+time. The odd site left over, and every other gap, takes the kit's fillers and
+decaps in each kit row. A gap of one site in a double-height row is therefore
+filled by sg13g2_fill_1 in both kit rows, beside whichever poshcells cell
+bounds it; signoff's abutment check covers sg13g2_fill_1 beside every
+library cell.
+
+5. Supply domains
+=================
+
+The flow must not put a 1.2 V kit cell on a 3.3 V net, and neither DRC nor
+LVS of the routed block would see one. The block sets ``DONT_BUFFER_PORTS =
+1``, and before the floorplan step it marks every poshcells instance and
+every net on a poshcells output dont_touch. The supplies are joined before
+that, because global connection skips a dont_touch instance.
+
+The domain check reads the final netlist with the Liberty files and fails
+when a net joins pins of two supply domains, except at a level-shifter input
+of the matching kind or at a port of that domain. The ports' domains are
+listed in block/port_domains. The planted fault
+block_buffer_on_vddh puts an sg13g2_buf_1 between the shifter u_code0 and the
+port ``code_hv[0]``, and the domain check must fail on the netlist that the
+flow then writes.
+
+6. Results
+==========
+
+The figures below come from ``make block`` and ``make block-check`` on the
+development machine.
+
+The placed block holds the instances listed in the following table.
+
+==================================  =====
+Cells                               Count
+==================================  =====
+pos_lsup_xc_1                       4
+pos_lsup_pu_1                       2
+pos_lsup_pu_2                       2
+pos_tap_dh                          16
+pos_fill_dh                         131
+Kit logic (17 sg13g2_dfrbpq_1)      52
+Kit fillers and decaps              105
+Total                               312
+==================================  =====
+
+Global placement put the eight shifters in one column beside the output pins,
+one in each double-height row, in R0 and MX alternately, so seven shifter
+junctions are stacked one above the other. The taps stand in two columns at
+the row ends.
