@@ -74,19 +74,22 @@ cell:
 # test block, placed and routed by OpenROAD-flow-scripts beside kit cells
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/6_final.gds: $(wildcard block/*) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS)
+$(BLOCK)/6_final.gds: $(wildcard block/*) lef/poshcells_site.lef poshcells/domain.py \
+                      $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS)
 	$(MAKE) block-flow
 
 # the flow alone, on the views as built, as the domain fault's build
 block-flow:
 	rm -rf build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	  POSHCELLS="$(CELLS)"
 
-# the block's own checks: routing left clean, no kit cell on a 3.3 V net,
-# shifters stacked
+# the block's own checks: routing left clean, every rail and supply pin on
+# the grid, no kit cell on a 3.3 V net, shifters stacked
 block-check: block
 	$(PYTHON) -m poshcells.route_report --grt $(BLOCK_LOGS)/5_1_grt.log --drt $(BLOCK_LOGS)/5_2_route.log \
 	  --drc $(BLOCK_REPORTS)/5_route_drc.rpt
+	BLOCK_ODB=$(BLOCK)/6_final.odb openroad -exit -no_init block/grid_check.tcl
 	$(MAKE) block-domain
 	$(PYTHON) -m poshcells.stacking $(BLOCK)/6_final.def $(CELLS:%=build/lef/%.lef) $(KIT_LEF)
 

@@ -3,7 +3,9 @@
 # ============================================================================
 BLOCK_DIR   := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(BLOCK_DIR)/..)
-POSHCELLS   := pos_lsup_xc_1 pos_lsup_pu_1 pos_lsup_pu_2 pos_tap_dh pos_fill_dh
+ifndef POSHCELLS
+$(error POSHCELLS, the library's cells, is given by the project's make block)
+endif
 
 export DESIGN_NAME     = readout_slice
 export DESIGN_NICKNAME = readout_slice

@@ -23,7 +23,11 @@ set dt_names [exec python3 -m poshcells.domain $dt_netlist --liberty {*}$::env(L
                   --ports $::env(POSHCELLS_PORTS) --nets-in VDDH]
 set dt_nets 0
 foreach name [split $dt_names "\n"] {
+    # the database keeps a bus bit of an inner net as name\[3\]
     set net [$dt_block findNet $name]
+    if {$net eq "NULL"} {
+        set net [$dt_block findNet [string map {[ \\[ ] \\]} $name]]
+    }
     if {$net eq "NULL"} {
         error "dont_touch: net $name of the domain check is not in the design"
     }

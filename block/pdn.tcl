@@ -31,14 +31,45 @@ foreach row [$pdn_block getRows] {
 # Grid
 # ----------------------------------------------------------------------------
 # TopMetal1 and TopMetal2 carry VDD and VSS; VDDH has its own Metal3 lines on
-# every row pair and Metal4 straps between the TopMetal1 straps.
+# every row pair and Metal4 straps at both core edges and midway between the
+# TopMetal1 straps, so that no VDDH strap meets a TopMetal1 via stack.
 set pdn_top_pitch   60.0
 set pdn_top_width   2.2
 set pdn_top_offset  15.0
 set pdn_top_spacing 27.8
-set pdn_vddh_pitch  29.0
-set pdn_vddh_offset 1.0
 set pdn_vddh_width  1.0
+set pdn_vddh_edge   1.0
+set pdn_vddh_clear  3.0
+set ::pdn_top_pitch $pdn_top_pitch
+
+set pdn_dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
+set pdn_core  [$pdn_block getCoreArea]
+set pdn_width [expr {double([$pdn_core dx]) / $pdn_dbu}]
+
+# core corner on the track grid, so that pins keep their access points
+foreach {value step what} [list [$pdn_core xMin] 480 "x on the 0.48 um Metal2 grid" \
+                                [$pdn_core yMin] 420 "y on the 0.42 um Metal1 grid"] {
+    if {$value % ($step * $pdn_dbu / 1000) != 0} {
+        error "pdn: the core's lower left corner is not $what"
+    }
+}
+
+# VDDH strap positions, from the core's left edge
+set pdn_half_pitch [expr {$pdn_top_pitch / 2}]
+set pdn_vddh [list $pdn_vddh_edge]
+for {set x $pdn_half_pitch} {$x < $pdn_width - $pdn_vddh_clear} {set x [expr {$x + $pdn_half_pitch}]} {
+    lappend pdn_vddh $x
+}
+lappend pdn_vddh [expr {$pdn_width - $pdn_vddh_edge}]
+set pdn_top_first [expr {$pdn_top_offset - $pdn_half_pitch * floor($pdn_top_offset / $pdn_half_pitch)}]
+foreach x $pdn_vddh {
+    set phase [expr {$x - $pdn_top_first - $pdn_half_pitch * floor(($x - $pdn_top_first) / $pdn_half_pitch)}]
+    set gap   [expr {min($phase, $pdn_half_pitch - $phase)}]
+    if {$gap < $pdn_top_width / 2 + $pdn_vddh_width / 2 + $pdn_vddh_clear} {
+        error "pdn: a VDDH strap at x = $x um from the core edge would meet a TopMetal1 strap;\
+               choose a core width that keeps the core edges clear of the TopMetal1 straps"
+    }
+}
 
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal2 Metal4}
 
@@ -48,8 +79,10 @@ add_pdn_stripe -grid {grid} -layer {Metal3} -width {0.20} -pitch {7.56} -offset 
     -nets {VDDH}
 add_pdn_stripe -grid {grid} -layer {Metal3} -width {0.20} -pitch {7.56} -offset {4.62} \
     -nets {VDDH}
-add_pdn_stripe -grid {grid} -layer {Metal4} -width $pdn_vddh_width -pitch $pdn_vddh_pitch \
-    -offset $pdn_vddh_offset -nets {VDDH} -extend_to_boundary
+foreach x $pdn_vddh {
+    add_pdn_stripe -grid {grid} -layer {Metal4} -width $pdn_vddh_width -offset $x \
+        -pitch $pdn_width -number_of_straps 1 -nets {VDDH} -extend_to_boundary
+}
 
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width $pdn_top_width -pitch $pdn_top_pitch \
     -offset $pdn_top_offset -spacing $pdn_top_spacing -nets {VDD VSS}

@@ -76,10 +76,12 @@ Layer      Net    Width um  Pitch um  Offset um  Use
 =========  =====  ========  ========  =========  =====================================
 Metal1     VDD,   0.44      row       row        follow-pin rails of the CoreSite rows
            VSS
-Metal3     VDDH   0.20      7.56      2.94       upper VDDH line of every row pair
-Metal3     VDDH   0.20      7.56      4.62       lower VDDH line of every row pair
-Metal4     VDDH   1.00      29.0      1.0        straps joining the VDDH lines, pins
-                                                 at the top and bottom die edges
+Metal3     VDDH   0.20      7.56      2.94       lower VDDH line of every row pair
+Metal3     VDDH   0.20      7.56      4.62       upper VDDH line of every row pair
+Metal4     VDDH   1.00      30.0      1.0        straps joining the VDDH lines at
+                                                 both core edges and midway between
+                                                 the TopMetal1 straps, pins at the
+                                                 top and bottom die edges
 TopMetal1  VDD,   2.20      60.0      15.0,      straps, with a via stack to every
            VSS                        45.0       Metal1 rail they cross
 TopMetal2  VDD,   2.20      60.0      15.0,      stripes, pins at the left and
@@ -96,13 +98,25 @@ Metal4 pads on the rail. The pu cells run Metal2 across their VDD rail and
 pos_lsup_xc_1 has Metal2 within 0.15 um of it, so a shifter under a strap
 would be shorted or too close. The double-height rows are therefore put back
 in pieces that leave out every site under a TopMetal1 strap and one site on
-each side. Kit cells may still be placed there. The Metal4 VDDH straps lie
-between the TopMetal1 straps, clear of every stack, and the centre track of
-each row pair stays free for the Metal3 pads of the VDD stacks.
+each side. Kit cells may still be placed there. This costs 16 sites of every
+125 in each double-height row of this block. Any later cell that crosses the
+VDD rail in Metal2 needs the same keep-out, and so would a single-height cell
+with Metal2 near a rail.
+
+The Metal4 VDDH straps lie at both core edges and midway between the
+TopMetal1 straps, so they keep clear of every stack at any core width, and the
+centre track of each row pair stays free for the Metal3 pads of the VDD
+stacks. pdngen leaves out a strap where another net's shape is in the way
+without an error, so the row script fails unless each of VDD and VSS has a
+TopMetal1 strap within every 60 um of the core's width. The PDN script also
+fails when the core's lower left corner is off the track grid, or when a core
+edge would put a VDDH strap next to a TopMetal1 strap, and the row script
+when a strap comes within a tap's width of a row end.
 
 The flow runs ``check_power_grid`` on VDD, VSS and VDDH after the fillers are
 placed, so every rail and every supply pin of every cell is checked, and a
-failure stops the flow.
+failure stops the flow. ``make block-check`` runs it again on the final
+database.
 
 4. Taps and fillers
 ===================
@@ -126,9 +140,11 @@ library cell.
 
 The flow must not put a 1.2 V kit cell on a 3.3 V net, and neither DRC nor
 LVS of the routed block would see one. The block sets ``DONT_BUFFER_PORTS =
-1``, and before the floorplan step it marks every poshcells instance and
-every net on a poshcells output dont_touch. The supplies are joined before
-that, because global connection skips a dont_touch instance.
+1``, and before the floorplan step it marks every poshcells instance
+dont_touch, and every net with a pin or port in the VDDH domain, which the
+domain check lists from the synthesised netlist and the Liberty files. The
+supplies are joined before that, because global connection skips a dont_touch
+instance.
 
 The domain check reads the final netlist with the Liberty files and fails
 when a net joins pins of two supply domains, except at a level-shifter input
@@ -141,8 +157,8 @@ flow then writes.
 6. Results
 ==========
 
-The figures below come from ``make block`` and ``make block-check`` on the
-development machine.
+The figures below come from ``make block`` and ``make block-check`` of commit
+28360ae on the development machine.
 
 The placed block holds the instances listed in the following table.
 
@@ -163,3 +179,26 @@ Global placement put the eight shifters in one column beside the output pins,
 one in each double-height row, in R0 and MX alternately, so seven shifter
 junctions are stacked one above the other. The taps stand in two columns at
 the row ends.
+
+The checks of ``make block-check`` gave the figures of the following table.
+The stacking count agrees with the placement read from the final DEF: one
+shifter in each of the eight double-height rows, all at x = 56.64 um, makes
+seven junctions.
+
+==========================================  =======================================
+Check                                       Result
+==========================================  =======================================
+Global-route overflow, every layer          0
+Detailed-route violations, last iteration   0 (16, 1 and 4 in earlier iterations)
+``check_power_grid`` VDD, VSS, VDDH          every shape connected
+Domain check                                60 nets, 8 at level-shifter inputs,
+                                            12 port bits, no fault
+Shifter junctions, one above the other      7
+signoff routed                              DRC clean, LVS 952 devices match,
+                                            every row cell as now drawn
+==========================================  =======================================
+
+With the fault block_buffer_on_vddh applied, the flow keeps the buffer, and
+the domain check fails on both of its nets: ``code_hv0_raw`` joins the
+buffer's 1.2 V input to the shifter's VDDH output, and ``code_hv[0]`` joins
+the 3.3 V port to the buffer's 1.2 V output.

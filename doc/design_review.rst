@@ -761,3 +761,91 @@ comparison*, Section 3, unless another is given.
        netlists.
      - ``signoff run`` and the runs of the datasheet.
 
+
+8. Review of the test block
+===========================
+
+The test block departs from the plan in four places. The double-height rows
+leave out the sites under the TopMetal1 straps, because the via stack to a
+VDD rail lands Metal2 to Metal4 pads where the shifters run Metal2 across the
+rail. The pos_tap_dh stand at the row ends only. pos_fill_dh is placed by
+the block's own script, because the flow's filler step fills one row at a
+time. The tap and filler LEF views now carry the classes CORE WELLTAP and
+CORE SPACER. The change was reviewed by a fresh reader who saw only the plan,
+the issue and the change, and who ran the flow on two cores in a copy. The
+findings and what was done are listed below. The covering runs are those of
+*Test block*, Section 6, unless another is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - B1, Metal2 across the VDD rail
+     - The via stack from a VDD rail to a TopMetal1 strap lands Metal2 to
+       Metal4 pads on the rail. The pu cells run Metal2 across it and
+       pos_lsup_xc_1 has Metal2 0.15 um from it, so a shifter under a strap
+       is shorted or too close. No cell check keeps later cells from doing
+       the same, and single-height counter bits are not kept out of the strap
+       columns.
+     - medium
+     - The double-height rows leave out every site under a TopMetal1 strap
+       and one beside it (16 of 125 sites per row here). A double-height
+       cell must cross the VDD rail in Metal2 to join its halves, so the
+       keep-out stays in the block rather than in the template. The counter
+       bits' Metal2 near the rails is listed with plan order step 9 in
+       signoff/pending.
+     - signoff's routed check; the keep-out is in the block's row script.
+   * - B2, VDDH straps drifting onto TopMetal1
+     - With VDDH straps every 29 um and TopMetal1 straps every 60 um, a
+       480 um core put VDDH straps on two TopMetal1 straps, and pdngen left
+       those TopMetal1 straps out without an error.
+     - medium
+     - Fixed. VDDH straps stand at both core edges and midway between the
+       TopMetal1 straps, the PDN script fails when a core edge would put one
+       next to a TopMetal1 strap, and the row script fails unless VDD and VSS
+       each have a TopMetal1 strap within every 60 um.
+     - Floorplan and PDN runs at core widths 60, 76.8, 90, 120 and 480 um;
+       the 76.8 um core stops with the PDN script's message.
+   * - B3, inner bus nets not found for dont_touch
+     - The domain check names an inner bus bit count[3], which the database
+       holds as count\[3\], so an inner VDDH bus net would stop the
+       floorplan step.
+     - medium
+     - Fixed. The script looks the name up a second time with the brackets
+       escaped.
+     - A probe on the synthesised database: count[3], code[1] and
+       select_n[1] are found; the block's VDDH nets are all port nets today.
+   * - B4, row ends on odd core widths
+     - A core 77.28 um wide put a strap within a tap's width of a row end,
+       left a one-site piece of row and failed detailed placement without a
+       clear cause.
+     - medium
+     - Fixed. The row script checks the whole tap width at both ends and
+       drops pieces narrower than a tap; the PDN script refuses such a core
+       edge first.
+     - The floorplan and PDN runs of B2.
+   * - B5, grid check only inside the flow
+     - ``check_power_grid`` ran after the fill step had written its database,
+       so a rerun of the flow's make would not repeat it.
+     - low
+     - ``make block-check`` runs it again on the final database.
+     - ``make block-check`` in CI.
+   * - B6, document wording
+     - The PDN table swapped the upper and lower VDDH lines, and the domain
+       section named the wrong set of dont_touch nets.
+     - low
+     - Fixed in *Test block*.
+     - None needed.
+   * - B7, loose ends of the build
+     - The block's make rule did not depend on the site LEF or on the domain
+       script it runs, the cell list was kept twice, and nothing checked the
+       core corner against the track grid.
+     - low
+     - Fixed. The project's make passes its cell list to the flow, and the
+       PDN script fails when the core corner is off the grid.
+     - ``make block``.

@@ -61,8 +61,11 @@ def test_overlap_of_one_unit(tmp_path):
     assert run(tmp_path, moved("( 9600 11340 ) N", "( 18720 11340 ) N")) == 1
 
 
-def test_kit_cell_is_not_double_height():
-    names = {cell[0] for pair in stacking.vertical_junctions(DEF, [LEF]) for cell in pair}
+def test_kit_cell_is_not_double_height(tmp_path):
+    # the inverter's top edge meets u_low's bottom edge
+    path = tmp_path / "block.def"
+    path.write_text(moved("( 20160 11340 ) N", "( 9600 7560 ) N"))
+    names = {cell[0] for pair in stacking.vertical_junctions(path, [LEF]) for cell in pair}
     assert names == {"u_low", "u_high", "FILLER_DH_0", "TAP_0"}
 
 
@@ -86,8 +89,9 @@ def test_garbled_component(tmp_path):
     assert run(tmp_path, moved("- u_inv sg13g2_inv_1", "u_inv")) == 2
 
 
-def test_unplaced_component(tmp_path):
+def test_unplaced_component(tmp_path, capsys):
     assert run(tmp_path, moved("+ PLACED ( 20160 11340 ) N", "+ UNPLACED")) == 2
+    assert "component u_inv is not placed" in capsys.readouterr().err
 
 
 def test_count_disagrees(tmp_path):
