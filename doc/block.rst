@@ -19,18 +19,18 @@ VDD is off use the pu cells, which power up with X high.
 
 The ports are listed in the following table.
 
-=================  =========  ======  ==============================================
-Port               Direction  Supply  Driven by or driving
-=================  =========  ======  ==============================================
-``clk``            input      VDD     17 sg13g2_dfrbpq_1 through the clock tree
-``rst_n``          input      VDD     asynchronous reset of every flip-flop
-``enable``         input      VDD     counter enable and strobe gating
-``code_hv[3:0]``   output     VDDH    four pos_lsup_xc_1 (counter bits 7 to 4)
-``sample_hv_n``    output     VDDH    pos_lsup_pu_1, low while the low nibble is 15
-``reset_hv_n``     output     VDDH    pos_lsup_pu_1, low while the count is 0
-``select_hv_n[1:0]`` output   VDDH    two pos_lsup_pu_2, one-hot low on bit 7
-``carry``          output     VDD     kit flip-flop, count 255 with enable
-=================  =========  ======  ==============================================
+====================  =========  ======  =============================================
+Port                  Direction  Supply  Driven by or driving
+====================  =========  ======  =============================================
+``clk``               input      VDD     17 sg13g2_dfrbpq_1 through the clock tree
+``rst_n``             input      VDD     asynchronous reset of every flip-flop
+``enable``            input      VDD     counter enable and strobe gating
+``code_hv[3:0]``      output     VDDH    four pos_lsup_xc_1 (counter bits 7 to 4)
+``sample_hv_n``       output     VDDH    pos_lsup_pu_1, low while the low nibble is 15
+``reset_hv_n``        output     VDDH    pos_lsup_pu_1, low while the count is 0
+``select_hv_n[1:0]``  output     VDDH    two pos_lsup_pu_2, one-hot low on bit 7
+``carry``             output     VDD     kit flip-flop, count 255 with enable
+====================  =========  ======  =============================================
 
 The clock period is 20 ns, and inputs and outputs are given 20% of it. The
 flow reads the typical Liberty files only, the kit's
@@ -157,8 +157,10 @@ flow then writes.
 6. Results
 ==========
 
-The figures below come from ``make block`` and ``make block-check`` of commit
-28360ae on the development machine.
+The figures below come from ``make block`` and ``make block-check`` in the
+two-core CI run of commit 2927b61 (*CI budget*, Section 1), and the signoff
+figures from ``signoff run`` in the same run. The commit 28360ae, before the
+review of Section 8 of *Design review*, gave the same figures.
 
 The placed block holds the instances listed in the following table.
 
@@ -175,10 +177,10 @@ Kit fillers and decaps              105
 Total                               312
 ==================================  =====
 
-Global placement put the eight shifters in one column beside the output pins,
-one in each double-height row, in R0 and MX alternately, so seven shifter
-junctions are stacked one above the other. The taps stand in two columns at
-the row ends.
+Global placement put the eight shifters in one column beside the output pins
+(x = 56.64 um), one in each double-height row, in R0 and MX alternately, so
+seven shifter junctions are stacked one above the other. The taps stand in
+two columns at the row ends.
 
 The checks of ``make block-check`` gave the figures of the following table.
 The stacking count agrees with the placement read from the final DEF: one
@@ -197,6 +199,10 @@ Shifter junctions, one above the other      7
 signoff routed                              DRC clean, LVS 952 devices match,
                                             every row cell as now drawn
 ==========================================  =======================================
+
+The flow takes 64 s on two cores (``taskset -c 2,3 make block-flow`` in a
+copy of commit 2927b61) and the checks 2.4 s, against the 8 minutes that
+the architecture's budget gives the test block flow.
 
 With the fault block_buffer_on_vddh applied, the flow keeps the buffer, and
 the domain check fails on both of its nets: ``code_hv0_raw`` joins the
