@@ -185,7 +185,8 @@ two columns at the row ends.
 The checks of ``make block-check`` gave the figures of the following table.
 The stacking count agrees with the placement read from the final DEF: one
 shifter in each of the eight double-height rows, all at x = 56.64 um, makes
-seven junctions.
+seven junctions. The domain check's 60 nets agree with the 60 nets that the
+global router reports as routed in the same run.
 
 ==========================================  =======================================
 Check                                       Result
