@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from edits import edited
 from poshcells import domain
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -21,14 +22,6 @@ KIT_FULL = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 
 def case(name):
     return CASES / name
-
-
-def edited(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def swapped(tmp_path, source, first, second):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from edits import edited
 from poshcells import route_report
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,14 +20,6 @@ DRC_VIOLATION = CASES / "route_drc_violation.rpt"
 METAL2_ZERO = "Metal2           10329           675            6.53%             0 /  0 /  0"
 TOTAL_ZERO = "Total            40258          1409            3.50%             0 /  0 /  0"
 FINAL_ZERO = "[INFO DRT-0199]   Number of violations = 0."
-
-
-def edited(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def run(grt=GRT_ZERO, drt=DRT_ZERO, drc=DRC_ZERO):
