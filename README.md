@@ -27,8 +27,9 @@ access*) and the CI time per stage (*CI budget*).
 
 ## Build and test
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with KLayout, ngspice, Magic, Netgen, OpenROAD, OpenSTA (`sta`), Yosys and
-`signoff` on the path, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (default `/opt/orfs/flow`). On a fresh machine two commands do the whole set-up and run:
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, with KLayout, ngspice, Magic, Netgen, OpenROAD, OpenSTA
+(`sta`), Yosys and `signoff` on the path, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`
+(default `/opt/orfs/flow`). On a fresh machine two commands do the whole set-up and run:
 
     make
     make test
@@ -41,11 +42,11 @@ copies these to the committed `lef/`, `lib/` and `cells/*.v`, and signoff's rebu
 cell CELL=NAME` rebuilds one cell.
 `make block` places and routes the test block of `block/` (a counter slice of kit cells driving eight shifters,
 *Test block*) with OpenROAD-flow-scripts into `build/block/`, and `make block-check` reads its route reports, checks
-the supply domains of its final netlist and that shifters stand stacked. `make pin-access` counts the Via1 access
-points of every cell's signal pins (*Pin access*).
+its power grid on the final database, the supply domains of its final netlist and that shifters stand stacked.
+`make pin-access` counts the Via1 access points of every cell's signal pins (*Pin access*).
 `make test` runs the size variants of pos_lsup_xc_1 (each size parameter in 5 nm steps over its range, and named
-corners of the ranges) through `signoff` drc and lvs, the test block with its checks and the pin-access count, then pytest, then
-`signoff run signoff/poshcells.toml`, which
+corners of the ranges) through `signoff` drc and lvs, the test block with its checks and the pin-access count, then
+pytest, then `signoff run signoff/poshcells.toml`, which
 also runs the transient and power-up benches under `benches/` at every corner on the extracted netlists. `make
 ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make studies` runs the width-ratio
 study and the bench on the kit's sg13g2_LevelUp; neither is part of the tests.
