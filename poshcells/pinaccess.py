@@ -188,6 +188,8 @@ class Macro:
     line: int
     pins: dict = field(default_factory=dict)
     obstructions: dict = field(default_factory=dict)
+    size: tuple = None      # width, height in nm
+    site: str = None
 
 
 class Tokens:
@@ -307,8 +309,10 @@ def read_macro(tokens):
             words, _ = tokens.statement()
             if len(words) != 4 or words[2] != "BY":
                 raise PinAccessError(f"{tokens.where(at)}: SIZE of {name} is not 'SIZE w BY h'")
-            for value in (words[1], words[3]):
-                nanometres(value, tokens.where(at))
+            macro.size = tuple(nanometres(value, tokens.where(at)) for value in (words[1], words[3]))
+        elif word == "SITE":
+            words, _ = tokens.statement()
+            macro.site = words[1] if len(words) > 1 else None
         elif word == "ORIGIN":
             words, _ = tokens.statement()
             if len(words) != 3 or any(nanometres(value, tokens.where(at)) for value in words[1:]):

@@ -8,6 +8,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from poshcells.pinaccess import PinAccessError, read_macros
+
 DOUBLE_SITE = "PosSiteDH"
 COMPONENT = re.compile(r"-\s+(\S+)\s+(\S+)\s+(.*)$")
 PLACEMENT = re.compile(r"\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
@@ -22,35 +24,6 @@ def read_text(path, kind):
         return Path(path).read_text()
     except OSError as error:
         raise StackingError(f"cannot read {kind} {path}: {error.strerror}") from None
-
-
-# ----------------------------------------------------------------------------
-# LEF sizes
-# ----------------------------------------------------------------------------
-
-def read_macros(lef_paths):
-    """Width, height (um) and site of every MACRO in the LEF files."""
-    macros = {}
-    for path in lef_paths:
-        name = None
-        for number, line in enumerate(read_text(path, "LEF").splitlines(), 1):
-            words = line.split()
-            if not words:
-                continue
-            if words[0] == "MACRO" and len(words) == 2:
-                name = words[1]
-                macros[name] = {"size": None, "site": None}
-            elif name and words[0] == "SIZE":
-                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                    raise StackingError(f"{path}:{number}: SIZE of {name} is not 'SIZE W BY H ;'")
-                macros[name]["size"] = (float(words[1]), float(words[3]))
-            elif name and words[0] == "SITE":
-                macros[name]["site"] = words[1].rstrip(";")
-            elif name and words[:2] == ["END", name]:
-                if macros[name]["size"] is None:
-                    raise StackingError(f"{path}: MACRO {name} has no SIZE")
-                name = None
-    return macros
 
 
 # ----------------------------------------------------------------------------
@@ -90,16 +63,22 @@ def read_components(def_path):
 
 def vertical_junctions(def_path, lef_paths):
     """Pairs (lower, upper) of double-height cells that share a row edge."""
-    macros = read_macros(lef_paths)
+    try:
+        macros = {macro.name: macro for macro in read_macros(lef_paths)}
+    except PinAccessError as error:
+        raise StackingError(str(error)) from None
     dbu, components = read_components(def_path)
 
     boxes = []
     for name, master, x, y in components:
         if master not in macros:
             raise StackingError(f"{def_path}: {name} is a {master}, which no LEF given defines")
-        if macros[master]["site"] != DOUBLE_SITE:
+        macro = macros[master]
+        if macro.size is None:
+            raise StackingError(f"{macro.path}: MACRO {master} has no SIZE")
+        if macro.site != DOUBLE_SITE:
             continue
-        width, height = (round(value * dbu) for value in macros[master]["size"])
+        width, height = (value * dbu // 1000 for value in macro.size)
         boxes.append((name, master, x, y, x + width, y + height))
 
     junctions = []
