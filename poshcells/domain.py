@@ -849,7 +849,8 @@ def check_net(name, members, result):
         result.shifted += 1
 
 
-def check(netlist_path, liberty_paths, ports_path, top=None):
+def load(netlist_path, liberty_paths, ports_path, top=None):
+    """The Liberty cells and the netlist, its ports given their domains."""
     library = read_libraries(liberty_paths)
     netlist = read_netlist(netlist_path, library, top)
     domains = read_ports(ports_path, library.supplies, netlist.port_bits)
@@ -857,7 +858,11 @@ def check(netlist_path, liberty_paths, ports_path, top=None):
         for member in members:
             if member.kind == "port":
                 member.domain = domains[member.name]
+    return library, netlist
 
+
+def check(netlist_path, liberty_paths, ports_path, top=None):
+    _, netlist = load(netlist_path, liberty_paths, ports_path, top)
     result = Result(ports=len(netlist.port_bits))
     for name, members in netlist.nets():
         result.nets += 1
@@ -867,22 +872,13 @@ def check(netlist_path, liberty_paths, ports_path, top=None):
 
 def nets_in(netlist_path, liberty_paths, ports_path, supply, top=None):
     """Names of the nets with a pin or port in the domain of supply."""
-    library = read_libraries(liberty_paths)
+    library, netlist = load(netlist_path, liberty_paths, ports_path, top)
     if supply not in library.supplies:
         raise DomainError(f"supply {supply} is in no Liberty voltage_map "
                           f"({', '.join(sorted(library.supplies)) or 'none given'})")
-    netlist = read_netlist(netlist_path, library, top)
-    domains = read_ports(ports_path, library.supplies, netlist.port_bits)
     voltage = library.supplies[supply]
-
-    names = []
-    for name, members in netlist.nets():
-        for member in members:
-            domain = domains[member.name] if member.kind == "port" else member.domain
-            if domain is not None and domain.voltage == voltage:
-                names.append(name)
-                break
-    return names
+    return [name for name, members in netlist.nets()
+            if any(member.domain is not None and member.domain.voltage == voltage for member in members)]
 
 
 def counted(number, noun):
