@@ -4,18 +4,20 @@
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
-CELLS   := pos_lsup_xc_1 pos_lsup_pu_1 pos_lsup_pu_2 pos_tap_dh pos_fill_dh
+include flow/cells.mk
+CELLS   := $(POSHCELLS_LIBRARY)
 VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/logic.py poshcells/verilog.py
-CHECKS  := poshcells/domain.py poshcells/pinaccess.py poshcells/route_report.py poshcells/stacking.py
+CHECKS  := poshcells/block_decks.py poshcells/domain.py poshcells/pinaccess.py poshcells/route_report.py \
+           poshcells/stacking.py poshcells/timing_report.py
 SOURCES := $(filter-out $(VIEWERS) $(CHECKS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
 CONFIG  := signoff/poshcells.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK   := build/block/results/ihp-sg13g2/readout_slice/base
-BLOCK_LOGS    := build/block/logs/ihp-sg13g2/readout_slice/base
-BLOCK_REPORTS := build/block/reports/ihp-sg13g2/readout_slice/base
 KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
-KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BLOCK_CONFIG ?= block/config.mk
+BLOCK_WORK   ?= build/block
+BLOCK_PORTS  ?=
 TYPICAL := typ_1p20V_3p30V_25C
 CORNERS := $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
 LIBS    := $(CORNERS:%=build/lib/poshcells_%.lib)
@@ -26,6 +28,9 @@ $(error no corners read from $(CONFIG))
 endif
 
 all: setup $(CELLS:%=build/lef/%.lef) $(LIBS) $(MODELS)
+
+# layout and abstract of every cell, without characterisation
+layout: setup $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 
 # Python packages the project imports, installed where missing
 setup:
@@ -71,32 +76,36 @@ cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME" >&2; exit 2; }
 	$(MAKE) -B build/lef/$(CELL).lef
 
-# test block, placed and routed by OpenROAD-flow-scripts beside kit cells
+# test block, placed and routed by OpenROAD-flow-scripts beside kit cells,
+# with the library's committed LEF and Liberty through flow/poshcells.mk
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/6_final.gds: $(wildcard block/*) lef/poshcells_site.lef poshcells/domain.py \
-                      $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS)
+$(BLOCK)/6_final.gds: $(wildcard block/*) $(wildcard flow/*) poshcells/domain.py lef/poshcells_site.lef \
+                      $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
 	$(MAKE) block-flow
 
 # the flow alone, on the views as built, as the domain fault's build
 block-flow:
 	rm -rf build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
-	  POSHCELLS="$(CELLS)"
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
 
-# the block's own checks: routing left clean, every rail and supply pin on
-# the grid, no kit cell on a 3.3 V net, shifters stacked
-block-check: block
-	$(PYTHON) -m poshcells.route_report --grt $(BLOCK_LOGS)/5_1_grt.log --drt $(BLOCK_LOGS)/5_2_route.log \
-	  --drc $(BLOCK_REPORTS)/5_route_drc.rpt
-	BLOCK_ODB=$(BLOCK)/6_final.odb openroad -exit -no_init block/grid_check.tcl
-	$(MAKE) block-domain
-	$(PYTHON) -m poshcells.stacking $(BLOCK)/6_final.def $(CELLS:%=build/lef/%.lef) $(KIT_LEF)
+# checks of a finished run, the test block's unless BLOCK_CONFIG, BLOCK_WORK
+# and BLOCK_PORTS name another: routing left clean, every rail and supply
+# pin on the grid, antennas, setup and hold slack, no kit cell on a 3.3 V
+# net, and the kit's density and antenna decks on the filled GDS
+FLOW_RUN = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK)) \
+           $(if $(BLOCK_PORTS),POSHCELLS_PORTS=$(abspath $(BLOCK_PORTS)))
+
+block-check: $(if $(filter block/config.mk,$(BLOCK_CONFIG)),block)
+	$(FLOW_RUN) poshcells-check
 
 # supply domains of the final netlist, also the command of the domain fault
 block-domain:
-	$(PYTHON) -m poshcells.domain $(BLOCK)/6_final.v --liberty $(KIT_LIB) build/lib/poshcells_$(TYPICAL).lib \
-	  --ports block/port_domains
+	$(FLOW_RUN) poshcells-domain
+
+# the test block stacks shifters one above the other
+block-stacking: block
+	$(PYTHON) -m poshcells.stacking $(BLOCK)/6_final.def $(CELLS:%=lef/%.lef) $(KIT_LEF)
 
 # Via1 access points of every cell's signal pins
 pin-access: $(CELLS:%=build/lef/%.lef)
@@ -113,7 +122,7 @@ xc-ranges: build/ranges/xc_ranges.toml
 ranges: xc-ranges
 	$(SIGNOFF) run build/ranges/primitives.toml --only drc
 
-test: all xc-ranges block-check pin-access
+test: all xc-ranges block-check block-stacking pin-access
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/poshcells.toml
 
@@ -127,5 +136,5 @@ studies: setup build/extracted/pos_lsup_xc_1.spice build/extracted/pos_lsup_pu_1
 clean:
 	rm -rf build
 
-.PHONY: all setup views cell block block-flow block-check block-domain pin-access xc-ranges ranges test studies clean
+.PHONY: all setup layout views cell block block-flow block-check block-domain block-stacking pin-access xc-ranges ranges test studies clean
 .SECONDARY:

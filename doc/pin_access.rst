@@ -61,7 +61,7 @@ The values are listed below.
 2. Grid
 =======
 
-The grid is the technology LEF's, which block/tracks.tcl also sets for the
+The grid is the technology LEF's, which flow/tracks.tcl also sets for the
 test block. Metal2 tracks run vertically at x = 0.48 k and Metal1 tracks run
 horizontally at y = 0.42 j, both with offset 0, in cell coordinates. The
 script reads both pitches and offsets from the kit's sg13g2_tech.lef and stops

@@ -14,10 +14,17 @@ SCRIPT = ROOT / "tests" / "cases" / "block_floorplan.tcl"
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
 
-def floorplan(tmp_path, core_right, drop=None, shift=None):
+STRAPS = {"POSHCELLS_STRAP_PITCH": "60.0", "POSHCELLS_STRAP_OFFSET": "15.0", "POSHCELLS_STRAP_WIDTH": "2.2"}
+
+
+def floorplan(tmp_path, core_right, drop=None, shift=None, **settings):
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on PATH")
-    environment = dict(os.environ, FLOW_HOME=FLOW_HOME, PROJECT_DIR=str(ROOT),
+    straps = dict(STRAPS)
+    straps.update({f"POSHCELLS_STRAP_{name.upper()}": value for name, value in settings.items()})
+    straps = {name: value for name, value in straps.items() if value is not None}
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("POSHCELLS_STRAP_")}
+    environment.update(straps, FLOW_HOME=FLOW_HOME, PROJECT_DIR=str(ROOT),
                        DIE_AREA=f"0 0 {core_right + 9.6:.2f} 83.16",
                        CORE_AREA=f"9.6 11.34 {core_right:.2f} 71.82")
     if drop:
@@ -80,3 +87,46 @@ def test_no_strap_at_all(tmp_path):
     code, output = floorplan(tmp_path, 69.6, drop="VSS 54600")
     assert code != 0
     assert "no TopMetal1 strap of VSS found" in output
+
+
+# ----------------------------------------------------------------------------
+# Strap settings
+# ----------------------------------------------------------------------------
+
+def test_other_straps(tmp_path):
+    # 48 um pitch, 2.4 um straps from 12 um: VDD at 12, 60 and 108, VSS at 36
+    # and 84, VDDH at the core edges and every 24 um
+    code, output = floorplan(tmp_path, 129.6, pitch="48.0", offset="12.0", width="2.4")
+    assert code == 0, output
+    assert straps(output, "VDD", "TopMetal1") == [21600, 69600, 117600]
+    assert straps(output, "VSS", "TopMetal1") == [45600, 93600]
+    assert straps(output, "VDDH", "Metal4") == [10600, 33600, 57600, 81600, 105600, 128600]
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("pitch", None, "POSHCELLS_STRAP_PITCH must be a length in um, not nothing"),
+    ("width", "2.2um", "POSHCELLS_STRAP_WIDTH must be a length in um, not '2.2um'"),
+    ("offset", "", "POSHCELLS_STRAP_OFFSET must be a length in um, not ''"),
+    ("width", "1.99", "POSHCELLS_STRAP_WIDTH = 1.99 um is under the TopMetal2 width of 2.0 um"),
+    ("width", "2.205", "POSHCELLS_STRAP_WIDTH = 2.205 um is not a multiple of 0.01 um"),
+    ("offset", "15.002", "POSHCELLS_STRAP_OFFSET = 15.002 um is not a multiple of 0.005 um"),
+    ("pitch", "8.39", "leaves 1.995 um between VDD and VSS straps of 2.2 um, under the TopMetal2 space of 2.0 um"),
+    ("pitch", "200.02", "would put the VDDH straps, at half the pitch, more than 100.0 um apart"),
+    ("offset", "1.095", "POSHCELLS_STRAP_OFFSET = 1.095 um puts the first strap outside the core"),
+])
+def test_strap_setting_refused(tmp_path, name, value, message):
+    code, output = floorplan(tmp_path, 69.6, **{name: value})
+    assert code != 0
+    assert message in output
+
+
+@pytest.mark.parametrize("name, value, refused", [
+    ("width", "2.0", "under the TopMetal2 width"),
+    ("pitch", "8.4", "under the TopMetal2 space"),
+    ("pitch", "200.0", "more than 100.0 um apart"),
+    ("offset", "1.1", "puts the first strap outside the core"),
+])
+def test_strap_setting_at_its_limit(tmp_path, name, value, refused):
+    # a limit itself is kept; any later failure is another guard's
+    code, output = floorplan(tmp_path, 69.6, **{name: value})
+    assert refused not in output

@@ -22,7 +22,7 @@ if {[info exists ::env(CORE_SHIFT)]} {
                                         [$core xMax] [$core yMax]]
 }
 
-source $project/block/pdn.tcl
+source $project/flow/pdn.tcl
 pdngen
 
 # a TopMetal1 strap taken away, as pdngen does without a word
@@ -38,7 +38,7 @@ if {[info exists ::env(DROP_STRAP)]} {
     }
 }
 
-source $project/block/dh_rows.tcl
+source $project/flow/dh_rows.tcl
 
 foreach row [[ord::get_db_block] getRows] {
     if {[[$row getSite] getName] eq "PosSiteDH"} {

@@ -33,18 +33,58 @@ foreach row [$pdn_block getRows] {
 # TopMetal1 and TopMetal2 carry VDD and VSS; VDDH has its own Metal3 lines on
 # every row pair and Metal4 straps at both core edges and midway between the
 # TopMetal1 straps, so that no VDDH strap meets a TopMetal1 via stack.
-set pdn_top_pitch   60.0
-set pdn_top_width   2.2
-set pdn_top_offset  15.0
-set pdn_top_spacing 27.8
-set pdn_vddh_width  1.0
-set pdn_vddh_edge   1.0
-set pdn_vddh_clear  3.0
+proc pdn_setting {name} {
+    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        set value [expr {[info exists ::env($name)] ? "'$::env($name)'" : "nothing"}]
+        error "pdn: $name must be a length in um, not $value"
+    }
+    return [expr {double($::env($name))}]
+}
+
+set pdn_top_pitch  [pdn_setting POSHCELLS_STRAP_PITCH]
+set pdn_top_width  [pdn_setting POSHCELLS_STRAP_WIDTH]
+set pdn_top_offset [pdn_setting POSHCELLS_STRAP_OFFSET]
+set pdn_vddh_width 1.0
+set pdn_vddh_edge  1.0
+set pdn_vddh_clear 3.0
+set pdn_vddh_apart 100.0
 set ::pdn_top_pitch $pdn_top_pitch
 
 set pdn_dbu   [[ord::get_db_tech] getDbUnitsPerMicron]
 set pdn_core  [$pdn_block getCoreArea]
 set pdn_width [expr {double([$pdn_core dx]) / $pdn_dbu}]
+
+# strap settings against the rules of both top metals; VDD and VSS
+# alternate at half the pitch
+set pdn_top_spacing [expr {$pdn_top_pitch / 2 - $pdn_top_width}]
+foreach {name value step} [list POSHCELLS_STRAP_PITCH $pdn_top_pitch 0.01 \
+                                POSHCELLS_STRAP_OFFSET $pdn_top_offset 0.005 \
+                                POSHCELLS_STRAP_WIDTH $pdn_top_width 0.01] {
+    set steps [expr {$value / $step}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "pdn: $name = $value um is not a multiple of $step um"
+    }
+}
+foreach layer_name {TopMetal1 TopMetal2} {
+    set layer [[ord::get_db_tech] findLayer $layer_name]
+    set least [expr {double([$layer getWidth]) / $pdn_dbu}]
+    set space [expr {double([$layer getSpacing]) / $pdn_dbu}]
+    if {$pdn_top_width < $least} {
+        error "pdn: POSHCELLS_STRAP_WIDTH = $pdn_top_width um is under the $layer_name width of $least um"
+    }
+    if {$pdn_top_spacing < $space} {
+        error "pdn: POSHCELLS_STRAP_PITCH = $pdn_top_pitch um leaves [format %.3f $pdn_top_spacing] um between\
+               VDD and VSS straps of $pdn_top_width um, under the $layer_name space of $space um"
+    }
+}
+if {$pdn_top_pitch / 2 > $pdn_vddh_apart} {
+    error "pdn: POSHCELLS_STRAP_PITCH = $pdn_top_pitch um would put the VDDH straps, at half the pitch,\
+           more than $pdn_vddh_apart um apart"
+}
+if {$pdn_top_offset < $pdn_top_width / 2 || $pdn_top_offset + $pdn_top_width / 2 > $pdn_width} {
+    error "pdn: POSHCELLS_STRAP_OFFSET = $pdn_top_offset um puts the first strap outside the core,\
+           which is $pdn_width um wide"
+}
 
 # core corner on the track grid, so that pins keep their access points
 foreach {value step what} [list [$pdn_core xMin] 480 "x on the 0.48 um Metal2 grid" \

@@ -22,8 +22,9 @@ of pos_lsup_xc_1 (*pos_lsup_xc_1 device sizing*) and its width-ratio study with 
 (*Width-ratio study of pos_lsup_xc_1*), the parameter
 ranges of every PCell (*PCell parameter ranges*), the Liberty and Verilog views (*Characterisation and Liberty
 views*), the shifter bench figures beside the kit's sg13g2_LevelUp (*Level-up shifter bench and comparison*), the
-review of the plan (*Design review*), the routed test block (*Test block*), the pin access of every cell (*Pin
-access*) and the CI time per stage (*CI budget*).
+review of the plan (*Design review*), the use of the library in a block of OpenROAD-flow-scripts (*Using poshcells
+in a block*), the routed test block (*Test block*), the pin access of every cell (*Pin access*) and the CI time per
+stage (*CI budget*).
 
 ## Build and test
 
@@ -39,17 +40,29 @@ one flat GDS per cell to `build/gds/`, its LEF to `build/lef/`, the netlist that
 layout to `build/extracted/`, one Liberty file per sign-off corner to `build/lib/` (characterised with ngspice on
 those netlists) and Verilog models written from the typical corner's Liberty to `build/verilog/`. `make views`
 copies these to the committed `lef/`, `lib/` and `cells/*.v`, and signoff's rebuilt check compares the two. `make
-cell CELL=NAME` rebuilds one cell.
-`make block` places and routes the test block of `block/` (a counter slice of kit cells driving eight shifters,
-*Test block*) with OpenROAD-flow-scripts into `build/block/`, and `make block-check` reads its route reports, checks
-its power grid on the final database, the supply domains of its final netlist and that shifters stand stacked.
-`make pin-access` counts the Via1 access points of every cell's signal pins (*Pin access*).
+cell CELL=NAME` rebuilds one cell, and `make layout` writes the GDS and LEF of every cell without characterisation.
+
+## Use in a block
+
+A block of OpenROAD-flow-scripts takes the library with one line at the end of its `config.mk`,
+`include /path/to/poshcells/flow/poshcells.mk`, after `POSHCELLS_PORTS` names its port supply file. The included
+file loads the views and sets the flow's hooks for tracks, power grid, double-height rows, dont_touch marks,
+double-height fill and the power-grid check; *Using poshcells in a block* gives the settings and the floorplan
+rules. `make block` places and routes the test block of `block/` (a counter slice of kit cells driving eight
+shifters, *Test block*), which is built through the same include, into `build/block/`. `make block-check` checks a
+finished run: route reports, power grid, antennas, setup and hold slack at the flow's corners, supply domains, and
+the kit's density and antenna decks on a copy of the GDS with the kit's fill added. It checks the test block, or
+another run given by `BLOCK_CONFIG`, `BLOCK_WORK` and `BLOCK_PORTS`. `make block-stacking` checks that the test
+block stacks shifters. `make pin-access` counts the Via1 access points of every cell's signal pins (*Pin access*).
+
+## Tests
+
 `make test` runs the size variants of pos_lsup_xc_1 (each size parameter in 5 nm steps over its range, and named
 corners of the ranges) through `signoff` drc and lvs, the test block with its checks and the pin-access count, then
-pytest, then `signoff run signoff/poshcells.toml`, which
-also runs the transient and power-up benches under `benches/` at every corner on the extracted netlists. `make
-ranges` adds the primitive PCells at the ends of their ranges (drc only), and `make studies` runs the width-ratio
-study and the bench on the kit's sg13g2_LevelUp; neither is part of the tests.
+pytest, then `signoff run signoff/poshcells.toml`, which also runs the transient and power-up benches under
+`benches/` at every corner on the extracted netlists. `make ranges` adds the primitive PCells at the ends of their
+ranges (drc only), and `make studies` runs the width-ratio study and the bench on the kit's sg13g2_LevelUp; neither
+is part of the tests.
 
 ## Sign-off
 
