@@ -33,10 +33,20 @@ Port                  Direction  Supply  Driven by or driving
 ====================  =========  ======  =============================================
 
 The clock period is 20 ns, and inputs and outputs are given 20% of it. The
-flow reads the typical Liberty files only, the kit's
-sg13g2_stdcell_typ_1p20V_25C and the library's typ_1p20V_3p30V_25C. The kit
-also has standard-cell Liberty at the slow and fast corners, which the flow
-does not use, and none at the two cold corners.
+block is built through the library's flow include, as a user's design would
+be (*Using poshcells in a block*), and its ``config.mk`` holds only its own
+design lines. The flow times and repairs the block at three corners, each
+with the kit's standard-cell Liberty and the library's own at the same
+process, voltage and temperature, listed in the following table. The kit has
+no standard-cell Liberty at the two cold corners of the library.
+
+======  ================================  ================================
+Corner  Kit Liberty                       poshcells Liberty
+======  ================================  ================================
+typ     sg13g2_stdcell_typ_1p20V_25C      typ_1p20V_3p30V_25C
+slow    sg13g2_stdcell_slow_1p08V_125C    slow_1p08V_3p00V_125C
+fast    sg13g2_stdcell_fast_1p32V_m40C    fast_1p32V_3p60V_m40C
+======  ================================  ================================
 
 2. Floorplan
 ============
@@ -68,8 +78,11 @@ left, so global placement gathers the shifters beside their pins.
 3. Power grid
 =============
 
-The block's PDN script builds the grid of the following table. Offsets are
-from the core's lower left corner to the centre line of the first stripe.
+The library's PDN script builds the grid of the following table. Offsets
+are from the core's lower left corner to the centre line of the first
+stripe. The TopMetal1 and TopMetal2 pitch, offset and width are the
+include's defaults (``POSHCELLS_STRAP_PITCH``, ``_OFFSET`` and ``_WIDTH``),
+which the script checks against both layers' width and space rules.
 
 =========  =====  ========  ========  =========  =====================================
 Layer      Net    Width um  Pitch um  Offset um  Use
@@ -146,15 +159,82 @@ domain check lists from the synthesised netlist and the Liberty files. The
 supplies are joined before that, because global connection skips a dont_touch
 instance.
 
-The domain check reads the final netlist with the Liberty files and fails
-when a net joins pins of two supply domains, except at a level-shifter input
-of the matching kind or at a port of that domain. The ports' domains are
-listed in block/port_domains. The planted fault
+The domain check reads the final netlist with the typical Liberty files and
+fails when a net joins pins of two supply domains, except at a
+level-shifter input of the matching kind or at a port of that domain. The
+ports' domains are listed in the block's port file, which its
+``config.mk`` names as ``POSHCELLS_PORTS``. The planted fault
 block_buffer_on_vddh puts an sg13g2_buf_1 between the shifter u_code0 and the
 port ``code_hv[0]``, and the domain check must fail on the netlist that the
 flow then writes.
 
-6. Results
+6. Fill, density and antennas
+=============================
+
+The flow's ``USE_FILL = 1`` adds the platform's metal fill to the routed
+database (Metal1 to TopMetal2, from the platform's fill rules). ``make
+block-check`` then writes a copy of the final GDS, ``6_final_filled.gds``,
+with the kit's own fill added by its three fill macros (Activ and GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2). The kit's macros fill only
+inside a seal ring, so a temporary EdgeSeal ring is drawn around the die
+shape for them and removed afterwards. signoff's routed check judges this
+filled copy, so its DRC and LVS see every fill shape.
+
+On the filled copy the project runs two decks of the kit with KLayout, the
+density deck and the antenna deck, reads their report databases and logs,
+and fails on any violation. A density rule that the block cannot meet stands
+in signoff/pending as a ``plan:density:RULE`` row with its figure, and is
+then reported as open; a listed rule that passes fails the check. The
+antenna deck has no such list. OpenROAD's ``check_antennas`` also runs on
+the final database, with the antenna ratios of the technology LEF, and fails
+on any violating net.
+
+The global density rules are a chip's. The block's fill stops at its own
+79.20 x 83.16 um die, and the standard-cell rows leave little room for
+Activ and GatPoly fill, so eight global minimums are not met (Section 8).
+The window rules (AFil.g2 and g3, MnFil.h and k) take 800 x 800 um windows
+that lie wholly inside the die, so the deck checks no window on this block
+and those rules are listed as not decided.
+
+7. Timing
+=========
+
+``make block-check`` reads the final database, SDC and SPEF into OpenROAD
+with the Liberty of each of the three corners, prints the worst setup and
+hold slack of each, and fails when a slack is negative, a corner is missing
+or a corner has no constrained path.
+
+8. Rules of the kit's deck
+==========================
+
+The kit's DRC is run on the filled GDS of the block by the checks of the
+following table. Together they run every rule that the kit's own
+``run_drc.py`` runs with all its tables and ``--antenna``. In a one-off run
+of that script on the same filled GDS at commit 05c0ce2 (80 s on four
+parts), its report databases declared 908 rule categories. signoff's routed
+check declared 862 of them, all but the 46 of the density and antenna decks,
+which the project's decks check runs. That run found no violation but the
+eight density rules of this section's list.
+
+========================================  =====================  ============================================
+Deck                                      Run by                 Rules
+========================================  =====================  ============================================
+``ihp-sg13g2.drc``, FEOL, deep            signoff routed         front-end rules, without off-grid, angle,
+                                                                 pin and forbidden-layer rules
+``ihp-sg13g2.drc``, BEOL, flat            signoff routed         back-end rules with off-grid, angle, pin
+                                                                 and forbidden-layer rules
+``sg13g2_maximal.drc``                    signoff routed         the kit's extra rules
+``density.drc``                           ``make block-check``   global and window densities, metal slits
+``antenna.drc``                           ``make block-check``   Ant.a to Ant.i on every metal and via
+OpenROAD ``check_antennas``               ``make block-check``   technology LEF antenna ratios, on the
+                                                                 final database
+========================================  =====================  ============================================
+
+No rule of the kit's deck is left out. The recommended rules run too (signoff
+sets ``no_recommended=false``). The kit's precheck mode, a subset for tape-out
+submission, is not run apart.
+
+9. Results
 ==========
 
 The figures below come from ``make block`` and ``make block-check`` in the

@@ -849,3 +849,110 @@ findings and what was done are listed below. The covering runs are those of
      - Fixed. The project's make passes its cell list to the flow, and the
        PDN script fails when the core corner is off the grid.
      - ``make block``.
+
+9. Review of the library in a user's design
+===========================================
+
+The review placed and routed a design that the project did not write, a
+16-bit register bank of kit flip-flops whose outputs cross to 3.3 V through
+16 shifters of all three kinds, in a core of 150 x 150 um. It routed with
+zero overflow, zero detailed-route and antenna violations, every supply
+connected and no kit cell on a 3.3 V net, but only after copying and
+hand-wiring, and its GDS failed the kit's density rules. The findings and
+what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - I1, library copied into a design
+     - The block's ``config.mk`` stopped unless the project's make gave the
+       cell list, and set the test block's own design, so a user copied its
+       20 library lines and the hooks that lived beside the test block's
+       files.
+     - high
+     - Fixed. ``flow/poshcells.mk``, included last in a design's
+       ``config.mk``, loads the views and sets every hook from the
+       library's location and the design's cell list; the hooks live in
+       ``flow/``. The test block's ``config.mk`` keeps only its own design
+       lines and includes the file.
+     - ``make block`` in every CI run builds the test block through the
+       include; tests/test_flow_include.py checks the views, hooks and the
+       refusals of a bad cell, a missing view or port file and a hook set
+       by the design. A probe design (four shifters and kit flip-flops in
+       its own folder, 48 um strap pitch) was routed through the include
+       at commit 05c0ce2 (*Using poshcells in a block*).
+   * - I2, strap pitch, offset and width fixed in the script
+     - The PDN script held the TopMetal1 strap pitch, offset and width (60,
+       15 and 2.2 um), so a design with other straps edited a copy.
+     - medium
+     - Fixed. ``POSHCELLS_STRAP_PITCH``, ``_OFFSET`` and ``_WIDTH`` with
+       today's values as defaults. The PDN script refuses a value that is
+       not a length, off the manufacturing steps, under either top metal's
+       width or space, with VDDH straps more than 100 um apart, or with the
+       first strap outside the core.
+     - tests/test_block_pdn.py: a floorplan with 48 um straps, and each
+       refusal just past its limit and kept at the limit.
+   * - I3, checks fixed to the test block
+     - ``make block-check`` named the readout_slice paths and the block's
+       port file.
+     - medium
+     - Fixed. The checks are targets of the include (``poshcells-check``)
+       and run in the flow's own make; ``make block-check`` takes
+       ``BLOCK_CONFIG``, ``BLOCK_WORK`` and ``BLOCK_PORTS`` and checks the
+       test block without them. It takes the design's configuration rather
+       than its name, because the corners and Liberty files to time with
+       come from there.
+     - The probe design of I1 checked with ``make block-check`` and its
+       configuration.
+   * - I4, GDS and LEF wait for characterisation
+     - A user who wanted only layout and abstract waited for six corners
+       of characterisation.
+     - low
+     - Fixed. ``make layout`` writes the GDS and LEF of every cell; the
+       committed LEF and Liberty serve the flow.
+     - ``make layout`` in a fresh clone of commit 05c0ce2 on two cores:
+       30 s, and the five LEF files equal the committed ones. The test
+       block reads the committed LEF and Liberty in every CI run.
+   * - I5, no floorplan rules for a user
+     - Nothing told a user where to put the core corner, how row pairs are
+       made or which core widths clear the straps.
+     - medium
+     - Fixed in *Using poshcells in a block*, Section 3, with the test
+       block as the worked example.
+     - None needed; the PDN and row scripts stop on each rule.
+   * - I6, no fill and no density rules
+     - The routed GDS held no fill, and the kit's density deck gave AFil.g,
+       GFil.g, M1.j to M5.j, TM1.c and TM2.c. The block document called the
+       block DRC clean.
+     - high
+     - Fixed where the block can meet a rule. The flow adds the platform's
+       metal fill, ``make block-check`` adds the kit's fill to a copy, and
+       the kit's density deck runs on it. Eight global minimums stay unmet
+       and twelve window rules cannot be decided on a block under 800 um;
+       each is a pending row with its figure. *Test block*, Section 8,
+       lists the rules run.
+     - ``make block-check`` in every CI run; tests/test_block_decks.py;
+       the deck's Activ and Metal1 figures were recomputed from the filled
+       GDS with klayout.db and agreed to every printed digit.
+   * - I7, antennas not checked
+     - ``make block-check`` did not run ``check_antennas``.
+     - medium
+     - Fixed. ``check_antennas`` on the final database and the kit's
+       antenna deck on the filled GDS, each failing on a violation.
+     - ``make block-check`` in every CI run; tests/test_antenna_check.py
+       and tests/test_block_decks.py.
+   * - I8, timing never reported
+     - The block's SDC was never reported against.
+     - medium
+     - Fixed. The test block is timed and repaired at the typ, slow and
+       fast corners, and ``make block-check`` fails on a negative setup or
+       hold slack at any of them.
+     - ``make block-check`` in every CI run; tests/test_timing_report.py.
+       The check's slack agreed with the flow's own final report at all
+       three corners, to the flow's printed digits.

@@ -7,7 +7,7 @@ if {![info exists ::env(POSHCELLS_ODB)] || ![file exists $::env(POSHCELLS_ODB)]}
 read_db $::env(POSHCELLS_ODB)
 
 set antenna_nets [check_antennas -verbose]
-if {![string is integer -strict $antenna_nets]} {
+if {![string is integer -strict $antenna_nets] || $antenna_nets < 0} {
     error "antenna_check: check_antennas returned '$antenna_nets', not a net count"
 }
 if {$antenna_nets > 0} {

@@ -296,7 +296,7 @@ def check(density_report, density_log, antenna_report, antenna_log, pending_path
     if missing:
         raise DecksError(f"antenna report {antenna_report} lacks {', '.join(missing)}, which every run declares")
 
-    pending = read_pending(pending_path)
+    pending = read_pending(pending_path) if pending_path else {}
 
     unmet = []
     for rule in DENSITY_RULES:
@@ -407,7 +407,8 @@ def main(arguments=None):
     parser.add_argument("gds", help="filled block layout, from flow/fill.py")
     parser.add_argument("--top", required=True, help="top cell of the block")
     parser.add_argument("--work", required=True, help="folder for the decks' reports and logs")
-    parser.add_argument("--pending", default="signoff/pending", help="pending file with plan:density: rows")
+    parser.add_argument("--pending", help="pending file with plan:density: rows; without it every rule not met "
+                        "fails")
     parser.add_argument("--threads", type=int, default=os.cpu_count() or 1, help="klayout worker threads")
     options = parser.parse_args(arguments)
 
@@ -419,7 +420,8 @@ def main(arguments=None):
             raise DecksError(f"--threads {options.threads} is not a positive count")
         if shutil.which("klayout") is None:
             raise DecksError("klayout is not on PATH")
-        read_pending(options.pending)
+        if options.pending:
+            read_pending(options.pending)
         widths = window_widths()
         work = Path(options.work).resolve()
         work.mkdir(parents=True, exist_ok=True)

@@ -73,6 +73,14 @@ def test_violation_fails():
     refused(r"AFil.g violated \(Activ 23.91 % against min 35.00 %\)", density=DENSITY_VIOLATION, log=LOG_VIOLATION)
 
 
+def test_violation_without_pending_file_fails():
+    refused(r"AFil.g violated", density=DENSITY_VIOLATION, log=LOG_VIOLATION, pending=None)
+
+
+def test_clean_run_without_pending_file_passes():
+    assert run(pending=None)[3] == []
+
+
 def test_violation_with_pending_row_is_open():
     figures = run(density=DENSITY_VIOLATION, log=LOG_VIOLATION, pending=PENDING_OPEN)
     assert figures[3] == [("AFil.g", "violated", "Activ 23.91 % against min 35.00 %", True)]
