@@ -78,11 +78,15 @@ cell:
 
 # test block, placed and routed by OpenROAD-flow-scripts beside kit cells,
 # with the library's committed LEF and Liberty through flow/poshcells.mk
-block: $(BLOCK)/6_final.gds
+block: $(BLOCK)/6_final_filled.gds
 
 $(BLOCK)/6_final.gds: $(wildcard block/*) $(wildcard flow/*) poshcells/domain.py lef/poshcells_site.lef \
                       $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
 	$(MAKE) block-flow
+
+# the copy with the kit's fill, which signoff's routed check judges
+$(BLOCK)/6_final_filled.gds: $(BLOCK)/6_final.gds
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block poshcells-fill
 
 # the flow alone, on the views as built, as the domain fault's build
 block-flow:
@@ -96,7 +100,10 @@ block-flow:
 FLOW_RUN = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK)) \
            $(if $(BLOCK_PORTS),POSHCELLS_PORTS=$(abspath $(BLOCK_PORTS)))
 
-block-check: $(if $(filter block/config.mk,$(BLOCK_CONFIG)),block)
+TEST_BLOCK = $(and $(filter $(abspath block/config.mk),$(abspath $(BLOCK_CONFIG))),\
+                   $(filter $(abspath build/block),$(abspath $(BLOCK_WORK))))
+
+block-check: $(if $(TEST_BLOCK),block)
 	$(FLOW_RUN) poshcells-check
 
 # supply domains of the final netlist, also the command of the domain fault

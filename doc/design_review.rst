@@ -956,3 +956,93 @@ what was done are listed below.
      - ``make block-check`` in every CI run; tests/test_timing_report.py.
        The check's slack agreed with the flow's own final report at all
        three corners, to the flow's printed digits.
+
+The change was then reviewed by a fresh reader who saw only the plan, the
+issue and the change, and who routed a design of its own through the include
+in a copy. Its findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - J1, optional pending file required
+     - A design without ``POSHCELLS_PENDING`` stopped at the decks check,
+       which looked for signoff/pending in the flow's folder.
+     - medium
+     - Fixed. Without a pending file every rule not met fails.
+     - tests/test_block_decks.py, both cases without a pending file; the
+       probe design of I1.
+   * - J2, a pending row hides a regression
+     - Rows matched the rule name only. With the kit's Activ and GatPoly
+       fill left out, Activ fell from 23.91 to 14.96 % and the check still
+       passed with 20 rules open.
+     - medium
+     - Fixed. The row of a global rule must state its density, and the
+       check fails when the deck measures another figure beyond the 0.01 %
+       rounding.
+     - tests/test_block_decks.py: the stated figure 0.01 % either side, the
+       unfilled figure and a row without a figure.
+   * - J3, small core fails inside pdngen
+     - A 40.32 um wide core, and a 30.24 um high one, stopped with pdngen's
+       own error, which the floorplan rules did not explain.
+     - medium
+     - Fixed. The PDN script refuses a core narrower or lower than the
+       offset plus half the pitch plus the strap width (47.2 um with the
+       defaults), and *Using poshcells in a block* states it.
+     - tests/test_block_pdn.py: one site and one row under the size, and a
+       core of 13 rows that passes.
+   * - J4, strap guards pass settings that never build
+     - A pitch of 8.4 um or an offset of 1.1 or 29 um passed the named
+       guards and then stopped with advice to change the core width, which
+       cannot help.
+     - low
+     - Fixed. The script refuses a pitch under twice the width plus 16 um
+       and an offset outside the range that keeps the VDDH straps clear,
+       giving the range; only the right-edge strap still depends on the core
+       width, and its message says so.
+     - tests/test_block_pdn.py: each limit refused just past it and routed
+       to a connected VDDH grid at it.
+   * - J5, hooks set after the include
+     - A hook set after the include replaces the library's without a word,
+       and ``ADDITIONAL_SITES`` was overwritten.
+     - low
+     - ``ADDITIONAL_SITES`` is appended to. A line after the include cannot
+       be seen from the included file, so the document says to include it
+       last; a design's own PDN or row hook without the library's scripts
+       stops at the row script or leaves no double-height rows to place the
+       shifters on.
+     - tests/test_flow_include.py keeps a design's own site.
+   * - J6, one message for every missing file
+     - A missing Liberty or port file also advised ``make layout``.
+     - low
+     - Fixed. The advice is given for a missing GDS only.
+     - tests/test_flow_include.py.
+   * - J7, block-check arguments
+     - ``make block-check`` takes a configuration, not a design name, and
+       rebuilt the test block when only ``BLOCK_WORK`` was given.
+     - low
+     - The test block is rebuilt only when both ``BLOCK_CONFIG`` and
+       ``BLOCK_WORK`` are its own, compared as absolute paths. The
+       configuration is kept for the reason given in I3.
+     - ``make -n block-check`` with each argument.
+   * - J8, filled GDS made only by block-check
+     - signoff's routed check reads the filled copy, which only ``make
+       block-check`` wrote, so a new ``6_final.gds`` could sit beside an
+       old copy.
+     - low
+     - Fixed. ``make block`` makes the filled copy as a file that depends
+       on the flow's GDS.
+     - ``make block`` in every CI run.
+
+The reviewer found sound: the include under the flow's sub-makes, a design
+without ``CORNERS`` or ``USE_FILL`` (one ``default`` corner, timed and
+passed), ``check_antennas`` and its count, the fill script's refusals and its
+repeatability, the pending rows' stale and unknown cases, the domain fault
+through the include, and signoff's routed check on the filled GDS. On two
+cores the test block flow took 117 s against 100 s before the change, and the
+checks 22 s.

@@ -84,8 +84,9 @@ The design sets the following variables before the include line. Only
 
 The included file stops the flow with a message when a listed cell is not in
 the library, when the port file or a view is missing, and when the design has
-set one of the hooks below itself. A design that needs its own hook sources
-the library's script from it.
+set one of the hooks below itself before the include. It cannot see a line
+after the include, so the include must come last. A design that needs its own
+hook sources the library's script from it.
 
 The flow variables set by the included file are listed in the following
 table. The ``ADDITIONAL_*`` and ``DONT_USE_CELLS`` lists are appended to,
@@ -130,17 +131,23 @@ flow with a message when a rule below is broken.
   set aside while the grid is built and put back afterwards.
 - The VDD and VSS straps alternate at half the pitch on TopMetal1 and
   TopMetal2. Their width must meet both layers' width (2.0 um on TopMetal2)
-  and leave both layers' space (2.0 um) between them, the pitch and width
-  must be multiples of 0.01 um and the offset of 0.005 um, and the first
-  strap must lie inside the core. The TopMetal2 stripes run across the core
-  height, so the core must also be high enough for them.
+  and leave both layers' space (2.0 um) between them, and the pitch and
+  width must be multiples of 0.01 um and the offset of 0.005 um.
 - VDDH runs on the cells' Metal3 lines at y = 2.94 and 4.62 um of every row
   pair and on Metal4 straps 1.0 um wide at 1.0 um inside both core edges and
-  at every half pitch between. Each VDDH strap must stand 3.0 um or more
-  clear of every TopMetal1 strap, so the core width must keep the right edge
-  away from a strap. With the default straps a core width W passes when the
-  remainder of W divided by 30 um is 20.6 um or more, or 11.4 um or less.
-  The half pitch must not exceed 100 um.
+  at every half pitch between, so the half pitch must not exceed 100 um.
+  Each VDDH strap must stand clear of every TopMetal1 strap by half the
+  strap width plus 3.5 um (4.6 um with the default width). The pitch must
+  therefore be at least twice the strap width plus 16 um (20.4 um), and the
+  offset must lie between 1.0 um plus that clearance and half the pitch less
+  it (5.6 to 25.4 um with the defaults).
+- The core must hold a VDD and a VSS strap both ways, so its width and
+  height must each be at least the offset plus half the pitch plus the strap
+  width (47.2 um with the defaults).
+- The VDDH strap at the right core edge must also clear the straps, so the
+  core width must keep that edge away from them. With the default straps a
+  core width W passes when the remainder of W divided by 30 um is 20.6 um or
+  more, or 11.4 um or less.
 - A double-height row leaves out every site under a TopMetal1 strap and one
   site on each side, because the strap's via stack lands Metal2 to Metal4
   pads on the VDD rail, where the shifters run Metal2. Kit cells may use
@@ -189,10 +196,15 @@ name another port file. Without them ``make block-check`` checks the test
 block.
 
 The density rules of the kit are written for a whole chip. A block alone
-seldom meets the global ones, because its fill stops at its edge. A rule
-that the block cannot meet is listed in the pending file with its figure,
-and the check then reports it as open instead of failing; a listed rule that
-passes fails the check, so a list cannot go stale.
+seldom meets the global ones, because its fill stops at its edge, and the
+window rules take 800 x 800 um windows wholly inside the die, so on a smaller
+block the deck checks no window and they stay undecided. Without a pending
+file every such rule fails the check. A rule that the block cannot meet may
+be listed in the file named by ``POSHCELLS_PENDING`` as a row
+``plan:density:RULE`` with its reason, and the check then reports it as
+open. The row of a global rule must state the measured density as ``LAYER
+NN.NN %``, and the check fails when the deck measures another figure; a
+listed rule that passes fails too, so the list cannot go stale.
 
 5. Worked example
 =================

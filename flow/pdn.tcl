@@ -77,13 +77,35 @@ foreach layer_name {TopMetal1 TopMetal2} {
                VDD and VSS straps of $pdn_top_width um, under the $layer_name space of $space um"
     }
 }
-if {$pdn_top_pitch / 2 > $pdn_vddh_apart} {
+
+# VDDH straps stand 1 um inside both core edges and at every half pitch
+# between, each far enough from every TopMetal1 strap that the via stacks
+# clear it; the pitch and offset alone decide all but the right edge
+set pdn_half_pitch [expr {$pdn_top_pitch / 2}]
+set pdn_vddh_gap   [expr {$pdn_top_width / 2 + $pdn_vddh_width / 2 + $pdn_vddh_clear}]
+set pdn_least_pitch [expr {2 * (2 * $pdn_vddh_gap + $pdn_vddh_edge)}]
+if {$pdn_half_pitch > $pdn_vddh_apart} {
     error "pdn: POSHCELLS_STRAP_PITCH = $pdn_top_pitch um would put the VDDH straps, at half the pitch,\
            more than $pdn_vddh_apart um apart"
 }
-if {$pdn_top_offset < $pdn_top_width / 2 || $pdn_top_offset + $pdn_top_width / 2 > $pdn_width} {
-    error "pdn: POSHCELLS_STRAP_OFFSET = $pdn_top_offset um puts the first strap outside the core,\
-           which is $pdn_width um wide"
+if {$pdn_top_pitch < $pdn_least_pitch - 1e-6} {
+    error "pdn: POSHCELLS_STRAP_PITCH = $pdn_top_pitch um leaves no room for VDDH straps between\
+           TopMetal1 straps of $pdn_top_width um; it must be [format %.2f $pdn_least_pitch] um or more"
+}
+set pdn_offset_low  [expr {$pdn_vddh_edge + $pdn_vddh_gap}]
+set pdn_offset_high [expr {$pdn_half_pitch - $pdn_vddh_gap}]
+if {$pdn_top_offset < $pdn_offset_low - 1e-6 || $pdn_top_offset > $pdn_offset_high + 1e-6} {
+    error "pdn: POSHCELLS_STRAP_OFFSET = $pdn_top_offset um puts a TopMetal1 strap next to a VDDH strap;\
+           with this pitch and width it must lie from [format %.3f $pdn_offset_low] to\
+           [format %.3f $pdn_offset_high] um"
+}
+
+# pdngen needs room for a VDD and a VSS strap in both directions
+set pdn_height [expr {double([$pdn_core dy]) / $pdn_dbu}]
+set pdn_least_core [expr {$pdn_top_offset + $pdn_half_pitch + $pdn_top_width}]
+if {$pdn_width < $pdn_least_core - 1e-6 || $pdn_height < $pdn_least_core - 1e-6} {
+    error "pdn: the core, $pdn_width x $pdn_height um, is too small for a VDD and a VSS strap;\
+           with these strap settings it must be [format %.2f $pdn_least_core] um or more each way"
 }
 
 # core corner on the track grid, so that pins keep their access points
@@ -95,18 +117,16 @@ foreach {value step what} [list [$pdn_core xMin] 480 "x on the 0.48 um Metal2 gr
 }
 
 # VDDH strap positions, from the core's left edge
-set pdn_half_pitch [expr {$pdn_top_pitch / 2}]
 set pdn_vddh [list $pdn_vddh_edge]
 for {set x $pdn_half_pitch} {$x < $pdn_width - $pdn_vddh_clear} {set x [expr {$x + $pdn_half_pitch}]} {
     lappend pdn_vddh $x
 }
 lappend pdn_vddh [expr {$pdn_width - $pdn_vddh_edge}]
-set pdn_top_first [expr {$pdn_top_offset - $pdn_half_pitch * floor($pdn_top_offset / $pdn_half_pitch)}]
 foreach x $pdn_vddh {
-    set phase [expr {$x - $pdn_top_first - $pdn_half_pitch * floor(($x - $pdn_top_first) / $pdn_half_pitch)}]
+    set phase [expr {$x - $pdn_top_offset - $pdn_half_pitch * floor(($x - $pdn_top_offset) / $pdn_half_pitch)}]
     set gap   [expr {min($phase, $pdn_half_pitch - $phase)}]
-    if {$gap < $pdn_top_width / 2 + $pdn_vddh_width / 2 + $pdn_vddh_clear} {
-        error "pdn: a VDDH strap at x = $x um from the core edge would meet a TopMetal1 strap;\
+    if {$gap < $pdn_vddh_gap - 1e-6} {
+        error "pdn: the VDDH strap at the right core edge, x = $x um, would meet a TopMetal1 strap;\
                choose a core width that keeps the core edges clear of the TopMetal1 straps"
     }
 }

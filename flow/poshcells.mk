@@ -28,8 +28,8 @@ export POSHCELLS_STRAP_WIDTH  ?= 2.2
 # Settings checked
 # ----------------------------------------------------------------------------
 POSHCELLS_USED := $(sort $(POSHCELLS) $(POSHCELLS_FRAME))
-POSHCELLS_FILES = $(POSHCELLS_LEF_DIR)/poshcells_site.lef $(POSHCELLS_USED:%=$(POSHCELLS_LEF_DIR)/%.lef) \
-                  $(POSHCELLS_USED:%=$(POSHCELLS_GDS_DIR)/%.gds) \
+POSHCELLS_FILES = $(POSHCELLS_PORTS) $(POSHCELLS_PENDING) \
+                  $(POSHCELLS_LEF_DIR)/poshcells_site.lef $(POSHCELLS_USED:%=$(POSHCELLS_LEF_DIR)/%.lef) \
                   $(POSHCELLS_TYP_LIB) $(POSHCELLS_SLOW_LIB) $(POSHCELLS_FAST_LIB)
 
 ifneq ($(filter-out $(POSHCELLS_LIBRARY),$(POSHCELLS)),)
@@ -38,8 +38,9 @@ endif
 ifeq ($(strip $(POSHCELLS_PORTS)),)
   $(error poshcells.mk: POSHCELLS_PORTS must name the file that gives the supply, VDD or VDDH, of every port)
 endif
-$(foreach file,$(POSHCELLS_PORTS) $(POSHCELLS_PENDING) $(POSHCELLS_FILES),\
-  $(if $(wildcard $(file)),,$(error poshcells.mk: $(file) is missing; 'make layout' in $(POSHCELLS_HOME) builds the GDS)))
+$(foreach file,$(POSHCELLS_FILES),$(if $(wildcard $(file)),,$(error poshcells.mk: $(file) is missing)))
+$(foreach file,$(POSHCELLS_USED:%=$(POSHCELLS_GDS_DIR)/%.gds),\
+  $(if $(wildcard $(file)),,$(error poshcells.mk: $(file) is missing; 'make layout' in $(POSHCELLS_HOME) builds it)))
 
 # the library's hooks replace none of the design's own
 POSHCELLS_HOOKS := MAKE_TRACKS=tracks.tcl PDN_TCL=pdn.tcl POST_PDN_TCL=dh_rows.tcl \
@@ -68,7 +69,7 @@ export DONT_USE_CELLS += $(POSHCELLS_USED)
 # ----------------------------------------------------------------------------
 # Hooks
 # ----------------------------------------------------------------------------
-export ADDITIONAL_SITES  = PosSiteDH
+export ADDITIONAL_SITES += PosSiteDH
 export MAKE_TRACKS       = $(POSHCELLS_FLOW)/tracks.tcl
 export PDN_TCL           = $(POSHCELLS_FLOW)/pdn.tcl
 export POST_PDN_TCL      = $(POSHCELLS_FLOW)/dh_rows.tcl

@@ -20,6 +20,8 @@ RULE_DECKS = "libs.tech/klayout/tech/drc/rule_decks"
 RULE_VALUES = ("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
                "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
 PENDING_PREFIX = "plan:density:"
+# a stated figure is the table's, rounded to 0.01 %
+STATED_TOLERANCE = 0.005
 
 LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "LBE")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -213,7 +215,7 @@ def read_antenna_log(path):
 # ----------------------------------------------------------------------------
 
 def read_pending(path):
-    """Rule to line number of every plan:density: row."""
+    """Rule to (line number, stated density or None) of every plan:density: row."""
     rows = {}
     for number, line in enumerate(read_text(path, "pending file").splitlines(), 1):
         text = line.strip()
@@ -224,8 +226,16 @@ def read_pending(path):
         if not reason:
             raise DecksError(f"pending file {path} line {number}: {key} gives no reason")
         if rule in rows:
-            raise DecksError(f"pending file {path} line {number}: {key} is already on line {rows[rule]}")
-        rows[rule] = number
+            raise DecksError(f"pending file {path} line {number}: {key} is already on line {rows[rule][0]}")
+        stated = None
+        if rule in GLOBAL_RULES:
+            layer = GLOBAL_RULES[rule][0]
+            match = re.search(rf"\b{layer} (\d+\.\d+) %", reason[0])
+            if not match:
+                raise DecksError(f"pending file {path} line {number}: {key} states no figure "
+                                 f"'{layer} NN.NN %' for the deck to hold it to")
+            stated = float(match.group(1))
+        rows[rule] = (number, stated)
     return rows
 
 
@@ -307,7 +317,13 @@ def check(density_report, density_log, antenna_report, antenna_log, pending_path
 
     failures = [f"{rule} {state} ({text})" for rule, state, text, open_row in unmet if not open_row]
     listed = {rule for rule, _, _, _ in unmet}
-    for rule, number in sorted(pending.items(), key=lambda row: row[1]):
+    for rule, (number, stated) in sorted(pending.items(), key=lambda row: row[1][0]):
+        if stated is not None and rule in listed:
+            layer = GLOBAL_RULES[rule][0]
+            measured = table[layer][0]
+            if abs(measured - stated) > STATED_TOLERANCE:
+                failures.append(f"pending row {PENDING_PREFIX}{rule} (line {number}) states {layer} {stated:.2f} %, "
+                                f"the deck measured {measured:.2f} %")
         if rule not in DENSITY_RULES:
             failures.append(f"pending row {PENDING_PREFIX}{rule} (line {number}) names a rule the density deck "
                             f"does not have")

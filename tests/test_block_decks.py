@@ -89,6 +89,24 @@ def test_violation_with_pending_row_is_open():
     assert text.endswith("block decks passed, 1 rule open")
 
 
+@pytest.mark.parametrize("stated, kept", [("23.91", True), ("23.90", False), ("23.92", False), ("14.96", False)])
+def test_pending_row_held_to_its_figure(tmp_path, stated, kept):
+    # the deck measured 23.91 %; a row stating another figure no longer tells the truth
+    pending = tmp_path / "pending"
+    pending.write_text(f"plan:density:AFil.g   unmet: Activ {stated} % against the least 35 %\n")
+    if kept:
+        assert run(density=DENSITY_VIOLATION, log=LOG_VIOLATION, pending=pending)[3][0][3]
+    else:
+        refused(f"states Activ {stated} %, the deck measured 23.91 %", density=DENSITY_VIOLATION,
+                log=LOG_VIOLATION, pending=pending)
+
+
+def test_pending_row_without_figure_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("plan:density:AFil.g   unmet: too little Activ\n")
+    refused(r"states no figure 'Activ NN.NN %'", density=DENSITY_VIOLATION, log=LOG_VIOLATION, pending=pending)
+
+
 def test_stale_pending_row_fails():
     refused(r"plan:density:GFil.g \(line 5\) is stale", density=DENSITY_VIOLATION, log=LOG_VIOLATION,
             pending=PENDING_STALE)
@@ -108,7 +126,7 @@ def test_antenna_violation_fails():
     refused("antenna Ant.b_Metal2 1 violations", antenna=ANTENNA_VIOLATION)
 
 
-@pytest.mark.parametrize("text", ["plan:density:AFil.g\n", "plan:density:AFil.g  a\nplan:density:AFil.g  b\n"])
+@pytest.mark.parametrize("text", ["plan:density:AFil.g\n", "plan:density:AFil.g  Activ 23.91 % a\nplan:density:AFil.g  Activ 23.91 % b\n"])
 def test_pending_row_without_reason_or_twice_fails(tmp_path, text):
     pending = tmp_path / "pending"
     pending.write_text(text)

@@ -17,7 +17,7 @@ FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 STRAPS = {"POSHCELLS_STRAP_PITCH": "60.0", "POSHCELLS_STRAP_OFFSET": "15.0", "POSHCELLS_STRAP_WIDTH": "2.2"}
 
 
-def floorplan(tmp_path, core_right, drop=None, shift=None, **settings):
+def floorplan(tmp_path, core_right, drop=None, shift=None, core_top=71.82, **settings):
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on PATH")
     straps = dict(STRAPS)
@@ -25,8 +25,8 @@ def floorplan(tmp_path, core_right, drop=None, shift=None, **settings):
     straps = {name: value for name, value in straps.items() if value is not None}
     environment = {name: value for name, value in os.environ.items() if not name.startswith("POSHCELLS_STRAP_")}
     environment.update(straps, FLOW_HOME=FLOW_HOME, PROJECT_DIR=str(ROOT),
-                       DIE_AREA=f"0 0 {core_right + 9.6:.2f} 83.16",
-                       CORE_AREA=f"9.6 11.34 {core_right:.2f} 71.82")
+                       DIE_AREA=f"0 0 {core_right + 9.6:.2f} {core_top + 11.34:.2f}",
+                       CORE_AREA=f"9.6 11.34 {core_right:.2f} {core_top:.2f}")
     if drop:
         environment["DROP_STRAP"] = drop
     if shift:
@@ -110,9 +110,13 @@ def test_other_straps(tmp_path):
     ("width", "1.99", "POSHCELLS_STRAP_WIDTH = 1.99 um is under the TopMetal2 width of 2.0 um"),
     ("width", "2.205", "POSHCELLS_STRAP_WIDTH = 2.205 um is not a multiple of 0.01 um"),
     ("offset", "15.002", "POSHCELLS_STRAP_OFFSET = 15.002 um is not a multiple of 0.005 um"),
+    # the room for VDDH straps binds before the space between straps
     ("pitch", "8.39", "leaves 1.995 um between VDD and VSS straps of 2.2 um, under the TopMetal2 space of 2.0 um"),
+    ("pitch", "20.39", "leaves no room for VDDH straps between TopMetal1 straps of 2.2 um; it must be 20.40 um"),
     ("pitch", "200.02", "would put the VDDH straps, at half the pitch, more than 100.0 um apart"),
-    ("offset", "1.095", "POSHCELLS_STRAP_OFFSET = 1.095 um puts the first strap outside the core"),
+    ("offset", "5.595", "puts a TopMetal1 strap next to a VDDH strap; with this pitch and width it must lie from "
+                        "5.600 to 25.400 um"),
+    ("offset", "25.405", "must lie from 5.600 to 25.400 um"),
 ])
 def test_strap_setting_refused(tmp_path, name, value, message):
     code, output = floorplan(tmp_path, 69.6, **{name: value})
@@ -120,13 +124,29 @@ def test_strap_setting_refused(tmp_path, name, value, message):
     assert message in output
 
 
-@pytest.mark.parametrize("name, value, refused", [
-    ("width", "2.0", "under the TopMetal2 width"),
-    ("pitch", "8.4", "under the TopMetal2 space"),
-    ("pitch", "200.0", "more than 100.0 um apart"),
-    ("offset", "1.1", "puts the first strap outside the core"),
+@pytest.mark.parametrize("core_right, core_top, settings", [
+    (69.6, 71.82, {"width": "2.0"}),
+    (72.0, 71.82, {"pitch": "20.4", "offset": "5.6"}),
+    (134.4, 132.3, {"pitch": "200.0"}),
+    (69.6, 71.82, {"offset": "5.6"}),
+    (72.0, 71.82, {"offset": "25.4"}),
 ])
-def test_strap_setting_at_its_limit(tmp_path, name, value, refused):
-    # a limit itself is kept; any later failure is another guard's
-    code, output = floorplan(tmp_path, 69.6, **{name: value})
-    assert refused not in output
+def test_strap_setting_at_its_limit(tmp_path, core_right, core_top, settings):
+    code, output = floorplan(tmp_path, core_right, core_top=core_top, **settings)
+    assert code == 0, output
+    assert "All shapes on net VDDH are connected" in output
+
+
+@pytest.mark.parametrize("core_right, core_top", [(56.16, 71.82), (69.6, 56.70)])
+def test_core_too_small_for_the_straps(tmp_path, core_right, core_top):
+    # 15 + 30 + 2.2 um is needed each way with the default straps
+    code, output = floorplan(tmp_path, core_right, core_top=core_top)
+    assert code != 0
+    assert "too small for a VDD and a VSS strap" in output
+    assert "it must be 47.20 um or more each way" in output
+
+
+def test_core_just_large_enough_for_the_straps(tmp_path):
+    # 13 kit rows, 49.14 um
+    code, output = floorplan(tmp_path, 69.6, core_top=60.48)
+    assert code == 0, output

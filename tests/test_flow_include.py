@@ -87,6 +87,19 @@ def test_missing_gds_names_the_layout_target(tmp_path):
     assert "pos_fill_dh.gds is missing; 'make layout'" in errors
 
 
+def test_missing_liberty_gives_no_layout_hint(tmp_path):
+    code, _, errors = run(design(tmp_path, ["POSHCELLS_LIB_DIR = /nonexistent\n"]))
+    assert code != 0
+    assert "poshcells_typ_1p20V_3p30V_25C.lib is missing" in errors
+    assert "make layout" not in errors
+
+
+def test_design_site_kept(tmp_path):
+    code, values, errors = run(design(tmp_path, ["export ADDITIONAL_SITES = OwnSite\n"]))
+    assert code == 0, errors
+    assert values["ADDITIONAL_SITES"].split() == ["OwnSite", "PosSiteDH"]
+
+
 def test_hook_of_the_library_itself_accepted(tmp_path):
     # the flow's sub-makes see the hooks again from the environment
     code, _, errors = run(design(tmp_path, [f"PDN_TCL = {ROOT / 'flow' / 'pdn.tcl'}\n"]))
