@@ -57,7 +57,7 @@ and the core starts on a row pair boundary, so ``initialize_floorplan
 -additional_sites PosSiteDH`` makes eight double-height rows on the even row
 pairs, each with VSS at both edges, in R0 and MX alternately.
 
-The block's own track file sets Metal1 to Metal5 at the technology LEF
+The library's track file sets Metal1 to Metal5 at the technology LEF
 pitches, so that every shifter pin has the access points counted in
 *Pin access*, Section 2. The two top metals keep the platform's tracks, as no
 signal is routed on them.
@@ -121,10 +121,12 @@ TopMetal1 straps, so they keep clear of every stack at any core width, and the
 centre track of each row pair stays free for the Metal3 pads of the VDD
 stacks. pdngen leaves out a strap where another net's shape is in the way
 without an error, so the row script fails unless each of VDD and VSS has a
-TopMetal1 strap within every 60 um of the core's width. The PDN script also
-fails when the core's lower left corner is off the track grid, or when a core
-edge would put a VDDH strap next to a TopMetal1 strap, and the row script
-when a strap comes within a tap's width of a row end.
+TopMetal1 strap within every strap pitch of the core's width. The PDN script
+also fails when the core's lower left corner is off the track grid, when a
+strap setting or the core's size leaves no room for the VDDH straps or for a
+strap pair (*Using poshcells in a block*, Section 3), or when a core edge
+would put a VDDH strap next to a TopMetal1 strap, and the row script when a
+strap comes within a tap's width of a row end.
 
 The flow runs ``check_power_grid`` on VDD, VSS and VDDH after the fillers are
 placed, so every rail and every supply pin of every cell is checked, and a
@@ -140,7 +142,7 @@ detailed placement unable to place one flip-flop, so taps stand at the row
 ends only. Every cell ties its own wells, so no tap is needed for latch-up.
 
 The flow's filler step fills one row at a time and cannot place a two-row
-filler. Before it runs, the block's fill script puts pos_fill_dh into every
+filler. Before it runs, the library's fill script puts pos_fill_dh into every
 span of a double-height row where both kit rows are free, two sites at a
 time. The odd site left over, and every other gap, takes the kit's fillers and
 decaps in each kit row. A gap of one site in a double-height row is therefore
@@ -191,7 +193,7 @@ on any violating net.
 
 The global density rules are a chip's. The block's fill stops at its own
 79.20 x 83.16 um die, and the standard-cell rows leave little room for
-Activ and GatPoly fill, so eight global minimums are not met (Section 8).
+Activ and GatPoly fill, so eight global minimums are not met (Section 9).
 The window rules (AFil.g2 and g3, MnFil.h and k) take 800 x 800 um windows
 that lie wholly inside the die, so the deck checks no window on this block
 and those rules are listed as not decided.
@@ -213,8 +215,8 @@ following table. Together they run every rule that the kit's own
 of that script on the same filled GDS at commit 05c0ce2 (80 s on four
 parts), its report databases declared 908 rule categories. signoff's routed
 check declared 862 of them, all but the 46 of the density and antenna decks,
-which the project's decks check runs. That run found no violation but the
-eight density rules of this section's list.
+which the project's decks check runs. That run found no violation but those
+of the eight global density rules of Section 9.
 
 ========================================  =====================  ============================================
 Deck                                      Run by                 Rules
@@ -237,12 +239,14 @@ submission, is not run apart.
 9. Results
 ==========
 
-The figures below come from ``make block`` and ``make block-check`` in the
-two-core CI run of commit 2927b61 (*CI budget*, Section 1), and the signoff
-figures from ``signoff run`` in the same run. The commit 28360ae, before the
-review of Section 8 of *Design review*, gave the same figures.
+The figures below come from ``make block``, ``make block-check`` and
+``signoff run`` in the two-core CI run of commit 05c0ce2 (*CI budget*,
+Section 1), the first built through the include. A run of ``make block-check``
+at commit 934206b, after the review of *Design review*, Section 9, gave the
+same figures.
 
-The placed block holds the instances listed in the following table.
+The placed block holds the instances listed in the following table, the same
+as before the include.
 
 ==================================  =====
 Cells                               Count
@@ -258,15 +262,15 @@ Total                               312
 ==================================  =====
 
 Global placement put the eight shifters in one column beside the output pins
-(x = 56.64 um), one in each double-height row, in R0 and MX alternately, so
-seven shifter junctions are stacked one above the other. The taps stand in
-two columns at the row ends.
+(x = 56.64 um), one in each double-height row, in R0 and MX, so seven
+shifter junctions are stacked one above the other. The taps stand in two
+columns at the row ends.
 
 The checks of ``make block-check`` gave the figures of the following table.
 The stacking count agrees with the placement read from the final DEF: one
 shifter in each of the eight double-height rows, all at x = 56.64 um, makes
 seven junctions. The domain check's 60 nets agree with the 60 nets that the
-global router reports as routed in the same run.
+global router reports as routed.
 
 ==========================================  =======================================
 Check                                       Result
@@ -274,16 +278,56 @@ Check                                       Result
 Global-route overflow, every layer          0
 Detailed-route violations, last iteration   0 (16, 1 and 4 in earlier iterations)
 ``check_power_grid`` VDD, VSS, VDDH          every shape connected
+``check_antennas``                          no violation on 63 nets
+Kit antenna deck, filled GDS                no violation
 Domain check                                60 nets, 8 at level-shifter inputs,
                                             12 port bits, no fault
 Shifter junctions, one above the other      7
-signoff routed                              DRC clean, LVS 952 devices match,
-                                            every row cell as now drawn
 ==========================================  =======================================
 
-The flow takes 64 s on two cores (``taskset -c 2,3 make block-flow`` in a
-copy of commit 2927b61) and the checks 2.4 s, against the 8 minutes that
-the architecture's budget gives the test block flow.
+The worst slack at each corner, over 46 timing end points, is given in the
+following table. The flow's own final report gives the same worst setup
+slack (13.7626 ns, slow) and worst hold slack (0.0650 ns, fast) to its
+printed digits.
+
+======  =============  ============
+Corner  Setup, ns      Hold, ns
+======  =============  ============
+typ     14.638         0.153
+slow    13.763         0.309
+fast    15.082         0.065
+======  =============  ============
+
+The kit's fill macros added 51 Activ and 51 GatPoly squares and 837 metal
+squares (Metal1 199, Metal2 229, Metal3 113, Metal4 148, Metal5 132,
+TopMetal1 10, TopMetal2 6) beside the platform's metal fill. The density
+deck measured the filled GDS over the 6586.27 um2 die as listed in the
+following table. Eight global minimums are not met and stand open in
+signoff/pending with these figures, and the twelve window rules stand open
+as not decided. The Activ and Metal1 figures were recomputed from the
+filled GDS with klayout.db (merged drawn and fill area over the die area)
+and agreed to every digit the deck prints.
+
+=========  =========  =====  =====  ==========
+Layer      Density %  Min %  Max %  Rule
+=========  =========  =====  =====  ==========
+Activ      23.91      35     55     AFil.g open
+GatPoly    14.20      15            GFil.g open
+Metal1     29.21      35     60     M1.j open
+Metal2     27.98      35     60     M2.j open
+Metal3     22.18      35     60     M3.j open
+Metal4     31.68      35     60     M4.j open
+Metal5     37.77      35     60     met
+TopMetal1  23.61      25     70     TM1.c open
+TopMetal2  21.99      25     70     TM2.c open
+LBE        0.00              20     met
+=========  =========  =====  =====  ==========
+
+The flow's steps took 56 s in all on two cores in that run, against the 8
+minutes that the architecture's budget gives the test block flow, and the
+decks 12 s of the checks. All the checks of ``poshcells-check`` took 18 s
+held to two cores (``taskset -c 2,3``) at commit 934206b, of which the fill
+took 5 s and the decks 9.5 s.
 
 With the fault block_buffer_on_vddh applied, the flow keeps the buffer, and
 the domain check fails on both of its nets: ``code_hv0_raw`` joins the

@@ -11,54 +11,56 @@ CI budget
 ===============
 
 The CI script prints the time of each stage. The figures below come from one
-run of ``bash .ci/run`` with an empty HOME in a fresh clone of commit 2927b61,
-held to two cores with ``taskset -c 0,1`` on the development machine, where
-the Python packages were already installed. The budgets are those of the
-poshcells architecture, Section 7, for two cores. The build stage holds two
-budget items, and the test stage holds the xc range variants, the test block
-with its checks, pytest and ``signoff run``, so each stage is set against the
-sum of its items. The stage times are those that the CI script printed. The
-block flow was timed apart, in a copy of the same commit held to two other
-cores, and the split of the rest of the test stage comes from the times that
-signoff and pytest printed.
+run of ``bash .ci/run`` with an empty HOME in a fresh clone of commit 05c0ce2,
+the first with the flow include, held to two cores with ``taskset -c 0,1`` on
+the development machine, where the Python packages were already installed and
+other work ran on the other six cores. The budgets are those of the poshcells
+architecture, Section 7, for two cores. The build stage holds two budget
+items, and the test stage holds the xc range variants, the test block with its
+checks, pytest and ``signoff run``, so each stage is set against the sum of its
+items. The stage times are those that the CI script printed. The split of the
+test stage comes from the times at which each step wrote its last file, and
+from the check times that signoff printed.
 
 =========================================  ==========  ==============
 Stage and its items                        Budget      Measured
 =========================================  ==========  ==============
 Installs (Debian tools checked)            3 min       0 s
-``make``: cell GDS, LEF and extraction,    14 min      248 s
+``make``: cell GDS, LEF and extraction,    14 min      350 s
 characterisation of all cells
-Test block flow and its checks             8 min       66 s
-pytest without flows                       2 min       40 s
-xc range variants and ``signoff run``      18 min      about 1800 s
-Test stage as the CI script printed it                 1906 s
-Total                                      45 min      2154 s
+Test block flow and its checks             8 min       about 130 s
+pytest without flows                       2 min       81 s
+xc range variants and ``signoff run``      18 min      about 2490 s
+Test stage as the CI script printed it                 2706 s
+Total                                      45 min      3056 s
 =========================================  ==========  ==============
+
+The run passed, with ``signoff run`` ending in SIGNOFF OPEN on the spec rows
+of signoff/pending. The total stays inside the 60 minutes of CI but not inside
+the architecture's 45, and ``signoff run`` alone took about 2100 s against its
+18 minutes, so that line stays open in signoff/pending.
 
 Characterisation covers the five cells at all six sign-off corners, the four
 locked ones and the two cold ones, with 5 x 5 tables; each corner's Liberty
-took 32 s to 41 s. pytest ran 1319 tests. The spec check runs the transient,
-power-up and slow-ramp benches of the three shifters at the six corners on
-the extracted netlists, 30 mismatch samples of each pu power-up bench at the
-typical corner, and 30 samples of each pu slow-ramp bench at the typical,
-slow and skew corners.
+took 45 s to 56 s. The variants' drc and lvs ran side by side, 122 s and
+368 s, in about 395 s. The test block flow, built through the include at
+three corners with the platform's metal fill, took about 106 s including the
+kit's fill of its copy, and ``make block-check`` about 23 s. pytest ran 1434
+tests. In ``signoff run`` the spec check took 1820 s, and the checks that ran
+beside it took 376 s (arcs), 274 s (faults), 181 s (logic), 85 s (abutment)
+and 60 s (routed, now on the filled GDS).
 
-The total stays inside the 45 minutes, but ``signoff run`` alone took about
-25 minutes against its 18, so that line is open in signoff/pending. The
-variants' drc and lvs took 59 s and 218 s. In ``signoff run`` the spec check
-took 1390 s, and the checks that ran beside it took 208 s (arcs), 84 s
-(logic), 40 s (abutment), 36 s (routed) and 175 s (faults). The faults check
-now runs the whole block flow for block_buffer_on_vddh besides rebuilding one
-pu cell for each pu fault. The spec check runs the same benches as at commit
-6a9e784, where it took 861 s on two cores. A run of ``signoff run --only
-spec`` alone on two cores of the same machine, on the day of this run, took
-1440 s, so the spec check itself, which this change did not touch, ran about
-60% slower than in the earlier run. The split of the test stage
-into the variants and ``signoff run`` is derived from the check times, not
-measured apart.
+The run of commit 2927b61, before the include, took 2154 s in all on two
+cores: 248 s to build, 66 s for the test block flow and its checks, 40 s of
+pytest and about 1800 s for the variants and ``signoff run``, of which the
+spec check took 1390 s. A run of commit 61f987e by the review of CI time, on
+an otherwise idle machine, took 3667 s, with the spec check at 2485 s, so the spec check's time
+varies by more than the include adds; the include itself added about 60 s
+(flow at three corners, fill and the new checks) and 24 s to the routed
+check.
 
-On eight cores the same commit's parent, 28360ae, took 769 s in all, with the
-spec check at 398 s.
+On eight cores the commit 28360ae took 769 s in all, with the spec check at
+398 s.
 
 The run of commit 6a9e784, before the test block, took 1415 s in all on two
 cores: 312 s to build, 24 s of pytest, and 1079 s for the variants and
