@@ -36,7 +36,7 @@ below.
      - ``make block``, whose flow runs ``check_power_grid`` on all three nets
        after the fillers are placed, and signoff's routed check (DRC and LVS
        of the routed block) in every CI run (*Test block*, Sections 3 and
-       6).
+       9).
    * - R2, kit buffers on 3.3 V nets
      - The flow buffers ports and repairs nets with 1.2 V kit buffers, which
        then see VDDH on a thin-oxide gate. DRC and LVS of the routed block
@@ -218,8 +218,9 @@ change. Its findings and what was done are listed below.
      - The kit's standard cells have no Liberty at 1.08 V and -40 C, so a
        check that pairs kit views with a corner finds none there.
      - low
-     - None needed. The test block's flow reads the typical Liberty files
-       only, and no cold corner enters it (*Test block*, Section 1).
+     - None needed. The test block's flow reads the typ, slow and fast
+       Liberty files, and no cold corner enters it (*Test block*, Section
+       1).
      - ``make block``.
    * - D8, documents and signoff disagree
      - The sizing document called the cold corners information only, while
@@ -774,7 +775,7 @@ time. The tap and filler LEF views now carry the classes CORE WELLTAP and
 CORE SPACER. The change was reviewed by a fresh reader who saw only the plan,
 the issue and the change, and who ran the flow on two cores in a copy. The
 findings and what was done are listed below. The covering runs are those of
-*Test block*, Section 6, unless another is given.
+*Test block*, Section 9, unless another is given.
 
 .. list-table::
    :header-rows: 1
