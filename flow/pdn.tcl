@@ -1,5 +1,5 @@
 # ============================================================================
-# pdn.tcl  VDD, VSS and VDDH grid of the test block
+# pdn.tcl  VDD, VSS and VDDH grid of a poshcells block
 # ============================================================================
 
 # ----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ foreach row [$pdn_block getRows] {
 # Grid
 # ----------------------------------------------------------------------------
 # TopMetal1 and TopMetal2 carry VDD and VSS; VDDH has its own Metal3 lines on
-# every row pair and Metal4 straps at both core edges and midway between the
+# every row pair and Metal4 straps at both core edges and between the
 # TopMetal1 straps, so that no VDDH strap meets a TopMetal1 via stack.
 proc pdn_setting {name} {
     if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
@@ -122,13 +122,14 @@ for {set x $pdn_half_pitch} {$x < $pdn_width - $pdn_vddh_clear} {set x [expr {$x
     lappend pdn_vddh $x
 }
 lappend pdn_vddh [expr {$pdn_width - $pdn_vddh_edge}]
-foreach x $pdn_vddh {
-    set phase [expr {$x - $pdn_top_offset - $pdn_half_pitch * floor(($x - $pdn_top_offset) / $pdn_half_pitch)}]
-    set gap   [expr {min($phase, $pdn_half_pitch - $phase)}]
-    if {$gap < $pdn_vddh_gap - 1e-6} {
-        error "pdn: the VDDH strap at the right core edge, x = $x um, would meet a TopMetal1 strap;\
-               choose a core width that keeps the core edges clear of the TopMetal1 straps"
-    }
+
+# the pitch and offset guards above clear every other VDDH strap
+set pdn_right [lindex $pdn_vddh end]
+set pdn_phase [expr {$pdn_right - $pdn_top_offset \
+                     - $pdn_half_pitch * floor(($pdn_right - $pdn_top_offset) / $pdn_half_pitch)}]
+if {min($pdn_phase, $pdn_half_pitch - $pdn_phase) < $pdn_vddh_gap - 1e-6} {
+    error "pdn: the VDDH strap at the right core edge, x = $pdn_right um, would meet a TopMetal1 strap;\
+           choose a core width that keeps the core edges clear of the TopMetal1 straps"
 }
 
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal2 Metal4}
