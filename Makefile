@@ -18,6 +18,7 @@ KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
 BLOCK_CONFIG ?= block/config.mk
 BLOCK_WORK   ?= build/block
 BLOCK_PORTS  ?=
+TEST_FLOW    = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
 TYPICAL := typ_1p20V_3p30V_25C
 CORNERS := $(shell $(PYTHON) -m poshcells.characterize.corners $(CONFIG))
 LIBS    := $(CORNERS:%=build/lib/poshcells_%.lib)
@@ -85,13 +86,13 @@ $(BLOCK)/6_final.gds: $(wildcard block/*) $(wildcard flow/*) poshcells/domain.py
 	$(MAKE) block-flow
 
 # the copy with the kit's fill, which signoff's routed check judges
-$(BLOCK)/6_final_filled.gds: $(BLOCK)/6_final.gds
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block poshcells-fill
+$(BLOCK)/6_final_filled.gds: $(BLOCK)/6_final.gds flow/fill.py
+	$(TEST_FLOW) poshcells-fill
 
 # the flow alone, on the views as built, as the domain fault's build
 block-flow:
 	rm -rf build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+	$(TEST_FLOW)
 
 # checks of a finished run, the test block's unless BLOCK_CONFIG, BLOCK_WORK
 # and BLOCK_PORTS name another: routing left clean, every rail and supply

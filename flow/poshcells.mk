@@ -111,10 +111,14 @@ poshcells-domain:
 
 # the platform's metal fill comes from USE_FILL; the kit's fill is added to
 # a copy, which the density and antenna decks judge
+# a copy newer than the flow's GDS and the fill script is kept; no make
+# prerequisite is used, as the flow's own rule for 6_final.gds always merges
 poshcells-fill:
 	@test -f $(RESULTS_DIR)/6_final.gds || { echo "poshcells-fill: $(RESULTS_DIR)/6_final.gds is missing" >&2; exit 1; }
-	$(KLAYOUT_CMD) -zz -n sg13g2 -r $(POSHCELLS_FLOW)/fill.py -rd output=$(POSHCELLS_FILLED) \
-	  $(RESULTS_DIR)/6_final.gds
+	@if [ $(POSHCELLS_FILLED) -nt $(RESULTS_DIR)/6_final.gds ] && [ $(POSHCELLS_FILLED) -nt $(POSHCELLS_FLOW)/fill.py ]; \
+	then echo "poshcells-fill: $(POSHCELLS_FILLED) is up to date"; \
+	else $(KLAYOUT_CMD) -zz -n sg13g2 -r $(POSHCELLS_FLOW)/fill.py -rd output=$(POSHCELLS_FILLED) \
+	  $(RESULTS_DIR)/6_final.gds; fi
 
 poshcells-decks: poshcells-fill
 	$(POSHCELLS_PYTHON) -m poshcells.block_decks $(POSHCELLS_FILLED) --top $(DESIGN_NAME) \
