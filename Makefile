@@ -7,8 +7,8 @@ SIGNOFF ?= signoff
 include flow/cells.mk
 CELLS   := $(POSHCELLS_LIBRARY)
 VIEWERS := poshcells/characterize/% poshcells/liberty.py poshcells/logic.py poshcells/verilog.py
-CHECKS  := poshcells/block_decks.py poshcells/domain.py poshcells/pinaccess.py poshcells/route_report.py \
-           poshcells/stacking.py poshcells/timing_report.py
+CHECKS  := poshcells/block_decks.py poshcells/domain.py poshcells/flowlog.py poshcells/pinaccess.py \
+           poshcells/route_report.py poshcells/stacking.py poshcells/timing_report.py
 SOURCES := $(filter-out $(VIEWERS) $(CHECKS),$(wildcard poshcells/*.py poshcells/*/*.py))
 IMPORTS := klayout.db, numpy, pytest
 CONFIG  := signoff/poshcells.toml

@@ -4,7 +4,8 @@
 import argparse
 import re
 import sys
-from pathlib import Path
+
+from poshcells import flowlog
 
 PROGRAM = "python3 -m poshcells.route_report"
 
@@ -28,18 +29,11 @@ class RouteError(Exception):
 
 
 def read_lines(path, what):
-    try:
-        return Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise RouteError(f"{what} {path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RouteError(f"{what} {path} cannot be read: {error}") from None
+    return flowlog.read_lines(path, what, RouteError)
 
 
 def refuse_errors(lines, path):
-    for number, line in enumerate(lines, 1):
-        if ERROR.search(line):
-            raise RouteError(f"{path} line {number} reports an error: {line.strip()}")
+    flowlog.refuse_errors(lines, path, ERROR, RouteError)
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,8 @@ import argparse
 import math
 import re
 import sys
-from pathlib import Path
+
+from poshcells import flowlog
 
 PROGRAM = "python3 -m poshcells.timing_report"
 
@@ -19,29 +20,14 @@ class TimingError(Exception):
     pass
 
 
-def read_lines(path, what):
-    try:
-        return Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise TimingError(f"{what} {path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TimingError(f"{what} {path} cannot be read: {error}") from None
-
-
-def refuse_errors(lines, path):
-    for number, line in enumerate(lines, 1):
-        if ERROR.search(line):
-            raise TimingError(f"{path} line {number} reports an error: {line.strip()}")
-
-
 # ----------------------------------------------------------------------------
 # Log
 # ----------------------------------------------------------------------------
 
 def read_log(path):
     """Slack in ns per corner and check, in log order, and the end-point count."""
-    lines = read_lines(path, "timing log")
-    refuse_errors(lines, path)
+    lines = flowlog.read_lines(path, "timing log", TimingError)
+    flowlog.refuse_errors(lines, path, ERROR, TimingError)
     slacks = {}
     endpoints = None
     for number, line in enumerate(lines, 1):
