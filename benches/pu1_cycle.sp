@@ -28,6 +28,11 @@ Vtick  tick  0  PULSE(0 1 {restart} {tstep} {tstep} {tstep} {4 * tstep} {ceil(20
 
 .control
 set num_threads=1
+
+* Over long off times leakage alone empties N1 and N2, so gmin and abstol
+* are lowered as in pu1_ramps.sp.
+option gmin=1e-15
+option abstol=1e-16
 tran $&step_size $&stop_time 0 $&hold_size
 
 * every measure preset to a value none can give, as in pu1_powerup.sp

@@ -20,12 +20,12 @@ NAMES = RAMPS + SPLITS + FIRST
 # X is driven to a share of VDDH through 100 ohm, N1 and N2 to shares of
 # VDDH, and VDDH carries a current of its own. With VDD up the share follows
 # A. With VDD off it is told apart by time, because the fast ramp is read at
-# 1.01 us, the slow one at 2 us and the power cycle at 2.12 us. The inner
-# nodes are told apart in the same way, as VDDH passes 1.0 V at 3.03 ns on
-# the fast ramp and at 303 ns on the slow one. {latch} holds extra lines.
+# 1.01 us and the slow one at 2 us. The inner nodes are told apart in the
+# same way, as VDDH passes 1.0 V at 3.03 ns on the fast ramp and at 303 ns
+# on the slow one. {latch} holds extra lines.
 STAND_IN = """
 .subckt {cell} A X VDD VDDH VSS
-Bx     drive  VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (time < 1.5u ? {fast} : (time < 2.06u ? {slow} : {cycle}))) / 100 {flip}
+Bx     drive  VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (time < 1.5u ? {fast} : {slow})) / 100 {flip}
 Rx     drive  X    100
 Bdraw  VDDH   VSS  I = (v(VDD) > 0.6 ? 0 : (time < 1.5u ? {drawn_fast} : {drawn_slow})) * 1n
 {nodes}
@@ -39,7 +39,7 @@ NODES = {
 
 # shares in %, currents in nA, inner nodes as fractions of VDDH
 SETTINGS = {
-    "slow": 96, "fast": 92, "cycle": 94, "a0": 2, "a1": 97,
+    "slow": 96, "fast": 92, "a0": 2, "a1": 97,
     "drawn_slow": 30, "drawn_fast": 12,
     "n1_slow": 0.1, "n2_slow": 0.9, "n1_fast": 0.3, "n2_fast": 0.6,
     "flip": "", "latch": "",
@@ -83,11 +83,49 @@ def power_up(tmp_path, deck, nodes=("N1", "N2"), vddh=f"{VDDH}", **changes):
     return run(tmp_path, stand_in(f"pos_lsup_pu_{deck}", nodes, **changes), f"pu{deck}_powerup.sp", vddh)
 
 
-def cycle(tmp_path, deck, vddh=f"{VDDH}", **changes):
-    """The power-cycle deck, whose one copy has VDD off at its reading."""
-    settings = SETTINGS | changes
-    settings["fast"] = settings["slow"] = settings["cycle"]
-    return run(tmp_path, stand_in(f"pos_lsup_pu_{deck}", **settings), f"pu{deck}_cycle.sp", vddh)
+# Two clocks count microseconds as volts on 1 pF, one while VDDH is off
+# and one while VDDH is up with VDD off. X comes back at {cycle} % of VDDH
+# only once VDDH was off for more than {off} us and has then been up for
+# more than {up} us; before that it reads {a0} %, the level it had. With
+# VDD up X follows A as in STAND_IN.
+CLOCKS = """
+Bdark   VSS  dark   I = (time > 0 && v(VDDH) < 0.6) ? 1u : 0
+Cdark   dark   VSS  1p
+Rdark   dark   VSS  1e15
+Bsince  VSS  since  I = (time > 0 && v(VDDH) > 0.6 && v(VDD) < 0.6) ? 1u : 0
+Csince  since  VSS  1p
+Rsince  since  VSS  1e15
+"""
+CYCLE_STAND_IN = """
+.subckt {cell} A X VDD VDDH VSS
+Bx     X  VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (v(dark) > {off} && v(since) > {up} ? {cycle} : {a0})) / 100
+{clocks}
+.ends
+"""
+# VDDH is off for the 1 us of the deck and 5.5 ns of the edges, and then up
+# with VDD off for 1.0146 us until the reading, so a clock set 5 % either
+# side of those times tells whether the deck waits both out.
+CYCLE = {"cycle": 94, "off": 0.5, "up": 0.5}
+
+
+def cycle_deck(tmp_path, deck, off_time=None):
+    """The power-cycle deck, with its off time changed where one is given."""
+    bench = BENCHES / f"pu{deck}_cycle.sp"
+    if off_time is None:
+        return bench
+    text = bench.read_text()
+    assert text.count(".param off_time = 1u\n") == 1
+    changed = tmp_path / bench.name
+    changed.write_text(text.replace(".param off_time = 1u\n", f".param off_time = {off_time}\n"))
+    return changed
+
+
+def cycle(tmp_path, deck, vddh=f"{VDDH}", off_time=None, **changes):
+    """The power-cycle deck on a cell whose X comes back after its clocks."""
+    settings = SETTINGS | CYCLE | changes
+    cell = CYCLE_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", clocks=CLOCKS, **settings)
+    parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
+    return run_deck(tmp_path, cycle_deck(tmp_path, deck, off_time), cell, parameters)
 
 
 # ----------------------------------------------------------------------------
@@ -145,9 +183,30 @@ def test_split_takes_the_worse_ramp_in_mv(tmp_path, deck, nodes, worse):
 def test_power_cycle_is_a_figure_of_its_own(tmp_path, deck):
     figures = ngspice.figures(cycle(tmp_path, deck, cycle=40), ["x_cycle_pct"])
     assert figures["x_cycle_pct"] == pytest.approx(40, abs=0.01)
-    log = power_up(tmp_path, deck, cycle=40)
+    log = power_up(tmp_path, deck)
     assert ngspice.figures(log, NAMES)["x_final_pct"] == pytest.approx(92, abs=0.01)
     assert "x_cycle_pct" not in printed(log)
+
+
+def cycle_pct(tmp_path, deck, **changes):
+    return ngspice.figures(cycle(tmp_path, deck, **changes), ["x_cycle_pct"])["x_cycle_pct"]
+
+
+@pytest.mark.parametrize("off, level", [(0.95, 94), (1.05, 2)], ids=["off_long_enough", "off_too_short"])
+def test_cycle_holds_the_off_time(tmp_path, deck, off, level):
+    assert cycle_pct(tmp_path, deck, off=off) == pytest.approx(level, abs=0.01)
+
+
+@pytest.mark.parametrize("up, level", [(0.96, 94), (1.06, 2)], ids=["read_after", "read_before"])
+def test_cycle_reads_after_the_restart(tmp_path, deck, up, level):
+    assert cycle_pct(tmp_path, deck, up=up) == pytest.approx(level, abs=0.01)
+
+
+# The datasheet's table sets the off time from outside; restart, hold step
+# and reading must follow it.
+@pytest.mark.parametrize("off, level", [(95, 94), (105, 2)], ids=["off_long_enough", "off_too_short"])
+def test_cycle_follows_a_set_off_time(tmp_path, deck, off, level):
+    assert cycle_pct(tmp_path, deck, off_time="100u", off=off, up=0.96) == pytest.approx(level, abs=0.01)
 
 
 def test_race_runs_in_short_steps(tmp_path, deck):
@@ -236,16 +295,21 @@ def test_race_step_as_in_xc_powerup():
 
 # X is a share of VDDH told apart by the time of reading: 150 us for the
 # 100 us ramp, 1.5 ms for the 1 ms ramp and 15 ms for the 10 ms ramp.
-# VDDH draws a current in nA told apart the same way.
+# VDDH draws a current in nA told apart the same way. A clock counts the
+# microseconds that VDDH rises, and X takes its share only when read within
+# 3 % of half again that time after the start, and {early} % otherwise, so
+# a deck that reads too soon or ramps for another time is seen.
 RAMP_STAND_IN = """
 .subckt {cell} A X VDD VDDH VSS
-Bx     drive  VSS  V = v(VDDH) * (time < 1m ? {short} : (time < 10m ? {mid} : {long})) / 100
-Rx     drive  X    100
+Brise  VSS  rise  I = (time > 0 && ddt(v(VDDH)) > 1) ? 1u : 0
+Crise  rise   VSS  1p
+Rrise  rise   VSS  1e15
+Bx     X      VSS  V = v(VDDH) * (abs(time - 1.5u * v(rise)) < 0.045u * v(rise) ? (time < 1m ? {short} : (time < 10m ? {mid} : {long})) : {early}) / 100
 Bdraw  VDDH   VSS  I = (time < 1m ? {drawn_short} : (time < 10m ? {drawn_mid} : {drawn_long})) * 1n
 .ends
 """
 RAMP_FIGURES = ["x_100us_pct", "x_1ms_pct", "x_10ms_pct", "x_ramps_pct", "ivddh_ramps_na"]
-DRAWN = {"drawn_short": 3, "drawn_mid": 5, "drawn_long": 4}
+DRAWN = {"drawn_short": 3, "drawn_mid": 5, "drawn_long": 4, "early": 40}
 
 
 def ramps(tmp_path, deck, vddh=f"{VDDH}", **shares):
@@ -282,4 +346,69 @@ def test_ramp_decks_differ_only_in_cell():
     first = (BENCHES / "pu1_ramps.sp").read_text()
     second = (BENCHES / "pu2_ramps.sp").read_text()
     assert instances(first) == ["pos_lsup_pu_1"] * 3
+    assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first
+
+
+# ----------------------------------------------------------------------------
+# VDD off with VDDH up
+# ----------------------------------------------------------------------------
+
+# With VDD up X follows A. A switch keeps A's level on 1 pF while VDD is up,
+# and once VDD falls X reads {a0_off} or {a1_off} % by that level until the
+# clock of CLOCKS passes {keep} us, and {lost} % after it.
+VDDOFF_STAND_IN = """
+.subckt {cell} A X VDD VDDH VSS
+Shold  A     last  VDD  VSS  sample
+Clast  last  VSS   1p
+Rlast  last  VSS   1e15
+.model sample sw vt=0.6 vh=0 ron=1 roff=1e15
+Bx     X     VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (v(since) > {keep} ? {lost} : (v(last) > 0.3 ? {a1_off} : {a0_off}))) / 100
+{clocks}
+.ends
+"""
+# VDD falls at 0.1 us, so the clock reads the hold plus 8.2 ns at the end
+VDDOFF = {"a0_off": 3, "a1_off": 95, "lost": 50, "keep": 1030}
+VDDOFF_FIGURES = ["x_on_a0_pct", "x_on_a1_pct", "x_off_a0_pct", "x_off_a1_pct"]
+
+
+def vddoff(tmp_path, deck, vddh=f"{VDDH}", hold_time=None, **changes):
+    bench = BENCHES / f"pu{deck}_vddoff.sp"
+    if hold_time is not None:
+        text = bench.read_text()
+        assert text.count(".param hold_time = 1m\n") == 1
+        bench = tmp_path / bench.name
+        bench.write_text(text.replace(".param hold_time = 1m\n", f".param hold_time = {hold_time}\n"))
+    cell = VDDOFF_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", clocks=CLOCKS, **(SETTINGS | VDDOFF | changes))
+    parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
+    return run_deck(tmp_path, bench, cell, parameters)
+
+
+def test_vddoff_figures_by_hand(tmp_path, deck):
+    figures = ngspice.figures(vddoff(tmp_path, deck), VDDOFF_FIGURES)
+    assert figures["x_on_a0_pct"] == pytest.approx(2, abs=0.01)
+    assert figures["x_on_a1_pct"] == pytest.approx(97, abs=0.01)
+    assert figures["x_off_a0_pct"] == pytest.approx(3, abs=0.01)
+    assert figures["x_off_a1_pct"] == pytest.approx(95, abs=0.01)
+
+
+@pytest.mark.parametrize("hold_time, keep, level", [
+    (None, 970, 50), (None, 1030, None), ("100u", 97, 50), ("100u", 103, None),
+], ids=["1ms_lost", "1ms_kept", "100us_lost", "100us_kept"])
+def test_vddoff_reads_after_the_hold(tmp_path, deck, hold_time, keep, level):
+    figures = ngspice.figures(vddoff(tmp_path, deck, hold_time=hold_time, keep=keep), VDDOFF_FIGURES)
+    assert figures["x_off_a0_pct"] == pytest.approx(level or 3, abs=0.01)
+    assert figures["x_off_a1_pct"] == pytest.approx(level or 95, abs=0.01)
+
+
+def test_vddoff_without_vddh_prints_nothing(tmp_path, deck):
+    log = vddoff(tmp_path, deck, vddh=None)
+    assert printed(log) & set(VDDOFF_FIGURES) == set()
+    with pytest.raises(ngspice.SpiceRunError):
+        ngspice.figures(log, VDDOFF_FIGURES)
+
+
+def test_vddoff_decks_differ_only_in_cell():
+    first = (BENCHES / "pu1_vddoff.sp").read_text()
+    second = (BENCHES / "pu2_vddoff.sp").read_text()
+    assert instances(first) == ["pos_lsup_pu_1"] * 2
     assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first
