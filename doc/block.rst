@@ -161,8 +161,8 @@ domain check lists from the synthesised netlist and the Liberty files. The
 supplies are joined before that, because global connection skips a dont_touch
 instance.
 
-The domain check reads the final netlist with the typical Liberty files and
-fails when a net joins pins of two supply domains, except at a
+The domain check reads the final netlist once with the Liberty files of
+each corner that the flow times (typical, slow and fast) and fails when a net joins pins of two supply domains, except at a
 level-shifter input of the matching kind or at a port of that domain. The
 ports' domains are listed in the block's port file, which its
 ``config.mk`` names as ``POSHCELLS_PORTS``. The planted fault

@@ -165,7 +165,8 @@ or port is marked dont_touch, so that no step puts a kit cell on it.
 
 After the flow, the checks of the following table run from the flow's make
 with the design's configuration, all at once as ``poshcells-check`` or one
-by one. Each fails on the first fault it finds.
+by one. Each fails when it finds a fault, and the domain check runs at
+every corner before it fails.
 
 =====================  ====================================================
 Target                 Check
@@ -180,7 +181,8 @@ Target                 Check
                        with the final SDC and SPEF
 ``poshcells-domain``   no net joins pins of two supply domains except at a
                        shifter input of the matching kind or at a port of
-                       that domain
+                       that domain, with the Liberty files of every corner
+                       of ``CORNERS`` (or with ``LIB_FILES``)
 ``poshcells-fill``     the kit's Activ, GatPoly, Metal and TopMetal fill
                        added to a copy of the final GDS,
                        ``6_final_filled.gds``

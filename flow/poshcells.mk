@@ -106,8 +106,22 @@ poshcells-timing:
 	$(POSHCELLS_PYTHON) -m poshcells.timing_report $(LOG_DIR)/poshcells_timing.log \
 	  $(if $(strip $(CORNERS)),--corners $(CORNERS))
 
+# one check per corner of CORNERS on that corner's Liberty, named as
+# OpenROAD reads it (typ from TYP_LIB_FILES), or on LIB_FILES without
+# corners. Every corner is checked before a failing one fails the target.
+POSHCELLS_DOMAIN_LIBS = $(if $(strip $(CORNERS)),\
+                          $(foreach corner,$(CORNERS),$(shell echo $(corner) | tr '[:lower:]' '[:upper:]')_LIB_FILES),\
+                          LIB_FILES)
+
 poshcells-domain:
-	$(POSHCELLS_PYTHON) -m poshcells.domain $(RESULTS_DIR)/6_final.v --liberty $(LIB_FILES) --ports $(POSHCELLS_PORTS)
+	$(foreach libs,$(POSHCELLS_DOMAIN_LIBS),$(if $(strip $($(libs))),,\
+	  $(error poshcells.mk: $(libs) is empty, so poshcells-domain has no Liberty to read)))
+	@failed=; \
+	$(foreach libs,$(POSHCELLS_DOMAIN_LIBS),\
+	  echo "poshcells-domain: $(libs)"; \
+	  $(POSHCELLS_PYTHON) -m poshcells.domain $(RESULTS_DIR)/6_final.v --liberty $(strip $($(libs))) \
+	    --ports $(POSHCELLS_PORTS) || failed="$$failed $(libs)";) \
+	test -z "$$failed" || { echo "poshcells-domain: supply-domain check failed with$$failed" >&2; exit 1; }
 
 # the platform's metal fill comes from USE_FILL; the kit's fill is added to
 # a copy, which the density and antenna decks judge

@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import time
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,8 @@ import pytest
 from edits import edited
 from poshcells import domain
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 KIT = CASES / "domain_kit.lib"
 POS = CASES / "domain_pos.lib"
 LIBERTY = [KIT, POS]
@@ -20,8 +22,29 @@ KIT_FULL = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
     "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
+# corner Liberty of the library and the VDD of its voltage_map
+CORNER_VDD = [
+    ("fast_1p32V_3p60V_m40C",     "1.32"),
+    ("skew_1p08V_3p60V_125C",     "1.08"),
+    ("skewcold_1p08V_3p60V_m40C", "1.08"),
+    ("slow_1p08V_3p00V_125C",     "1.08"),
+    ("slowcold_1p08V_3p00V_m40C", "1.08"),
+    ("typ_1p20V_3p30V_25C",       "1.2"),
+]
+SHIFTER_RANGE = "which accepts 1.08 to 1.32 V"
+
+
 def case(name):
     return CASES / name
+
+
+def corner_liberty(corner):
+    return ROOT / "lib" / f"poshcells_{corner}.lib"
+
+
+def kit_at(tmp_path, vdd):
+    """The kit stand-in with its nominal voltage at a corner's VDD."""
+    return edited(tmp_path, KIT, "nom_voltage : 1.2;", f"nom_voltage : {vdd};", f"kit_{vdd}.lib")
 
 
 def swapped(tmp_path, source, first, second):
@@ -187,6 +210,45 @@ def test_constant_low_passes_constant_high_fails(tmp_path):
                             "(loads: pin count.q$_DFF_PN0_/D (sg13g2_dfrbpq_1) 1.2 V (nom_voltage))"]
 
 
+@pytest.mark.parametrize("place, value, line", [
+    ("assign first", "1'b0", 15), ("assign last", "1'b0", 21), ("assign first", "1'b1", 15),
+], ids=["low_first", "low_last", "high_first"])
+def test_constant_on_shifter_output(tmp_path, place, value, line):
+    if place == "assign first":
+        netlist = edited(tmp_path, SLICE, " wire q;\n", f" wire q;\n\n assign out_h = {value};\n")
+    else:
+        netlist = edited(tmp_path, SLICE, "endmodule", f" assign out_h = {value};\nendmodule")
+    assert faults(netlist) == [f"net out_h joins a constant to other drivers (pin shift/X (pos_lsup_xc_1) 3.3 V "
+                               f"(VDDH), constant {value} (line {line} at assign to out_h))"]
+
+
+def test_constant_on_shifter_output_pin(tmp_path):
+    netlist = edited(tmp_path, SLICE, "    .X(out_h));", "    .X(1'b0));")
+    assert faults(netlist) == ["net out_h is driven by nothing (loads: port out_h 3.3 V (VDDH))",
+                               "net 1'b0#1 joins a constant to other drivers (constant 1'b0 (line 20 at shift/X), "
+                               "pin shift/X (pos_lsup_xc_1) 3.3 V (VDDH))"]
+
+
+def test_constant_beside_two_drivers(tmp_path):
+    netlist = edited(tmp_path, SLICE, "endmodule", " pos_lsup_xc_1 again (.A(q),\n    .X(out_h));\n"
+                     " assign out_h = 1'b0;\nendmodule")
+    assert faults(netlist) == ["net out_h joins a constant to other drivers (pin shift/X (pos_lsup_xc_1) 3.3 V "
+                               "(VDDH), pin again/X (pos_lsup_xc_1) 3.3 V (VDDH), constant 1'b0 (line 23 at "
+                               "assign to out_h))"]
+
+
+def test_constant_on_kit_output(tmp_path):
+    netlist = edited(tmp_path, SLICE, " wire q;\n", " wire q;\n\n assign q = 1'b0;\n")
+    assert faults(netlist) == ["net q joins a constant to other drivers (constant 1'b0 (line 15 at assign to q), "
+                               "pin count.q$_DFF_PN0_/Q (sg13g2_dfrbpq_1) 1.2 V (nom_voltage))"]
+
+
+def test_constant_alone_into_shifter_passes(tmp_path):
+    netlist = edited(tmp_path, SLICE, "pos_lsup_xc_1 shift (.A(q),", "pos_lsup_xc_1 shift (.A(1'b0),")
+    result = run(netlist)
+    assert (result.failures, result.shifted) == ([], 0)
+
+
 def test_tie_cell_into_high_pin(tmp_path):
     netlist = edited(tmp_path, case("domain_hier.v"), " sg13g2_buf_1 hold (.A(hit_l),",
                      " pos_lsdn_1 hold (.A(tie),")
@@ -263,6 +325,74 @@ def test_reads_kit_liberty_quickly():
     assert time.perf_counter() - start < 5
     assert len(library.cells) > 80
     assert str(library.cells["sg13g2_buf_1"].pins["A"].domain) == "1.2 V (nom_voltage)"
+
+
+# ----------------------------------------------------------------------------
+# Corner Liberty
+# ----------------------------------------------------------------------------
+
+def test_corner_liberty_files_listed():
+    found = sorted(path.name for path in (ROOT / "lib").glob("poshcells_*.lib"))
+    assert found == sorted(corner_liberty(corner).name for corner, _ in CORNER_VDD)
+
+
+@pytest.mark.parametrize("corner, vdd", CORNER_VDD)
+def test_slice_passes_at_every_corner(tmp_path, corner, vdd):
+    library = domain.read_libraries([corner_liberty(corner)])
+    assert library.supplies["VDD"] == Decimal(vdd)
+    assert library.cells["pos_lsup_xc_1"].pins["A"].accepts == (Decimal("1.08"), Decimal("1.32"))
+    result = run(liberty=[kit_at(tmp_path, vdd), corner_liberty(corner)])
+    assert (result.failures, result.shifted) == ([], 1)
+
+
+@pytest.mark.parametrize("corner, old, vdd, passes", [
+    ("slow_1p08V_3p00V_125C", "1.08", "1.08",   True),
+    ("slow_1p08V_3p00V_125C", "1.08", "1.0799", False),
+    ("fast_1p32V_3p60V_m40C", "1.32", "1.32",   True),
+    ("fast_1p32V_3p60V_m40C", "1.32", "1.3201", False),
+])
+def test_shifter_input_range_ends(tmp_path, corner, old, vdd, passes):
+    liberty = edited(tmp_path, corner_liberty(corner), f"voltage_map (VDD, {old});", f"voltage_map (VDD, {vdd});")
+    result = run(liberty=[kit_at(tmp_path, vdd), liberty])
+    if passes:
+        assert (result.failures, result.shifted) == ([], 1)
+    else:
+        assert result.failures == [f"net q carries {vdd} V (nom_voltage) into level-shifter input shift/A "
+                                   f"(pos_lsup_xc_1), {SHIFTER_RANGE}"]
+
+
+@pytest.mark.parametrize("vdd", ["1.08", "1.32", "1.0799", "1.3201"])
+def test_port_into_shifter_range_ends(tmp_path, vdd):
+    liberty = edited(tmp_path, POS, "voltage_map (VDD, 1.2);", f"voltage_map (VDD, {vdd});")
+    ports = ports_file(tmp_path, "hv VDD\nout_h VDDH\n")
+    result = run(case("domain_high_into_up.v"), ports, [kit_at(tmp_path, vdd), liberty])
+    if Decimal("1.08") <= Decimal(vdd) <= Decimal("1.32"):
+        assert (result.failures, result.shifted) == ([], 1)
+    else:
+        assert result.failures == [f"net hv carries {vdd} V (VDD) into level-shifter input shift/A "
+                                   f"(pos_lsup_xc_1), {SHIFTER_RANGE}"]
+
+
+def test_kit_off_the_corner_voltage(tmp_path):
+    found = faults(liberty=[KIT, corner_liberty("fast_1p32V_3p60V_m40C")])
+    assert found == [f"net {port} joins pin count.q$_DFF_PN0_/{pin} (sg13g2_dfrbpq_1) 1.2 V (nom_voltage) to a "
+                     f"1.32 V (VDD) driver (port {port} 1.32 V (VDD))"
+                     for port, pin in [("clk", "CLK"), ("rst_n", "RESET_B"), ("d", "D")]]
+
+
+def test_missing_corner_liberty(tmp_path):
+    refused(r"Liberty .*poshcells_cold\.lib is missing", liberty=[KIT, tmp_path / "poshcells_cold.lib"])
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("voltage_map (VDD, 1.32);", "voltage_map (VDD, 1.32V);", r"voltage_map VDD: '1.32V' is not a voltage"),
+    ("input_voltage_range (1.08, 1.32);", "input_voltage_range (1.08, );", r"argument missing after ','"),
+    ("input_voltage_range (1.08, 1.32);", "input_voltage_range (1.08, 1.32 V);",
+     r"cannot read 'V' in the arguments of input_voltage_range"),
+])
+def test_garbled_corner_liberty(tmp_path, old, new, match):
+    refused(match, liberty=[kit_at(tmp_path, "1.32"), edited(tmp_path, corner_liberty("fast_1p32V_3p60V_m40C"),
+                                                             old, new)])
 
 
 # ----------------------------------------------------------------------------

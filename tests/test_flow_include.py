@@ -1,13 +1,18 @@
 # ============================================================================
 # test_flow_include.py  the flow fragment in a design's config.mk
 # ============================================================================
+import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from edits import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 FRAGMENT = ROOT / "flow" / "poshcells.mk"
+CASES = ROOT / "tests" / "cases"
 LIBRARY = ["pos_lsup_xc_1", "pos_lsup_pu_1", "pos_lsup_pu_2", "pos_tap_dh", "pos_fill_dh"]
 SHOWN = ["ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
          "DONT_USE_CELLS", "ADDITIONAL_SITES", "PDN_TCL", "PRE_FLOORPLAN_TCL", "DONT_BUFFER_PORTS",
@@ -104,3 +109,128 @@ def test_hook_of_the_library_itself_accepted(tmp_path):
     # the flow's sub-makes see the hooks again from the environment
     code, _, errors = run(design(tmp_path, [f"PDN_TCL = {ROOT / 'flow' / 'pdn.tcl'}\n"]))
     assert code == 0, errors
+
+
+# ----------------------------------------------------------------------------
+# Domain check at every corner
+# ----------------------------------------------------------------------------
+# corner, VDD of its voltage_map and its Liberty in lib/
+CORNERS = [
+    ("typ",  "1.2",  "typ_1p20V_3p30V_25C"),
+    ("slow", "1.08", "slow_1p08V_3p00V_125C"),
+    ("fast", "1.32", "fast_1p32V_3p60V_m40C"),
+]
+
+
+def corner_files(tmp_path, corner, vdd, liberty):
+    """A kit stand-in at the corner's VDD and the library's corner Liberty."""
+    kit = edited(tmp_path, CASES / "domain_kit.lib", "nom_voltage : 1.2;", f"nom_voltage : {vdd};",
+                 f"kit_{corner}.lib")
+    return [str(kit), str(ROOT / "lib" / f"poshcells_{liberty}.lib")]
+
+
+def domain_design(tmp_path, lines=(), off_corner=None):
+    """A finished run of the domain slice, its Liberty set as the platform sets it."""
+    results = tmp_path / "results"
+    results.mkdir()
+    shutil.copy(CASES / "domain_slice.v", results / "6_final.v")
+    files = {}
+    for corner, vdd, liberty in CORNERS:
+        # a kit stand-in away from its corner's VDD faults that corner alone
+        files[corner] = corner_files(tmp_path, corner, "1.5" if corner == off_corner else vdd, liberty)
+    config = design(tmp_path, [f"RESULTS_DIR = {results}\n", f"POSHCELLS_PORTS = {CASES / 'domain_slice.ports'}\n",
+                               "CORNERS = typ slow fast\n"]
+                    + [f"{corner.upper()}_LIB_FILES = {' '.join(files[corner])}\n" for corner in files]
+                    + ["LIB_FILES = $(TYP_LIB_FILES)\n"] + list(lines))
+    return config, files
+
+
+def domain_run(config, *options):
+    return subprocess.run(["make", "-s", "-f", str(config), *options, "poshcells-domain"],
+                          capture_output=True, text=True)
+
+
+def domain_calls(text):
+    """The Liberty files of every domain call of a dry run."""
+    calls = re.findall(r"-m poshcells\.domain \S+ --liberty (.*?) --ports ", text)
+    return [call.split() for call in calls]
+
+
+def passed(names):
+    lines = []
+    for name in names:
+        lines += [f"poshcells-domain: {name}",
+                  "domain check passed: 5 nets checked, 1 crossing at level-shifter inputs, 4 port bits"]
+    return lines
+
+
+def test_domain_check_calls_every_corner(tmp_path):
+    config, files = domain_design(tmp_path)
+    result = domain_run(config, "-n")
+    assert result.returncode == 0, result.stderr
+    assert domain_calls(result.stdout) == [files["typ"], files["slow"], files["fast"]]
+
+
+def test_domain_check_passes_at_every_corner(tmp_path):
+    config, _ = domain_design(tmp_path)
+    result = domain_run(config)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == passed(["TYP_LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
+
+
+@pytest.mark.parametrize("corner", ["typ", "fast"])
+def test_domain_fault_at_one_corner_fails(tmp_path, corner):
+    config, _ = domain_design(tmp_path, off_corner=corner)
+    result = domain_run(config)
+    assert result.returncode != 0
+    assert [line for line in result.stdout.splitlines() if line.startswith("poshcells-domain:")] == [
+        "poshcells-domain: TYP_LIB_FILES", "poshcells-domain: SLOW_LIB_FILES", "poshcells-domain: FAST_LIB_FILES"]
+    assert "domain: 4 supply-domain faults in" in result.stderr
+    assert f"poshcells-domain: supply-domain check failed with {corner.upper()}_LIB_FILES\n" in result.stderr
+
+
+def test_domain_check_of_one_corner(tmp_path):
+    config, files = domain_design(tmp_path, ["CORNERS = slow\n"])
+    assert domain_calls(domain_run(config, "-n").stdout) == [files["slow"]]
+    result = domain_run(config)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == passed(["SLOW_LIB_FILES"])
+
+
+def test_domain_check_without_corners_reads_lib_files(tmp_path):
+    config, files = domain_design(tmp_path, ["CORNERS =\n"])
+    assert domain_calls(domain_run(config, "-n").stdout) == [files["typ"]]
+    result = domain_run(config)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == passed(["LIB_FILES"])
+
+
+@pytest.mark.parametrize("lines, empty", [
+    (["CORNERS = typ slow fast cold\n"], "COLD_LIB_FILES"),
+    (["SLOW_LIB_FILES =\n"], "SLOW_LIB_FILES"),
+    (["CORNERS =\n", "LIB_FILES =\n"], "LIB_FILES"),
+])
+def test_corner_without_liberty_fails(tmp_path, lines, empty):
+    config, _ = domain_design(tmp_path, lines)
+    for options in (["-n"], []):
+        result = domain_run(config, *options)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert f"poshcells.mk: {empty} is empty, so poshcells-domain has no Liberty to read" in result.stderr
+
+
+def test_corner_liberty_missing(tmp_path):
+    config, _ = domain_design(tmp_path, [f"FAST_LIB_FILES = {tmp_path / 'none.lib'}\n"])
+    result = domain_run(config)
+    assert result.returncode != 0
+    assert f"domain: Liberty {tmp_path / 'none.lib'} is missing" in result.stderr
+    assert "poshcells-domain: supply-domain check failed with FAST_LIB_FILES\n" in result.stderr
+
+
+def test_final_netlist_missing(tmp_path):
+    config, _ = domain_design(tmp_path)
+    (tmp_path / "results" / "6_final.v").unlink()
+    result = domain_run(config)
+    assert result.returncode != 0
+    assert result.stderr.count("6_final.v is missing") == 3
+    assert "failed with TYP_LIB_FILES SLOW_LIB_FILES FAST_LIB_FILES\n" in result.stderr
