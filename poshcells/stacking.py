@@ -37,6 +37,8 @@ def read_components(def_path):
     section = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S)
     if not units or not section:
         raise StackingError(f"{def_path} has no UNITS or COMPONENTS section")
+    if int(units.group(1)) == 0:
+        raise StackingError(f"{def_path} gives 0 database units per micron")
 
     components = []
     for statement in section.group(2).split(";"):

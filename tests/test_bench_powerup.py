@@ -108,15 +108,15 @@ Bx     X  VSS  V = v(VDDH) * (v(VDD) > 0.6 ? (v(A) > 0.6 ? {a1} : {a0}) : (v(dar
 CYCLE = {"cycle": 94, "off": 0.5, "up": 0.5}
 
 
-def cycle_deck(tmp_path, deck, off_time=None):
-    """The power-cycle deck, with its off time changed where one is given."""
-    bench = BENCHES / f"pu{deck}_cycle.sp"
-    if off_time is None:
+def timed(tmp_path, bench, parameter, value):
+    """The deck with one time parameter set as a run's --at sets it."""
+    if value is None:
         return bench
     text = bench.read_text()
-    assert text.count(".param off_time = 1u\n") == 1
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith(f".param {parameter} = ")]
+    assert len(lines) == 1, f"{bench.name} sets {parameter} on {len(lines)} lines"
     changed = tmp_path / bench.name
-    changed.write_text(text.replace(".param off_time = 1u\n", f".param off_time = {off_time}\n"))
+    changed.write_text(text.replace(lines[0], f".param {parameter} = {value}\n"))
     return changed
 
 
@@ -124,8 +124,8 @@ def cycle(tmp_path, deck, vddh=f"{VDDH}", off_time=None, **changes):
     """The power-cycle deck on a cell whose X comes back after its clocks."""
     settings = SETTINGS | CYCLE | changes
     cell = CYCLE_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", clocks=CLOCKS, **settings)
-    parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
-    return run_deck(tmp_path, cycle_deck(tmp_path, deck, off_time), cell, parameters)
+    bench = timed(tmp_path, BENCHES / f"pu{deck}_cycle.sp", "off_time", off_time)
+    return run(tmp_path, cell, bench, vddh)
 
 
 # ----------------------------------------------------------------------------
@@ -274,7 +274,7 @@ def test_tran_deck_is_the_xc_deck_for_its_cell(number):
     assert back == (BENCHES / "xc_tran.sp").read_text()
 
 
-@pytest.mark.parametrize("bench, copies", [("powerup", 4), ("cycle", 1)])
+@pytest.mark.parametrize("bench, copies", [("powerup", 4), ("cycle", 1), ("ramps", 3), ("vddoff", 2)])
 def test_decks_of_the_two_cells_differ_only_in_cell(bench, copies):
     first = (BENCHES / f"pu1_{bench}.sp").read_text()
     second = (BENCHES / f"pu2_{bench}.sp").read_text()
@@ -342,12 +342,6 @@ def test_ramps_without_vddh_print_nothing(tmp_path, deck):
         ngspice.figures(log, RAMP_FIGURES)
 
 
-def test_ramp_decks_differ_only_in_cell():
-    first = (BENCHES / "pu1_ramps.sp").read_text()
-    second = (BENCHES / "pu2_ramps.sp").read_text()
-    assert instances(first) == ["pos_lsup_pu_1"] * 3
-    assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first
-
 
 # ----------------------------------------------------------------------------
 # VDD off with VDDH up
@@ -372,15 +366,9 @@ VDDOFF_FIGURES = ["x_on_a0_pct", "x_on_a1_pct", "x_off_a0_pct", "x_off_a1_pct"]
 
 
 def vddoff(tmp_path, deck, vddh=f"{VDDH}", hold_time=None, **changes):
-    bench = BENCHES / f"pu{deck}_vddoff.sp"
-    if hold_time is not None:
-        text = bench.read_text()
-        assert text.count(".param hold_time = 1m\n") == 1
-        bench = tmp_path / bench.name
-        bench.write_text(text.replace(".param hold_time = 1m\n", f".param hold_time = {hold_time}\n"))
     cell = VDDOFF_STAND_IN.format(cell=f"pos_lsup_pu_{deck}", clocks=CLOCKS, **(SETTINGS | VDDOFF | changes))
-    parameters = [".param vdd = 1.2"] + ([f".param vddh = {vddh}"] if vddh is not None else [])
-    return run_deck(tmp_path, bench, cell, parameters)
+    bench = timed(tmp_path, BENCHES / f"pu{deck}_vddoff.sp", "hold_time", hold_time)
+    return run(tmp_path, cell, bench, vddh)
 
 
 def test_vddoff_figures_by_hand(tmp_path, deck):
@@ -405,10 +393,3 @@ def test_vddoff_without_vddh_prints_nothing(tmp_path, deck):
     assert printed(log) & set(VDDOFF_FIGURES) == set()
     with pytest.raises(ngspice.SpiceRunError):
         ngspice.figures(log, VDDOFF_FIGURES)
-
-
-def test_vddoff_decks_differ_only_in_cell():
-    first = (BENCHES / "pu1_vddoff.sp").read_text()
-    second = (BENCHES / "pu2_vddoff.sp").read_text()
-    assert instances(first) == ["pos_lsup_pu_1"] * 2
-    assert second.replace("pos_lsup_pu_2", "pos_lsup_pu_1").replace("pu2_", "pu1_") == first

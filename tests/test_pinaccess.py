@@ -152,6 +152,20 @@ def test_obstructions(rules, pin, expected):
     assert counts(CASES / "pinaccess_obstruction.lef", "pa_obstruction", rules)[pin] == expected
 
 
+# A, B and OWN each span y 0.695 to 1.405 on one track, so y = 0.84 and 1.26 fit. The
+# Via1 of N and M lies beside the lower cut only, as the upper cut is 0.23 higher still.
+# N and M sit between tracks (x 0.885 and 2.33) and have no points of their own.
+@pytest.mark.parametrize("pin, expected", [
+    ("A",   [(480, 1260)]),                 # Via1 of pin N 0.215 right of the lower cut
+    ("B",   [(1920, 840), (1920, 1260)]),   # Via1 of pin M 0.22 right of the lower cut
+    ("OWN", [(3360, 840), (3360, 1260)]),   # its own Via1 over the lower cut
+    ("N",   []),
+    ("M",   []),
+], ids=["A", "B", "OWN", "N", "M"])
+def test_via1_of_other_pins(rules, pin, expected):
+    assert cell(CASES / "pinaccess_neighbour_via.lef", "pa_neighbour_via", rules).points[pin] == expected
+
+
 # ----------------------------------------------------------------------------
 # Target
 # ----------------------------------------------------------------------------

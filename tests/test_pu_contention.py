@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import pu_contention as contention
-from test_ratio_study import FIRST_RISE, LOG, PERIOD, SWITCHING, STOP, waves, write_raw
+import xc_ratio_sweep as sweep
+from test_ratio_study import FIRST_RISE, LOG, PERIOD, SWITCHING, STOP, VDDH, waves, write_raw
 from xc_ratio_eq1 import BenchError
 
 RAW = "pu1_tran.raw"
@@ -61,6 +62,24 @@ def same_pulse(rising, falling):
 
 def cycle_of(edge):
     return edge // 2 + 1
+
+
+def switching(missed=None):
+    """Bench vectors whose output misses the first or the last input edge, or none."""
+    vectors = bench_waves(same_pulse((100 * PS, 400 * PS, 200 * UA), (200 * PS, 600 * PS, 80 * UA)))
+    if missed == "last":
+        vectors["v(x)"] = waves(SWITCHING[:-1] + [None], step=STEP)["v(x)"]
+    if missed == "first":
+        # high before the first falling edge, as a latch powered up in the wrong state
+        vectors["v(x)"][vectors["time"] < FIRST_RISE + PERIOD / 2] = VDDH
+    return vectors
+
+
+def write_run(folder, raw, missed=None):
+    # The bench measures cycles 2 to 5 only, so a run that misses the first edge
+    # still prints its delays, and every run here has them in its log.
+    write_raw(folder / raw, switching(missed))
+    (folder / "run.log").write_text(LOG)
 
 
 # ----------------------------------------------------------------------------
@@ -216,6 +235,23 @@ def test_read_run_latch_that_never_flips_back(tmp_path):
     assert run.peak(True).peak_a == pytest.approx(200.001 * UA, rel=1e-9)
 
 
+@pytest.mark.parametrize("missed, switched", [
+    ("first", contention.EDGES - 1),
+    ("last",  contention.EDGES - 1),
+    (None,    contention.EDGES),
+])
+def test_delays_only_once_every_edge_switched(tmp_path, missed, switched):
+    write_run(tmp_path, RAW, missed)
+    run = contention.read_run(tmp_path, RAW)
+    assert run.switched == switched
+    if missed is None:
+        assert run.figures == pytest.approx(dict(tplh_ps=375, tphl_ps=575, tp_ps=475))
+        assert contention.delay_text(run, "tp_ps", 7) == "    475"
+    else:
+        assert run.figures is None
+        assert contention.delay_text(run, "tp_ps", 7) == "      -"
+
+
 @pytest.mark.parametrize("case, message", [
     ("missing",      "No such file"),
     ("cut",          "data bytes"),
@@ -250,6 +286,63 @@ def test_read_run_without_delays_is_an_error(tmp_path):
     (tmp_path / "run.log").write_text(LOG.replace("tphl_ps = ", "tphl = "))
     with pytest.raises(BenchError, match="printed no tphl_ps"):
         contention.read_run(tmp_path, RAW)
+
+
+# ----------------------------------------------------------------------------
+# Runs one edge short
+# ----------------------------------------------------------------------------
+
+def fake_simulate(short):
+    """Signoff runs that switch every edge, except the run named short, which misses the first."""
+    def simulate(config, benches, corners, out, schematic):
+        kind = "schematic" if schematic else "extracted"
+        for bench in benches:
+            for corner in corners:
+                missed = "first" if (bench, corner, kind) == short else None
+                write_run(sweep.run_folder(out, bench, corner), f"{bench}.raw", missed)
+        return out.with_suffix(".log")
+    return simulate
+
+
+def test_compare_of_every_edge(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(contention, "BUILD", tmp_path)
+    monkeypatch.setattr(contention, "simulate", fake_simulate(None))
+    contention.compare()
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("skew")]
+    assert len(rows) == len(contention.CORNERS) * len(contention.NETLISTS) * len(contention.BENCHES)
+    assert all(row.split()[3:6] == ["375", "575", "475"] for row in rows)
+
+
+@pytest.mark.parametrize("short", [
+    ("xc_tran",  "skew_1p08V_3p60V_125C",     "schematic"),
+    ("pu2_tran", "skewcold_1p08V_3p60V_m40C", "extracted"),
+], ids=["xc_schematic", "pu2_cold_extracted"])
+def test_compare_refuses_a_run_one_edge_short(tmp_path, monkeypatch, short):
+    bench, corner, kind = short
+    cell = next(name for name, deck in contention.BENCHES.items() if deck == bench)
+    monkeypatch.setattr(contention, "BUILD", tmp_path)
+    monkeypatch.setattr(contention, "simulate", fake_simulate(short))
+    with pytest.raises(BenchError, match=f"{cell} switched 9 of 10 edges at {corner} on the {kind}"):
+        contention.compare()
+
+
+def test_widths_report_no_delay_one_edge_short(tmp_path, capsys):
+    # pos_lsup_pu_1 with one finger misses the first edge, so it is the failing ratio
+    variants = [contention.Variant(cell, fingers) for cell in contention.WIDTH_CELLS for fingers in (1, 2)]
+    results = {}
+    for variant in variants:
+        folder = tmp_path / variant.name
+        write_run(folder, RAW, "first" if variant == variants[0] else None)
+        results[variant] = contention.read_run(folder, RAW)
+    contention.print_widths(results, {variant: float(variant.fingers) for variant in variants})
+
+    lines = capsys.readouterr().out.splitlines()
+    rows = {tuple(words[:2]): words[2:5] for words in map(str.split, lines)
+            if words and words[0] in contention.WIDTH_CELLS}
+    assert rows[("pos_lsup_pu_1", "1")] == ["1.00", "9/10", "-"]
+    assert rows[("pos_lsup_pu_1", "2")] == ["2.00", "10/10", "475"]
+    assert "pos_lsup_pu_1: least switching width 2 x 0.6 um, ratio 2.00, largest failing ratio 1.00" in lines
+    assert "pos_lsup_pu_2: least switching width 1 x 0.6 um, ratio 1.00, largest failing ratio none" in lines
 
 
 # ----------------------------------------------------------------------------
