@@ -58,16 +58,21 @@ race between the two internal nodes during the 10 ns ramp can end otherwise
 with longer steps (Section 2.3). The benches of the pu cells hold the step
 to tstep for the first 200 ns only, by a source that drives nothing and has
 a corner every tstep there, and let it grow to hold_step (1 ns) afterwards
-(Section 3.5). They also print split_mv, N2 minus N1 as VDDH first passes
+(Section 3.6). They also print split_mv, N2 minus N1 as VDDH first passes
 1.0 V, the worse of the two ramps.
 
-Two more benches run on the pu cells only. The ramps bench holds VDD and A
-at 0 V and ramps VDDH in 100 us, 1 ms and 10 ms, each held for half its
+Three more benches run on the pu cells only. The ramps bench holds VDD and
+A at 0 V and ramps VDDH in 100 us, 1 ms and 10 ms, each held for half its
 length, and prints X after each and the worst (x_ramps_pct). The cycle bench
 takes VDD and VDDH up with A low, so that X is low, drops both in 10 ns,
 keeps them off for a time set by the deck parameter off_time (1 us unless a
 run sets it), then ramps VDDH alone in 10 ns and prints X 1 us later
-(x_cycle_pct).
+(x_cycle_pct). The VDD-off bench takes both supplies up with A low in one
+copy and high in the other, drops VDD and A in 10 ns while VDDH stays up,
+and prints X after a time set by hold_time (1 ms unless a run sets it) as
+x_off_a0_pct and x_off_a1_pct. The ramps, cycle and VDD-off benches lower
+ngspice's gmin to 1e-15 S and abstol to 1e-16 A, because over their long
+holds leakage currents of femtoamps decide the latch.
 
 2. pos_lsup_xc_1
 ================
@@ -262,38 +267,67 @@ result, and neither are the highs. The project's rows pu1_powerup_slow and
 pu2_powerup_slow therefore hold at the typical and 125 C corners only, in
 every sample, and the cold case stays open in signoff/pending.
 
-3.4 Power cycle
+3.4 VDD off with VDDH up
+------------------------
+
+With VDD at 0 V both pull-downs are off, and the cross-coupled PMOS and
+NMOS pairs hold N1 and N2 from VDDH. The pu cells are then a VDDH latch,
+and X keeps the level it had when VDD fell, for as long as VDDH stays up.
+X powers up high only when VDDH starts from 0 V with N1 and N2 discharged,
+which after a power cycle takes the off time of Section 3.5. X after VDD
+and A fell, as a share of VDDH, is listed below. Every corner gave the same
+levels, within 0.001 % of VDDH.
+
+=============  ================  ======  ======  ======
+Cell           A before VDD      1 us    1 ms    100 ms
+               fell              (%)     (%)     (%)
+=============  ================  ======  ======  ======
+pos_lsup_pu_1  low               0       0       0
+pos_lsup_pu_1  high              100     100     100
+pos_lsup_pu_2  low               0       0       0
+pos_lsup_pu_2  high              100     100     100
+=============  ================  ======  ======  ======
+
+3.5 Power cycle
 ---------------
 
 X after a power cycle with A low (X low before it) is listed below as a
-share of VDDH for four off times.
+share of VDDH for five off times, with the least of them after which X came
+up high.
 
-==========================  =============  ======  ======  ======  ======
-Corner                      Cell           20 ns   1 us    100 us  10 ms
-                                           (%)     (%)     (%)     (%)
-==========================  =============  ======  ======  ======  ======
-typ_1p20V_3p30V_25C         pos_lsup_pu_1  0       0       0       100
-typ_1p20V_3p30V_25C         pos_lsup_pu_2  0       0       100     100
-slow_1p08V_3p00V_125C       pos_lsup_pu_1  0       0       100     100
-slow_1p08V_3p00V_125C       pos_lsup_pu_2  0       0       100     100
-fast_1p32V_3p60V_m40C       pos_lsup_pu_1  0       0       0       100
-fast_1p32V_3p60V_m40C       pos_lsup_pu_2  0       0       0       100
-skew_1p08V_3p60V_125C       pos_lsup_pu_1  0       0       100     100
-skew_1p08V_3p60V_125C       pos_lsup_pu_2  0       100     100     100
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  0       0       0       0
-skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  0       0       0       100
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       0       0
-slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  0       0       0       0
-==========================  =============  ======  ======  ======  ======
+==========================  =============  ======  ======  ======  ======  ======  ==========
+Corner                      Cell           1 us    100 us  1 ms    10 ms   100 ms  Least off
+                                           (%)     (%)     (%)     (%)     (%)     time
+==========================  =============  ======  ======  ======  ======  ======  ==========
+typ_1p20V_3p30V_25C         pos_lsup_pu_1  0       0       100     100     100     1 ms
+typ_1p20V_3p30V_25C         pos_lsup_pu_2  0       100     100     100     100     100 us
+slow_1p08V_3p00V_125C       pos_lsup_pu_1  0       100     100     100     100     100 us
+slow_1p08V_3p00V_125C       pos_lsup_pu_2  0       100     100     100     100     100 us
+fast_1p32V_3p60V_m40C       pos_lsup_pu_1  0       0       0       100     100     10 ms
+fast_1p32V_3p60V_m40C       pos_lsup_pu_2  0       0       100     100     100     1 ms
+skew_1p08V_3p60V_125C       pos_lsup_pu_1  0       100     100     100     100     100 us
+skew_1p08V_3p60V_125C       pos_lsup_pu_2  100     100     100     100     100     1 us
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_1  0       0       0       0       100     100 ms
+skewcold_1p08V_3p60V_m40C   pos_lsup_pu_2  0       0       0       100     100     10 ms
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_1  0       0       0       0       0       over 100 ms
+slowcold_1p08V_3p00V_m40C   pos_lsup_pu_2  0       0       0       0       100     100 ms
+==========================  =============  ======  ======  ======  ======  ======  ==========
 
-Charge left on N1 decides the latch when VDDH returns, and it drains only by
-leakage. X therefore comes up high only from discharged nodes, after an off
-time of 100 us at 125 C, 100 us to 10 ms at 25 C and 10 ms at ff -40 C. At
-the two cold corners with VDD = 1.08 V it stays low even after 10 ms,
-except pos_lsup_pu_2 at sf -40 C. A shorter power cycle leaves X in the
-state it had. This is listed in signoff/pending as unmet.
+Charge left on N1 decides the latch when VDDH returns, and with both
+supplies off it drains only by leakage. A shorter power cycle than the one
+listed leaves X low. An off time of 100 us is enough for both cells at
+125 C, 1 ms at 25 C, 10 ms at ff -40 C and 100 ms at sf -40 C, and at
+ss -40 C pos_lsup_pu_1 is still low after 100 ms. pos_lsup_pu_2 needs the
+shorter time at every corner but slow, where both need 100 us. This is
+listed in signoff/pending as unmet.
 
-3.5 Time step of the power-up bench
+The same bench with ngspice's default gmin (1e-12 S) and abstol gave the
+same level at 59 of the 60 points. The exception is pos_lsup_pu_1 at
+fast_1p32V_3p60V_m40C, which came up high after 1 ms there. At -40 C the
+nodes drain through currents of femtoamps, as on the slow ramps of Section
+3.3, so the cold rows above carry the same doubt.
+
+3.6 Time step of the power-up bench
 -----------------------------------
 
 The pu power-up bench was run with hold_step at 1 ns and at 0.1 ns, the
@@ -365,8 +399,8 @@ Section 2.2 to the digits shown there.
 
    signoff sim -j 3 signoff/poshcells.toml xc_powerup --at tstep=2n,0.1n,0.05n,0.02n --out build/powerup-steps
 
-The figures of Section 3 come from runs of commit b007db1 from the
-repository root, after ``make``, by the commands below. The figures of
+The figures of Section 3 but Sections 3.4 and 3.5 come from runs of commit
+b007db1 from the repository root, after ``make``, by the commands below. The figures of
 pos_lsup_xc_1 that Section 3.1 compares with come from the ``signoff run``
 of ``make test`` on the same sources.
 
@@ -375,7 +409,6 @@ of ``make test`` on the same sources.
    signoff sim -j 5 signoff/poshcells.toml pu1_tran pu2_tran pu1_powerup pu2_powerup --out build/datasheet-pu3
    signoff sim -j 5 signoff/poshcells.toml pu1_ramps pu2_ramps --corner CORNERS --out build/datasheet-ramps2
    signoff sim -j 2 signoff/poshcells.toml pu1_ramps pu2_ramps --samples 0 --corner CORNER --out build/datasheet-ramps3/CORNER
-   signoff sim -j 5 signoff/poshcells.toml pu1_cycle pu2_cycle --at off_time=20n,1u,100u,10m --out build/datasheet-cycle2
    signoff sim -j 5 signoff/poshcells.toml pu1_powerup pu2_powerup --samples 0 --at hold_step=1n,0.1n --out build/powerup-holdsteps2
 
 CORNERS stands for the six corners of the configuration, and the third
@@ -386,4 +419,14 @@ and the second the 30 samples of Section 3.3 at every corner. The other
 settings of Section 3.3 (steps of up to 2 us in one run, and ngspice's
 default gmin and abstol) were run on an earlier form of the cells in the
 working tree before commit 81d8ade, and so was the first form of Section
-3.5. None of those runs is kept.
+3.6. None of those runs is kept.
+
+The figures of Sections 3.4 and 3.5 come from runs of commit 3039718 from
+the repository root, after ``make``, by the commands below. The run with
+ngspice's default gmin and abstol in Section 3.5 is the second command on
+commit 224671d, whose cycle bench did not yet lower them.
+
+.. code-block:: sh
+
+   signoff sim -j 6 signoff/poshcells.toml pu1_vddoff pu2_vddoff --at hold_time=1u,1m,100m --out build/datasheet-vddoff2
+   signoff sim -j 6 signoff/poshcells.toml pu1_cycle pu2_cycle --at off_time=1u,100u,1m,10m,100m --out build/datasheet-cycle4

@@ -684,7 +684,7 @@ comparison*, Section 3, unless another is given.
      - medium
      - Open, as C2. The datasheet gives the off time after which X comes
        up high at each corner.
-     - *Level-up shifter bench and comparison*, Section 3.4.
+     - *Level-up shifter bench and comparison*, Section 3.5.
    * - G8, rising-edge contention
      - In the reader's runs with MP6 as a pull-up beside MP1, tplh grew as
        VDD fell and the edge failed at VDD = 0.9 V.
@@ -747,7 +747,7 @@ comparison*, Section 3, unless another is given.
        125 C too, and no discharge path for N1 while VDDH is at 0 V.
      - high
      - Open, as C2 and G7. The datasheet gives the off times.
-     - *Level-up shifter bench and comparison*, Section 3.4.
+     - *Level-up shifter bench and comparison*, Section 3.5.
    * - G16, faults and MP7
      - With a DC skew added, a fault that moves only MP6 might no longer
        fail.
@@ -1047,3 +1047,104 @@ repeatability, the pending rows' stale and unknown cases, the domain fault
 through the include, and signoff's routed check on the filled GDS. On two
 cores the test block flow took 117 s against 100 s before the change, and the
 checks 22 s.
+
+10. Review of the measurement tests and of the pu cells outside power-up
+========================================================================
+
+The review planted 25 slips in a copy of the measurement code that landed
+with the pu cells and the test block, and 18 were caught. A recount of the
+access points of pin A of pos_lsup_pu_1 and a numpy recomputation of
+pu1_powerup at the typical corner agreed with the project's figures, and
+benches on the extracted pu cells found the behaviour of K7 and K8, which
+the datasheet did not state. The cases and what was done are listed below.
+Each slip was applied to a copy of the repository, and the named tests
+failed on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - K1, shifter input range at its ends
+     - A range check of ``low <= v < high`` passed, although five of the six
+       corner Liberty files put VDD on an end of (1.08, 1.32) V and the
+       fast one then gives a false fault. ``make block-domain`` read the
+       typical Liberty only.
+     - medium
+     - Tests at both ends and just past each (1.0799 and 1.3201 V) with the
+       corner values, and the slice checked with each of the six corner
+       Liberty files. The include's domain check now runs once for every
+       corner of ``CORNERS`` with that corner's Liberty files, and fails
+       for a corner without them.
+     - tests/test_domain.py (test_shifter_input_range_ends,
+       test_port_into_shifter_range_ends, test_slice_passes_at_every_corner)
+       and tests/test_flow_include.py (test_domain_check_calls_every_corner,
+       test_domain_fault_at_one_corner_fails); ``make block-domain`` passes
+       at typ, slow and fast, 60 nets each.
+   * - K2, constant on a driven net
+     - With a constant counted only beside two other drivers,
+       ``assign out_h = 1'b0`` on a shifter's X passed.
+     - medium
+     - Tests of a constant on a shifter output, on its pin, on a kit
+       cell's output and beside two drivers.
+     - tests/test_domain.py, test_constant_on_shifter_output and four
+       more.
+   * - K3, DEF units
+     - Dropping the DEF units factor passed, and a DEF at 2000 units then
+       gave no stack.
+     - medium
+     - The stacking case at 2000 units must give the stacks of the
+       1000-unit case, and each DEF read at the other scale must give none.
+       A DEF of 0 units per micron is now refused.
+     - tests/test_stacking.py, test_2000_units_stack_as_1000,
+       test_other_scale_is_no_stack, test_zero_units.
+   * - K4, power-cycle and ramp stand-ins
+     - ``off_time`` changed from 1 us to 1 ns passed, and so did a 1 ms
+       ramp read at 1 ms, because the stand-ins gave the same X at any off
+       time and read time.
+     - high
+     - The stand-ins count the time VDDH was off, the time it has been up
+       with VDD off and the time it rose. The tests put each threshold 5 %
+       either side of the deck's times, and the ramp stand-in shows its
+       level only within 3 % of half again the rise time.
+     - tests/test_bench_powerup.py, test_cycle_holds_the_off_time,
+       test_cycle_reads_after_the_restart, test_cycle_follows_a_set_off_time,
+       test_ramps_take_the_worst.
+   * - K5, switched edges one short
+     - Delays taken once ``switched >= EDGES - 1`` passed, as only 1 and
+       10 switched edges were tested.
+     - medium
+     - Runs with the first or the last edge missed (9 of 10) must give no
+       delays and be refused by the comparison.
+     - tests/test_pu_contention.py,
+       test_delays_only_once_every_edge_switched,
+       test_compare_refuses_a_run_one_edge_short.
+   * - K6, Via1 of other pins
+     - Other pins' Via1 left out of the obstructions passed, as no case had
+       a pin beside another pin's Via1.
+     - medium
+     - A LEF case with a pin that loses an access point to a neighbour's
+       Via1 at 0.215 um and keeps it at 0.22 um, counted by hand.
+     - tests/test_pinaccess.py, test_via1_of_other_pins.
+   * - K7, power cycle
+     - After a power cycle from X low, X comes up high only after a long
+       enough off time, and the pending row named one off time.
+     - medium
+     - Open, as C2 and G7. The datasheet lists the least off time per
+       corner and cell from 1 us to 100 ms, and the pending row names what
+       is unmet against it. The cycle bench lowers gmin and abstol as the
+       ramps bench does; with the defaults one point of 60 differed.
+     - *Level-up shifter bench and comparison*, Section 3.5, runs of commit
+       3039718 and 224671d.
+   * - K8, VDD off with VDDH up
+     - X holds its last level when VDD falls and VDDH stays up, which a
+       reader of "powers up high" would not expect.
+     - medium
+     - Stated in the datasheet, with the VDD-off bench, which holds VDDH
+       for 1 us, 1 ms and 100 ms after VDD fell.
+     - *Level-up shifter bench and comparison*, Section 3.4;
+       tests/test_bench_powerup.py, test_vddoff_reads_after_the_hold.
