@@ -342,7 +342,6 @@ def test_ramps_without_vddh_print_nothing(tmp_path, deck):
         ngspice.figures(log, RAMP_FIGURES)
 
 
-
 # ----------------------------------------------------------------------------
 # VDD off with VDDH up
 # ----------------------------------------------------------------------------
@@ -379,13 +378,13 @@ def test_vddoff_figures_by_hand(tmp_path, deck):
     assert figures["x_off_a1_pct"] == pytest.approx(95, abs=0.01)
 
 
-@pytest.mark.parametrize("hold_time, keep, level", [
-    (None, 970, 50), (None, 1030, None), ("100u", 97, 50), ("100u", 103, None),
+@pytest.mark.parametrize("hold_time, keep, low, high", [
+    (None, 970, 50, 50), (None, 1030, 3, 95), ("100u", 97, 50, 50), ("100u", 103, 3, 95),
 ], ids=["1ms_lost", "1ms_kept", "100us_lost", "100us_kept"])
-def test_vddoff_reads_after_the_hold(tmp_path, deck, hold_time, keep, level):
+def test_vddoff_reads_after_the_hold(tmp_path, deck, hold_time, keep, low, high):
     figures = ngspice.figures(vddoff(tmp_path, deck, hold_time=hold_time, keep=keep), VDDOFF_FIGURES)
-    assert figures["x_off_a0_pct"] == pytest.approx(level or 3, abs=0.01)
-    assert figures["x_off_a1_pct"] == pytest.approx(level or 95, abs=0.01)
+    assert figures["x_off_a0_pct"] == pytest.approx(low, abs=0.01)
+    assert figures["x_off_a1_pct"] == pytest.approx(high, abs=0.01)
 
 
 def test_vddoff_without_vddh_prints_nothing(tmp_path, deck):
