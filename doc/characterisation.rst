@@ -77,10 +77,15 @@ VDDH. The Verilog models take the delay at the middle table point (0.35 ns,
 An output's ``power_down_function`` names its own supply and the supply of
 every input that its function reads, so X of pos_lsup_xc_1 has
 ``"!VDD + !VDDH + VSS"``. X must count as powered down with VDD off, because
-when VDD and A are taken to 0 V with VDDH held, the cross-coupled pair keeps X
-at its last level instead of the 0 that its function gives. In every cell with
-two power pins, the VDD pg_pin carries ``std_cell_main_rail : true``, because
-VDD is the rail that the cells share with the kit's rows above and below.
+X then no longer follows A. The pu cells keep X at its last level
+(*Level-up shifter bench and comparison*, Section 3.4). pos_lsup_xc_1 keeps
+X low, but not X high. Nothing then holds N1 low, so leakage lifts it, and X
+falls or stops part-way while the output inverter conducts. X high is lost
+this way at the skew corner.
+
+In every cell with two power pins, the VDD pg_pin carries
+``std_cell_main_rail : true``, because VDD is the rail that the cells share
+with the kit's rows above and below.
 
 2. Results
 ==========
@@ -137,9 +142,11 @@ corner the leakage of each state and of each supply, ``cell_leakage_power``,
 the rise and fall energy of each supply and the pin capacitance. It checks
 both the committed Liberty file and one written by a characteriser run on a
 3 by 3 grid whose middle point is the point compared. It also takes VDD and A
-to 0 V after A was high, and checks that X stays high and that its
-``power_down_function`` is then true. The pin capacitance is also set beside
-a hand calculation from gate area and oxide thickness.
+to 0 V after A was high, and checks that X is still high 29 ns later at the
+typical corner and that its ``power_down_function`` is then true. That hold
+is too short to show the loss of X high described in Section 1. The pin
+capacitance is also set beside a hand calculation from gate area and oxide
+thickness.
 
 tests/test_liberty.py writes a Liberty file from hand figures that differ by
 edge, supply, state and table point. It checks every table, the rise and fall

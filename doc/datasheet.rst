@@ -106,16 +106,20 @@ pull-up MP1.
 2.2 Power-up with VDD off
 -------------------------
 
-The power-up figures are listed below. X settles at 0 V or part-way up,
-depending on which internal node wins the race while VDD is off, and where X
-stops part-way the output inverter conducts tens of microamps. The cell has
-no path that settles the floating node, so the VDDH current is reported, not
-bounded. The stretch goal of 100 nA is missed at two corners, with 14.2 uA at
-slow (10 ns ramp) and 57.8 uA at skew (1 us ramp). At the typical corner X
-settles at 0 V after both ramps with 13 pA, so N1, the output inverter's
-input, ends high enough to hold its pull-up off. The poshcells architecture
-(Section 2) expects about 86 uA there, and this bench does not reproduce
-that figure.
+The power-up figures are listed below. They are read 1 us after the ramp,
+before X has settled. With VDD off pos_lsup_xc_1 has no power-up level. X can
+end at 0 V, part-way or at VDDH, depending on corner and ramp, and where it
+stops part-way the output inverter conducts. The cell has no path that
+decides N1 while VDD is off, so the VDDH current is reported, not bounded.
+The stretch goal of 100 nA is missed at two corners, with 14.2 uA at slow
+(10 ns ramp) and 57.8 uA at skew (1 us ramp). At the typical corner X is at
+0 V after both ramps with 13 pA, so N1, the output inverter's input, is then
+high enough to hold its pull-up off. The poshcells architecture (Section 2)
+expects about 86 uA there, and this bench does not reproduce that figure.
+Nor is X held high when VDD falls with VDDH up after X was high
+(*Characterisation and Liberty views*, Section 1), so a block whose VDD can
+go off while VDDH stays up must use pos_lsup_pu_1 or pos_lsup_pu_2
+(Section 3.4).
 
 ==========================  ========  ========  ============  ============  =========  =========
 Corner                      X, 1 us   X, 10 ns  IVDDH, 1 us   IVDDH, 10 ns  X, VDD     X, VDD

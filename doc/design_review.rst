@@ -570,7 +570,7 @@ named tests failed on it.
        tests/test_liberty_figures.py.
    * - H7, X valid with VDD off
      - X had ``power_down_function : "!VDDH + VSS"``. With VDD and A at 0 V
-       X holds its last level, not the A = 0 that the file gives. No pg_pin
+       X can stay high, not at the A = 0 that the file gives. No pg_pin
        carried ``std_cell_main_rail``.
      - medium
      - Fixed. An output powers down with its own supply or the supply of any
@@ -1148,3 +1148,9 @@ failed on it.
        for 1 us, 1 ms and 100 ms after VDD fell.
      - *Level-up shifter bench and comparison*, Section 3.4;
        tests/test_bench_powerup.py, test_vddoff_reads_after_the_hold.
+   * - K9, xc VDD off (issue 30)
+     - Documents said xc holds X high with VDD off and settles at power-up,
+       and pu_2 is drive 2.
+     - medium
+     - Corrected; two pending rows.
+     - None; no bench holds xc with VDD off past 1 us.

@@ -361,7 +361,8 @@ def test_power_down_with_input_supply(cell, corner, powered_down):
     high = corner.supply("vddh")
     before, after = powered_down["v(x)"]
     assert before > 0.99 * high and powered_down["v(vdd)"][1] < 0.01 and powered_down["v(a)"][1] < 0.01
-    # X holds its old level, not the A = 0 of its function, so VDD off must count as powered down
+    # X high outlasts this short hold at the typical corner, but with VDD off nothing holds N1 low,
+    # so X no longer follows A and VDD off must count as powered down
     assert after > 0.9 * high, f"X fell to {after:.4g} V with VDD off"
     pin = cell.one("pin", "X")
     assert not logic.evaluate(logic.parse(pin.attributes["function"]), {"A": 0})

@@ -9,13 +9,17 @@ drawn by a Python package of KLayout PCells. A double-height cell fills a pair o
 
 The library holds the following cells so far.
 
-| Cell            | Function                           | Width          | Supplies        |
-|-----------------|------------------------------------|----------------|-----------------|
-| pos_lsup_xc_1   | X = A, 1.2 V in, 3.3 V out         | 19 sites, 9.12 um | VDD, VDDH, VSS |
-| pos_lsup_pu_1   | X = A, powers up with X high       | 21 sites, 10.08 um | VDD, VDDH, VSS |
-| pos_lsup_pu_2   | as pos_lsup_pu_1, drive 2          | 22 sites, 10.56 um | VDD, VDDH, VSS |
-| pos_tap_dh      | well and substrate ties, row end   | 2 sites, 0.96 um  | VDD, VDDH, VSS |
-| pos_fill_dh     | filler                             | 2 sites, 0.96 um  | VDD, VDDH, VSS |
+| Cell          | Function                                 | Width              | Supplies       |
+|---------------|------------------------------------------|--------------------|----------------|
+| pos_lsup_xc_1 | X = A, 1.2 V in, 3.3 V out               | 19 sites, 9.12 um  | VDD, VDDH, VSS |
+| pos_lsup_pu_1 | X = A, powers up with X high             | 21 sites, 10.08 um | VDD, VDDH, VSS |
+| pos_lsup_pu_2 | as pos_lsup_pu_1, larger output inverter | 22 sites, 10.56 um | VDD, VDDH, VSS |
+| pos_tap_dh    | well and substrate ties, row end         | 2 sites, 0.96 um   | VDD, VDDH, VSS |
+| pos_fill_dh   | filler                                   | 2 sites, 0.96 um   | VDD, VDDH, VSS |
+
+pos_lsup_pu_2 drives its falling output 2.0 to 2.2 times as hard as pos_lsup_pu_1, but its rising output only 1.46
+to 1.48 times. The ratios compare the change of delay from 25 fF to 200 fF at an input slew of 0.35 ns, at the six
+corners of the Liberty files of commit b007db1.
 
 The documents under `doc/` describe the template and the shifters' floorplans (*Double-height template*), the sizing
 of pos_lsup_xc_1 (*pos_lsup_xc_1 device sizing*) and its width-ratio study with the contention of the pu cells
