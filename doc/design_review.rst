@@ -570,8 +570,8 @@ named tests failed on it.
        tests/test_liberty_figures.py.
    * - H7, X valid with VDD off
      - X had ``power_down_function : "!VDDH + VSS"``. With VDD and A at 0 V
-       X can stay high, not at the A = 0 that the file gives. No pg_pin
-       carried ``std_cell_main_rail``.
+       X can stay high instead of at the A = 0 that the file gives. No
+       pg_pin carried ``std_cell_main_rail``.
      - medium
      - Fixed. An output powers down with its own supply or the supply of any
        input it reads off (``"!VDD + !VDDH + VSS"``), and VDD is the main
